@@ -1,0 +1,54 @@
+cuadamp pulse bench, power-up, calibration and a 1 ns pulse
+
+.include $ROOT/spice/cuadamp_passives.spice
+.include $ROOT/spice/cuadamp_lines.spice
+.include $ROOT/spice/cuadamp_core.spice
+.include $ROOT/spice/cuadamp.spice
+.include $ROOT/spice/cuadamp_logic.spice
+
+* SUPPLY RAMP THROUGH THE PACKAGE
+vsupply supply 0 pwl(0 0 50n 0 250n {vdd})
+rpackage supply supply_r 0.1
+lpackage supply_r supply_l 1n
+vsense supply_l vdd dc 0
+
+* REFERENCE, RESISTOR AND CLOCK
+* IREF comes up with the supply, as a board reference would
+iref iref 0 pwl(0 0 50n 0 250n 20u)
+rref iref 0 100meg
+rext rext 0 1k
+cext rext 0 2p
+vclock clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+rclock clock_source clk 50
+* The DAC charges vg_line and the input DC block (1.1 nF) from zero at about
+* 0.27 V/us, so rst_n stays low for 4 us while the closed hold switch pre-charges
+* vg_line at the reset code.
+vreset reset_source 0 pwl(0 0 4030n 0 4032n {vdd})
+rreset reset_source rst_n 1k
+
+* RF PULSE, 50 OHM IN AND OUT
+vpulse source 0 pwl(0 0 8500n 0 8500.1n 40m 8501.1n 40m 8501.2n 0)
+rsource source rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 cuadamp
+
+* readback pins see a pad each
+cdone cal_done 0 50f
+cfault cal_fault 0 50f
+ccode5 code5 0 50f
+ccode4 code4 0 50f
+ccode3 code3 0 50f
+ccode2 code2 0 50f
+ccode1 code1 0 50f
+ccode0 code0 0 50f
+
+.control
+set num_threads=1
+save clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 xdut.swap xdut.cmp
++ xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense)
+tran 0.1n 8508n 0 0.5n
+wrdata pulse.dat clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 xdut.swap xdut.cmp
++ xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense)
+.endc
+.end

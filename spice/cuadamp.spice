@@ -1,0 +1,44 @@
+* ANALOG TOP
+* Everything but the calibrator. The logic drives code, swap, hold and
+* strobe through kit cells, so the rf bench can tie them for its AC runs.
+.subckt cuadamp_analog rf_in rf_out vdd vss iref rext code5 code4 code3 code2 code1 code0
++ swap swap_b hold hold_b strobe cmp
+
+* bias and trim
+xbias iref vbp step_p step_n vg_cal vth vdd vss cuadamp_bias
+xdac code5 code4 code3 code2 code1 code0 vbp vg_cal vdd vss cuadamp_dac
+xhold vg_cal vg_line hold hold_b vdd vss cuadamp_hold
+
+* signal path and replica pair
+xrf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b cuadamp_rf
+
+* sense and decision
+xsense drain_a drain_b swap swap_b rext vdd vss cuadamp_sense
+xcomparator rext vth strobe cmp vdd vss cuadamp_comparator
+
+* cascode gate divider, 2/3 vdd, about 28 uA
+xrcas_top vdd vcas vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+xrcas_bot1 vcas vcas_mid vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+xrcas_bot2 vcas_mid vss vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+
+* decoupling
+* vg_cal 10 pF, vth 10 pF, rext 10 pF, vcas 20 pF, vdd 200 pF
+xcvg_cal vg_cal vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 m=5
+xcvth vth vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 m=5
+xcrext rext vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 m=5
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=10 m=10
+* The supply decoupling goes through 2.2 ohm, about sqrt(L/C) of a 1 nH bond
+* wire on 200 pF. Undamped, that tank rings near 360 MHz, and the drain
+* termination, which returns to vdd, no longer sees AC ground there.
+xrvdd vdd vdd_damped sky130_fd_pr__res_generic_po w=22 l=1 mult=1
+xcvdd vdd_damped vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=100 m=100
+.ends cuadamp_analog
+
+* TOP
+.subckt cuadamp rf_in rf_out vdd vss iref rext clk rst_n cal_done cal_fault
++ code5 code4 code3 code2 code1 code0
+xanalog rf_in rf_out vdd vss iref rext code5 code4 code3 code2 code1 code0
++ swap swap_b hold hold_b strobe cmp cuadamp_analog
+xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 swap swap_b hold hold_b strobe
++ cal_done cal_fault vdd vss cuadamp_logic
+.ends cuadamp

@@ -1,0 +1,272 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+GHZ = 1e9
+FREQUENCIES = [0.05 * GHZ, 0.1 * GHZ, 0.5 * GHZ, 0.8 * GHZ, 1.0 * GHZ, 1.4 * GHZ, 1.6 * GHZ, 10 * GHZ]
+
+
+def sweep(values):
+    return list(zip(FREQUENCIES, values))
+
+
+def flat(value):
+    return sweep([value] * len(FREQUENCIES))
+
+
+class TwoPort(unittest.TestCase):
+    def test_gain_of_a_known_sweep(self):
+        s21 = sweep([3.5, 3.2, 3.1, 3.0, 2.9, 2.8, 2.6, 1.0])
+        figures = measure.two_port(flat(0.1), s21, flat(0.01), flat(0.1))
+        self.assertAlmostEqual(figures["s21_mid_db"], 20 * math.log10(3.0), places=6)
+        # 1.5 GHz lies halfway (in log f) between 2.8 at 1.4 GHz and 2.6 at 1.6 GHz
+        share = math.log(1.5 / 1.4) / math.log(1.6 / 1.4)
+        edge = 20 * math.log10(2.8) + share * (20 * math.log10(2.6) - 20 * math.log10(2.8))
+        self.assertAlmostEqual(figures["s21_min_db"], edge, places=6)
+        self.assertAlmostEqual(figures["flat_db"], 20 * math.log10(3.2) - edge, places=6)
+
+    def test_out_of_band_points_are_ignored(self):
+        s21 = sweep([0.1, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0, 0.1])
+        figures = measure.two_port(flat(0.1), s21, flat(0.01), flat(0.1))
+        self.assertAlmostEqual(figures["s21_min_db"], 20 * math.log10(3.0), places=3)
+        self.assertAlmostEqual(figures["flat_db"], 0.0, places=3)
+
+    def test_ports_are_not_swapped(self):
+        figures = measure.two_port(flat(0.1), flat(3.0), flat(0.01), flat(0.2))
+        self.assertAlmostEqual(figures["s21_min_db"], 20 * math.log10(3.0), places=6)
+        self.assertAlmostEqual(figures["s11_max_db"], -20.0, places=6)
+        self.assertAlmostEqual(figures["s22_max_db"], 20 * math.log10(0.2), places=6)
+
+    def test_worst_return_loss_in_both_orders(self):
+        low_peak = sweep([0.1, 0.4, 0.1, 0.1, 0.1, 0.1, 0.1, 0.9])
+        high_peak = sweep([0.9, 0.1, 0.1, 0.1, 0.1, 0.4, 0.4, 0.1])
+        for points in (low_peak, high_peak):
+            figures = measure.two_port(points, flat(3.0), flat(0.01), points)
+            self.assertAlmostEqual(figures["s11_max_db"], 20 * math.log10(0.4), places=3)
+            self.assertAlmostEqual(figures["s22_max_db"], 20 * math.log10(0.4), places=3)
+
+    def test_sweep_must_cover_the_band(self):
+        short = [(f, 3.0) for f in FREQUENCIES if f < 1.5 * GHZ]
+        with self.assertRaises(MeasureError):
+            measure.in_band(short, 0.1 * GHZ, 1.5 * GHZ)
+
+    def test_nan_fails(self):
+        s21 = sweep([3.0, 3.0, float("nan"), 3.0, 3.0, 3.0, 3.0, 3.0])
+        with self.assertRaises(MeasureError):
+            measure.two_port(flat(0.1), s21, flat(0.01), flat(0.1))
+
+
+class Stability(unittest.TestCase):
+    def test_rollett_by_hand(self):
+        k, delta = measure.rollett(0.5, 2.0, 0.1, 0.5)
+        self.assertAlmostEqual(delta, 0.05, places=12)
+        self.assertAlmostEqual(k, 0.5025 / 0.4, places=12)
+
+    def test_unstable_point(self):
+        k, delta = measure.rollett(0.8, 3.0, 0.2, 0.8)
+        self.assertAlmostEqual(k, -0.2784 / 1.2, places=12)
+        self.assertAlmostEqual(delta, 0.04, places=12)
+
+    def test_complex_delta(self):
+        k, delta = measure.rollett(0.5j, 2.0, 0.1j, 0.5)
+        self.assertAlmostEqual(delta, abs(0.25j - 0.2j), places=12)
+
+    def test_worst_in_both_orders(self):
+        good, bad = (0.5, 2.0, 0.1, 0.5), (0.8, 3.0, 0.2, 0.8)
+        for order in ((good, bad), (bad, good)):
+            columns = [[(i * GHZ + GHZ, point[n]) for i, point in enumerate(order)] for n in range(4)]
+            k_min, delta_max = measure.stability(*columns)
+            self.assertAlmostEqual(k_min, -0.2784 / 1.2, places=12)
+            self.assertAlmostEqual(delta_max, 0.05, places=12)
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(MeasureError):
+            measure.stability(flat(0.1), flat(3.0), flat(0.01)[:-1], flat(0.1))
+
+
+class NoiseFigure(unittest.TestCase):
+    def test_three_db(self):
+        noise = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50.0)
+        self.assertAlmostEqual(measure.noise_figure_db(noise, 50.0), 10 * math.log10(2), places=9)
+
+    def test_twice_the_voltage(self):
+        noise = 2 * math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50.0)
+        self.assertAlmostEqual(measure.noise_figure_db(noise, 50.0), 10 * math.log10(5), places=9)
+
+    def test_garbage_fails(self):
+        for value in (0.0, -1e-9, float("nan"), float("inf")):
+            with self.assertRaises(MeasureError):
+                measure.noise_figure_db(value, 50.0)
+
+
+class DataFiles(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_complex_columns(self):
+        path = self.write(" 1e9 0.5 -0.5 1e9 3 0\n 2e9 0.4 0.1 2e9 2 1\n")
+        data = measure.read_wrdata(path, ["s11", "s21"])
+        self.assertEqual(data["s11"][1], (2e9, complex(0.4, 0.1)))
+        self.assertEqual(data["s21"][0], (1e9, complex(3, 0)))
+
+    def test_real_columns(self):
+        data = measure.read_wrdata(self.write("0 1.8 0 0\n1e-9 1.7 1e-9 0.1\n"), ["a", "b"])
+        self.assertEqual(data["b"], [(0.0, 0.0), (1e-9, 0.1)])
+
+    def test_missing_file(self):
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata("/nonexistent/sparameters.dat", ["s11"])
+
+    def test_garbled_line(self):
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(self.write("1e9 0.5 -0.5\n2e9 oops 0.1\n"), ["s11"])
+
+    def test_wrong_width(self):
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(self.write("1e9 0.5 -0.5 7\n"), ["s11"])
+
+    def test_empty(self):
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(self.write(""), ["s11"])
+
+
+def square(period, start, stop, high, rise=2e-9, first=0.0):
+    """A clock of real edges from first, as (t, v) points up to stop."""
+    points, t = [(0.0, 0.0)], first
+    while t < stop:
+        points += [(t, 0.0), (t + rise, high), (t + period / 2, high), (t + period / 2 + rise, 0.0)]
+        t += period
+    return points
+
+
+def step(at, high, low=0.0, stop=4e-6):
+    return [(0.0, low), (at, low), (at + 2e-9, high), (stop, high)]
+
+
+def held(value, stop=4e-6):
+    return [(0.0, value), (stop, value)]
+
+
+class Calibration(unittest.TestCase):
+    VDD = 1.8
+    BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
+
+    def run_of(self, first=37, trial=0b100111, decision=1.8, held_code=38):
+        """Release at 130 ns, edges every 100 ns from 50 ns, swap after edge 15, done after edge 28."""
+        stop = 4e-6
+        release, swap, done = 130e-9, 15 * 100e-9 + 50e-9 + 1e-9, 28 * 100e-9 + 50e-9 + 1e-9
+        data = {"clk": square(100e-9, 0, stop, self.VDD, first=50e-9), "rst_n": step(release, self.VDD),
+                "cal_done": step(done, self.VDD), "cal_fault": held(0.0), "swap": step(swap, self.VDD),
+                "cmp": held(decision)}
+        for index, name in enumerate(self.BITS):
+            weight = 1 << (5 - index)
+            bit = lambda code: self.VDD * bool(code & weight)  # noqa: E731
+            data[name] = [(0.0, bit(32)), (swap - 50e-9, bit(first)), (swap, bit(first)),
+                          (swap + 1e-9, bit(trial)), (done, bit(trial)), (done + 1e-9, bit(held_code)), (stop, bit(held_code))]
+        return data
+
+    def test_known_run(self):
+        result = measure.calibration(self.run_of(), self.BITS, self.VDD)
+        self.assertEqual(result["cal_cycles"], 28)
+        self.assertEqual(result["code"], 38)
+        self.assertEqual(result["code_first"], 37)
+        self.assertEqual(result["code_second"], 0b100110)
+        self.assertEqual(result["cal_fault"], 0)
+
+    def test_last_decision_low_keeps_the_bit(self):
+        result = measure.calibration(self.run_of(decision=0.0), self.BITS, self.VDD)
+        self.assertEqual(result["code_second"], 0b100111)
+
+    def test_falling_done_only_fails(self):
+        data = self.run_of()
+        data["cal_done"] = [(t, self.VDD - v) for t, v in data["cal_done"]]
+        with self.assertRaises(MeasureError):
+            measure.calibration(data, self.BITS, self.VDD)
+
+    def test_bit_order(self):
+        self.assertEqual(measure.code_of([1.8, 0, 0, 0, 0, 0], 1.8), 32)
+        self.assertEqual(measure.code_of([0, 0, 0, 0, 0, 1.8], 1.8), 1)
+
+    def test_level_between_rails_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.code_of([1.8, 0.9, 0], 1.8)
+
+    def test_missing_vector_fails(self):
+        data = self.run_of()
+        del data["cmp"]
+        with self.assertRaises(MeasureError):
+            measure.calibration(data, self.BITS, self.VDD)
+
+
+class Pulse(unittest.TestCase):
+    def pulse(self, height, start=5e-6, width=1e-9, edge=0.1e-9):
+        return [(0.0, 0.0), (start, 0.0), (start + edge, height), (start + edge + width, height),
+                (start + 2 * edge + width, 0.0), (start + 10e-9, 0.0)]
+
+    def test_inverting_gain(self):
+        gain = measure.pulse_gain_db(self.pulse(0.040), self.pulse(-0.060, start=5.0003e-6), 4.999e-6, 5.008e-6)
+        self.assertAlmostEqual(gain, 20 * math.log10(3.0), places=6)
+
+    def test_ports_swapped(self):
+        with self.assertRaises(MeasureError):
+            measure.pulse_gain_db(self.pulse(-0.060), self.pulse(0.040), 4.999e-6, 5.008e-6)
+
+    def test_non_inverted_output_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.pulse_gain_db(self.pulse(0.040), self.pulse(0.060), 4.999e-6, 5.008e-6)
+
+    def test_slow_tail_is_not_gain(self):
+        output = self.pulse(-0.060, start=5.0003e-6)[:-1] + [(5.0020e-6, -0.004), (5.0080e-6, -0.004)]
+        gain = measure.pulse_gain_db(self.pulse(0.040), output, 4.999e-6, 5.008e-6)
+        self.assertAlmostEqual(gain, 20 * math.log10(3.0), places=6)
+
+    def test_baseline_is_removed(self):
+        output = [(t, v + 0.5) for t, v in self.pulse(-0.060)]
+        gain = measure.pulse_gain_db(self.pulse(0.040), output, 4.999e-6, 5.008e-6)
+        self.assertAlmostEqual(gain, 20 * math.log10(3.0), places=6)
+
+    def test_ringing_averages_out(self):
+        output = self.pulse(-0.060, start=5.0003e-6)
+        ring = [(5.0007e-6, -0.060), (5.00075e-6, -0.090), (5.0008e-6, -0.060), (5.00085e-6, -0.030), (5.0009e-6, -0.060)]
+        output = sorted(output + ring)
+        gain = measure.pulse_gain_db(self.pulse(0.040), output, 4.999e-6, 5.008e-6)
+        self.assertAlmostEqual(gain, 20 * math.log10(3.0), places=6)
+        peak = measure.pulse_peak_db(self.pulse(0.040), output, 4.999e-6, 5.008e-6)
+        self.assertAlmostEqual(peak, 20 * math.log10(4.5), places=6)
+
+    def test_pulse_outside_window_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.pulse_gain_db(self.pulse(0.040), self.pulse(-0.060), 1e-6, 2e-6)
+
+
+class Power(unittest.TestCase):
+    def test_constant_power_on_uneven_steps(self):
+        times = [0.0, 1e-9, 1.5e-9, 4e-9, 10e-9]
+        voltage = [(t, 1.8) for t in times]
+        current = [(t, 0.010) for t in times]
+        self.assertAlmostEqual(measure.mean_power_mw(voltage, current, 0.0, 10e-9), 18.0, places=9)
+
+    def test_window_is_respected(self):
+        times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+        voltage = [(t, 1.8) for t in times]
+        current = list(zip(times, [1.0, 1.0, 0.01, 0.01, 0.01]))
+        self.assertAlmostEqual(measure.mean_power_mw(voltage, current, 2e-9, 4e-9), 18.0, places=9)
+
+    def test_backwards_current_fails(self):
+        times = [0.0, 1e-9]
+        with self.assertRaises(MeasureError):
+            measure.mean_power_mw([(t, 1.8) for t in times], [(t, -0.01) for t in times], 0.0, 1e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()

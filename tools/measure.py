@@ -1,0 +1,288 @@
+import cmath
+import math
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_wrdata(path, names):
+    """Vectors written by ngspice's wrdata, one (x, value) list a name.
+
+    Each vector fills an x column and a real column, and a complex one an
+    imaginary column too, so the width of a row tells which it is.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: rows of different widths")
+    if width == 2 * len(names):
+        step, complex_data = 2, False
+    elif width == 3 * len(names):
+        step, complex_data = 3, True
+    else:
+        raise MeasureError(f"{path}: {width} columns for {len(names)} vectors")
+    vectors = {}
+    for index, name in enumerate(names):
+        column = index * step
+        points = []
+        for row in rows:
+            value = complex(row[column + 1], row[column + 2]) if complex_data else row[column + 1]
+            points.append((row[column], value))
+        vectors[name] = points
+    return vectors
+
+
+def check_finite(points, name):
+    if not points:
+        raise MeasureError(f"{name} is empty")
+    for x, value in points:
+        if not (math.isfinite(abs(value)) and math.isfinite(x)):
+            raise MeasureError(f"{name} has a value that is not finite at {x:g}")
+
+
+# FIGURES
+
+def db(value):
+    magnitude = abs(value)
+    if magnitude <= 0.0:
+        raise MeasureError("zero magnitude has no dB value")
+    return 20.0 * math.log10(magnitude)
+
+
+def in_band(points, low, high):
+    """Magnitudes in dB from low to high, the band edges interpolated in log frequency."""
+    check_finite(points, "the sweep")
+    frequencies = [f for f, _ in points]
+    if frequencies != sorted(frequencies):
+        raise MeasureError("the sweep's frequencies are not in order")
+    if low >= high or frequencies[0] > low or frequencies[-1] < high:
+        raise MeasureError(f"the sweep {frequencies[0]:g} to {frequencies[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    values = [db_at(points, low)]
+    values += [db(value) for f, value in points if low < f < high]
+    values.append(db_at(points, high))
+    return values
+
+
+def db_at(points, frequency):
+    check_finite(points, "the sweep")
+    for (f1, v1), (f2, v2) in zip(points, points[1:]):
+        if f1 <= frequency <= f2:
+            if f2 == f1:
+                return db(v1)
+            share = math.log(frequency / f1) / math.log(f2 / f1)
+            return db(v1) + share * (db(v2) - db(v1))
+    if len(points) == 1 and points[0][0] == frequency:
+        return db(points[0][1])
+    raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
+
+
+def rollett(s11, s21, s12, s22):
+    """(K, |delta|) of one frequency point."""
+    delta = s11 * s22 - s12 * s21
+    product = abs(s12 * s21)
+    if product == 0.0:
+        return math.inf, abs(delta)
+    k = (1.0 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2.0 * product)
+    return k, abs(delta)
+
+
+def stability(s11, s21, s12, s22):
+    """Least K and greatest |delta| over a sweep, given as (f, S) lists."""
+    for name, points in (("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22)):
+        check_finite(points, name)
+    lengths = {len(s11), len(s21), len(s12), len(s22)}
+    if len(lengths) != 1:
+        raise MeasureError("the four S-parameter sweeps differ in length")
+    k_min, delta_max = math.inf, 0.0
+    for (f, a), (_, b), (_, c), (_, d) in zip(s11, s21, s12, s22):
+        k, delta = rollett(a, b, c, d)
+        k_min, delta_max = min(k_min, k), max(delta_max, delta)
+    return k_min, delta_max
+
+
+def noise_figure_db(input_noise, source_ohms, temperature=T0):
+    """NF from the input-referred noise density (V/rtHz) of a noiseless source resistance."""
+    if not (math.isfinite(input_noise) and input_noise > 0.0):
+        raise MeasureError(f"input noise {input_noise!r} is not a positive number")
+    if source_ohms <= 0.0:
+        raise MeasureError("the source resistance must be positive")
+    factor = 1.0 + input_noise ** 2 / (4.0 * BOLTZMANN * temperature * source_ohms)
+    return 10.0 * math.log10(factor)
+
+
+def two_port(s11, s21, s12, s22, low=0.1e9, high=1.5e9, mid=0.8e9):
+    """The rf figures, by the names that the bench prints."""
+    gain = in_band(s21, low, high)
+    k_min, delta_max = stability(s11, s21, s12, s22)
+    return {
+        "s21_min_db": min(gain),
+        "s21_max_db": max(gain),
+        "flat_db": max(gain) - min(gain),
+        "s11_max_db": max(in_band(s11, low, high)),
+        "s22_max_db": max(in_band(s22, low, high)),
+        "s21_mid_db": db_at(s21, mid),
+        "k_min": k_min,
+        "delta_max": delta_max,
+    }
+
+
+# WAVEFORMS
+
+def code_of(levels, vdd):
+    """Integer from logic voltages, most significant first.
+
+    A level between 20% and 80% of the supply is a fault, not a guess.
+    """
+    if not levels:
+        raise MeasureError("no bits")
+    value = 0
+    for level in levels:
+        if not math.isfinite(level):
+            raise MeasureError("a logic level is not finite")
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"a logic level of {level:.3f} V is neither 0 nor 1")
+        value = 2 * value + (level > vdd / 2)
+    return value
+
+
+def crossing(points, level, after=0.0):
+    """First time after the given one at which the waveform rises through level."""
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        if t2 > after and v1 < level <= v2:
+            time = t1 + (level - v1) * (t2 - t1) / (v2 - v1)
+            if time > after:
+                return time
+    return None
+
+
+def value_at(points, time):
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        if t1 <= time <= t2:
+            return v1 if t2 == t1 else v1 + (time - t1) * (v2 - v1) / (t2 - t1)
+    raise MeasureError(f"{time:g} s lies outside the run")
+
+
+def calibration(data, bits, vdd):
+    """Held code, both searches' codes, fault and cycle count of one calibration.
+
+    The second search's code never shows on the pins, because the finish cycle
+    puts up the mean at once. It is the last trial less the comparator's last
+    decision, read just before cal_done rises.
+    """
+    half = vdd / 2
+    for name in ("clk", "rst_n", "cal_done", "cal_fault", "swap", "cmp", *bits):
+        if name not in data:
+            raise MeasureError(f"the run has no {name}")
+        check_finite(data[name], name)
+    release = crossing(data["rst_n"], half)
+    if release is None:
+        raise MeasureError("rst_n never rose")
+    done = crossing(data["cal_done"], half, release)
+    if done is None:
+        raise MeasureError("cal_done never rose")
+    swapped = crossing(data["swap"], half, release)
+    if swapped is None or swapped > done:
+        raise MeasureError("swap never rose during the calibration")
+    cycles, start = 0, release
+    while (edge := crossing(data["clk"], half, start)) is not None and edge < done:
+        cycles, start = cycles + 1, edge
+    end = min(data[name][-1][0] for name in ("clk", "cal_fault", *bits))
+    before = 10e-9
+
+    def code(time):
+        return code_of([value_at(data[bit], time) for bit in bits], vdd)
+
+    def level(name, time):
+        return code_of([value_at(data[name], time)], vdd)
+
+    return {
+        "code": code(end),
+        "code_first": code(swapped - before),
+        "code_second": code(done - before) - level("cmp", done - before),
+        "cal_fault": level("cal_fault", end),
+        "cal_cycles": cycles,
+        "done_s": done,
+    }
+
+
+def _plateau(points, base, sign, start, stop):
+    """Mean of a pulse over the middle half of its span at half height."""
+    inside = [(t, sign * (v - base)) for t, v in points if start <= t <= stop]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two time steps in the pulse window")
+    peak = max(v for _, v in inside)
+    if peak <= 0.0:
+        raise MeasureError("no pulse of the expected sign in the window")
+    above = [t for t, v in inside if v >= peak / 2]
+    first, last = above[0], above[-1]
+    low, high = first + (last - first) / 4, last - (last - first) / 4
+    if high <= low:
+        raise MeasureError("the pulse is too short to have a plateau")
+    middle = [(low, value_at(inside, low))] + [(t, v) for t, v in inside if low < t < high] + [(high, value_at(inside, high))]
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(middle, middle[1:]))
+    return area / (high - low)
+
+
+def pulse_gain_db(source, output, start, stop):
+    """Output plateau over incident plateau, in dB.
+
+    The incident wave is half the open-circuit source. Each plateau is the
+    mean over the middle half of the pulse at half height, so neither ringing
+    above the band nor the slow tail of the DC blocks counts as gain. The
+    amplifier inverts, so the output is read as a negative pulse.
+    """
+    check_finite(source, "the source")
+    check_finite(output, "the output")
+    if not start < stop:
+        raise MeasureError("the pulse window is empty")
+    incident = _plateau(source, value_at(source, start), 1.0, start, stop) / 2
+    response = _plateau(output, value_at(output, start), -1.0, start, stop)
+    return db(response / incident)
+
+
+def pulse_peak_db(source, output, start, stop):
+    """Peak output over peak incident wave, in dB, ringing included."""
+    source_base, output_base = value_at(source, start), value_at(output, start)
+    incident = max((abs(v - source_base) / 2 for t, v in source if start <= t <= stop), default=0.0)
+    response = max((abs(v - output_base) for t, v in output if start <= t <= stop), default=0.0)
+    if incident <= 0.0 or response <= 0.0:
+        raise MeasureError("no pulse in the window")
+    return db(response / incident)
+
+
+def mean_power_mw(voltage, current, start, stop):
+    """Mean of v*i over the window (trapezoids on the simulator's own steps), in mW."""
+    check_finite(voltage, "the supply voltage")
+    check_finite(current, "the supply current")
+    if not start < stop:
+        raise MeasureError("the power window is empty")
+    if [t for t, _ in voltage] != [t for t, _ in current]:
+        raise MeasureError("voltage and current have different time steps")
+    inside = [(t, v * i) for (t, v), (_, i) in zip(voltage, current) if start <= t <= stop]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two time steps in the power window")
+    energy = sum((t2 - t1) * (p1 + p2) / 2 for (t1, p1), (t2, p2) in zip(inside, inside[1:]))
+    power = 1000.0 * energy / (inside[-1][0] - inside[0][0])
+    if power <= 0.0:
+        raise MeasureError(f"the supply delivers {power:.3g} mW; is the sense source reversed?")
+    return power

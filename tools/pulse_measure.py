@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+NAMES = ["clk", "rst_n", "cal_done", "cal_fault", "code5", "code4", "code3", "code2", "code1", "code0",
+         "swap", "cmp", "vg_cal", "vg_line", "source", "rf_out", "vdd", "supply_current"]
+BITS = NAMES[4:10]
+PULSE = (8499e-9, 8508e-9)     # source edge at 8500 ns
+IDLE = (8000e-9, 8490e-9)      # after cal_done and vg_line settling
+
+
+def figures(path, vdd):
+    data = measure.read_wrdata(path, NAMES)
+    result = measure.calibration(data, BITS, vdd)
+    if result.pop("done_s") > IDLE[0]:
+        raise MeasureError("the calibration ended inside the idle window")
+    result["pulse_gain_db"] = measure.pulse_gain_db(data["source"], data["rf_out"], *PULSE)
+    result["pulse_peak_db"] = measure.pulse_peak_db(data["source"], data["rf_out"], *PULSE)
+    result["power_mw"] = measure.mean_power_mw(data["vdd"], data["supply_current"], *IDLE)
+    return result
+
+
+def main():
+    try:
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        sys.exit(f"pulse: {error.args[0]} is not set; signoff runs this script after the pulse deck")
+    try:
+        for name, value in figures(folder / "pulse.dat", vdd).items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    except MeasureError as error:
+        sys.exit(f"pulse: {error}")
+
+
+if __name__ == "__main__":
+    main()

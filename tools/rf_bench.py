@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ["cuadamp_passives", "cuadamp_lines", "cuadamp_core", "cuadamp", "cuadamp_logic"]
+BITS = [f"code{bit}" for bit in range(5, -1, -1)]
+CLOCK_NS = 100.0
+RELEASE_NS = 130.0
+STOP_NS = 5100.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "vdd")}
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
+
+
+def project_spice(folder):
+    """The project's SPICE above the leaves, with d_cosim's files linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the file is reached by a
+    short relative link.
+    """
+    text = []
+    for name in SPICE:
+        path = ROOT / "spice" / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+        text.append(path.read_text())
+
+    def link(match):
+        target = ROOT / match[1]
+        if not target.is_file():
+            raise BenchError(f"missing {target}; run make rtl")
+        place = Path(folder) / target.name
+        if place.is_symlink() or place.exists():
+            place.unlink()
+        place.symlink_to(target)
+        return f'"./{target.name}"'
+
+    return re.sub(r'"\$ROOT/([^"]+)"', link, "\n".join(text))
+
+
+def run(folder, name, body):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(body)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out on {deck}") from None
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = re.findall(r"(?im)^(?:error|.*\bfatal\b|.*simulation\(s\) aborted|.*timestep too small).*$", done.stdout + done.stderr)
+    if done.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {deck}: {(failed or ['exit status %d' % done.returncode])[0]}")
+    return done.stdout
+
+
+def preamble(env, folder, title):
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        project_spice(folder),
+    ])
+
+
+# CALIBRATION
+
+def reset_deck(env, folder):
+    return preamble(env, folder, "cuadamp rf bench, operating point at the reset code") + held_circuit(32, swap=0) + """
+rsource rf_in 0 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+op
+print v(xdut.vg_line) v(xdut.vg_cal)
+.endc
+.end
+"""
+
+
+def calibration_deck(env, folder, start):
+    return preamble(env, folder, "cuadamp rf bench, calibration from the reset code") + f"""
+* supply through the package
+vsupply supply 0 dc {{vdd}}
+rpackage supply supply_l 0.1
+lpackage supply_l vdd 1n
+
+* reference, resistor and clock
+iref iref 0 dc 20u
+rref iref 0 100meg
+rext rext 0 1k
+cext rext 0 2p
+vclock clock_source 0 pulse(0 {{vdd}} 50n 2n 2n 48n 100n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 2}n {{vdd}})
+rreset reset_source rst_n 1k
+
+* ports idle
+rsource rf_in 0 50
+rload rf_out 0 50
+
+xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault {' '.join(BITS)} cuadamp
+
+* d_cosim holds the calibrator's outputs low until the first clock edge, which
+* leaves vg_line floating in the operating point. It starts where the reset code
+* puts it, and vg_cal follows its 10 pF within nanoseconds.
+.ic v(xdut.xanalog.vg_line)={start[0]:.6f} v(xdut.xanalog.vg_cal)={start[1]:.6f}
+cdone cal_done 0 5f
+cfault cal_fault 0 5f
+{chr(10).join(f'c{bit} {bit} 0 5f' for bit in BITS)}
+
+.control
+set num_threads=1
+save clk rst_n cal_done cal_fault {' '.join(BITS)} xdut.swap xdut.cmp rext xdut.xanalog.vth
+tran 1n {STOP_NS}n 0 0.5n
+wrdata calibration.dat clk rst_n cal_done cal_fault {' '.join(BITS)} xdut.swap xdut.cmp rext
+.endc
+.end
+"""
+
+
+def calibration(env, folder):
+    text = run(folder, "reset", reset_deck(env, folder))
+    start = number(text, "v(xdut.vg_line)"), number(text, "v(xdut.vg_cal)")
+    run(folder, "calibration", calibration_deck(env, folder, start))
+    names = ["clk", "rst_n", "cal_done", "cal_fault", *BITS, "swap", "cmp", "rext"]
+    data = measure.read_wrdata(Path(folder) / "calibration.dat", names)
+    figures = measure.calibration(data, BITS, float(env["vdd"]))
+    del figures["done_s"]
+    return figures, data["rext"][-1][1]
+
+
+# S-PARAMETERS AND NOISE AT THE HELD CODE
+
+def ties(code, swap):
+    """Kit tie cells holding a code with hold closed and the strobe low."""
+    levels = dict(zip(BITS, (f"{code:06b}"))) | {"hold": "1", "hold_b": "0", "swap": str(swap), "swap_b": str(1 - swap), "strobe": "0"}
+    lines = []
+    for name, bit in levels.items():
+        high, low = (name, f"{name}_unused") if bit == "1" else (f"{name}_unused", name)
+        lines.append(f"xtie_{name} 0 0 vdd vdd {high} {low} sky130_fd_sc_hd__conb_1")
+    return "\n".join(lines)
+
+
+def held_circuit(code, swap=1):
+    return f"""
+vsupply supply 0 dc {{vdd}}
+rpackage supply supply_l 0.1
+lpackage supply_l vdd 1n
+iref iref 0 dc 20u
+rref iref 0 100meg
+rext rext 0 1k
+cext rext 0 2p
+xdut rf_in rf_out vdd 0 iref rext {' '.join(BITS)} swap swap_b hold hold_b strobe cmp cuadamp_analog
+{ties(code, swap)}
+xcmp_load cmp 0 0 vdd vdd cmp_buffered sky130_fd_sc_hd__buf_2
+"""
+
+
+def sparameter_deck(env, folder, code):
+    return preamble(env, folder, "cuadamp rf bench, S-parameters at the held code") + held_circuit(code) + """
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+op
+print v(rext)
+sp dec 100 10meg 10g
+wrdata sparameters.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
+"""
+
+
+def noise_deck(env, folder, code):
+    return preamble(env, folder, "cuadamp rf bench, noise at the held code") + held_circuit(code) + """
+* noiseless source and load, so only the amplifier's own noise counts
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50 noisy=0
+rload rf_out 0 50 noisy=0
+
+.control
+set num_threads=1
+noise v(rf_out) vsource lin 1 1g 1g
+print inoise_spectrum
+.endc
+.end
+"""
+
+
+def number(text, name):
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise MeasureError(f"ngspice printed {name} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is not a number") from None
+
+
+def main():
+    env = environment()
+    folder = env["dir"]
+    codes, held_rext = calibration(env, folder)
+    for name, value in codes.items():
+        print(f"{name} = {value}")
+
+    # The tied circuit must be the calibrated one, mismatch draw included, so
+    # the rext pin must read the same in both runs.
+    text = run(folder, "sparameters", sparameter_deck(env, folder, codes["code"]))
+    sense = number(text, "v(rext)")
+    if abs(sense - held_rext) > 2e-3:
+        raise BenchError(f"V(rext) is {1000 * sense:.2f} mV with the code tied and {1000 * held_rext:.2f} mV after calibration")
+    names = ["s11", "s21", "s12", "s22"]
+    data = measure.read_wrdata(Path(folder) / "sparameters.dat", names)
+    figures = measure.two_port(*(data[name] for name in names))
+
+    text = run(folder, "noise", noise_deck(env, folder, codes["code"]))
+    figures["nf_1g_db"] = measure.noise_figure_db(number(text, "inoise_spectrum"), 50.0)
+    figures["sense_mv"] = 1000.0 * sense
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"rf bench: {error}", file=sys.stderr)
+        sys.exit(1)

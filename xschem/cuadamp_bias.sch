@@ -1,0 +1,295 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} -300 40 0 0 {name=p2 lab=vbp}
+C {devices/opin.sym} -300 80 0 0 {name=p3 lab=step_p}
+C {devices/opin.sym} -300 120 0 0 {name=p4 lab=step_n}
+C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vg_cal}
+C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vth}
+C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+T {MIRRORS} 0 -80 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREF
+W=40
+L=1
+nf=20
+mult=1
+ad=5.8
+pd=45.8
+as=6.38
+ps=50.38
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=lD_16_x lab=iref}
+C {devices/lab_pin.sym} -20 0 2 0 {name=lG_17_x lab=iref}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=lS_18_x lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=lB_19_x lab=vdd}
+T {IREF diode, 20 fingers, unit 2 x 1 um finger per 1 uA} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RBP
+L=2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 -30 0 0 {name=lP_22_x lab=iref}
+C {devices/lab_pin.sym} 360 30 0 0 {name=lM_23_x lab=vbp}
+C {devices/lab_pin.sym} 340 0 2 0 {name=lB_24_x lab=vss}
+T {isolates the DAC gate load from the diode} 320 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MSP
+W=20
+L=1
+nf=10
+mult=1
+ad=2.9
+pd=22.9
+as=3.48
+ps=27.48
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 740 30 0 0 {name=lD_27_x lab=step_p}
+C {devices/lab_pin.sym} 700 0 2 0 {name=lG_28_x lab=iref}
+C {devices/lab_pin.sym} 740 -30 0 0 {name=lS_29_x lab=vdd}
+C {devices/lab_pin.sym} 740 0 0 0 {name=lB_30_x lab=vdd}
+T {I_S = IREF/2, 10 fingers} 680 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MSN
+W=20
+L=1
+nf=10
+mult=1
+ad=2.9
+pd=22.9
+as=3.48
+ps=27.48
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=lD_33_x lab=sink_gate}
+C {devices/lab_pin.sym} 1060 0 2 0 {name=lG_34_x lab=iref}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=lS_35_x lab=vdd}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=lB_36_x lab=vdd}
+T {feeds the I_S sink diode, 10 fingers} 1040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MND
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -30 0 0 {name=lD_39_x lab=sink_gate}
+C {devices/lab_pin.sym} 1420 0 2 0 {name=lG_40_x lab=sink_gate}
+C {devices/lab_pin.sym} 1460 30 0 0 {name=lS_41_x lab=vss}
+C {devices/lab_pin.sym} 1460 0 0 0 {name=lB_42_x lab=vss}
+T {long L for the I_S sink ratio} 1400 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNS
+W=4
+L=2
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=lD_45_x lab=step_n}
+C {devices/lab_pin.sym} 1780 0 2 0 {name=lG_46_x lab=sink_gate}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=lS_47_x lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=lB_48_x lab=vss}
+T {matched to MND} 1760 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MTH
+W=40
+L=1
+nf=20
+mult=1
+ad=5.8
+pd=45.8
+as=6.38
+ps=50.38
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 0 {name=lD_51_x lab=th_mid}
+C {devices/lab_pin.sym} -20 260 2 0 {name=lG_52_x lab=iref}
+C {devices/lab_pin.sym} 20 230 0 0 {name=lS_53_x lab=vdd}
+C {devices/lab_pin.sym} 20 260 0 0 {name=lB_54_x lab=vdd}
+T {I_TH = IREF, 20 fingers} -40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=MTK
+W=10
+L=0.15
+nf=2
+mult=1
+ad=1.45
+pd=10.58
+as=2.9
+ps=21.16
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 380 290 0 0 {name=lD_57_x lab=vth}
+C {devices/lab_pin.sym} 340 260 2 0 {name=lG_58_x lab=vss}
+C {devices/lab_pin.sym} 380 230 0 0 {name=lS_59_x lab=th_mid}
+C {devices/lab_pin.sym} 380 260 0 0 {name=lB_60_x lab=vdd}
+T {grounded-gate cascode, MTH Vsd near that of MSP} 320 310 0 0 0.2 0.2 {}
+T {STEP AND THRESHOLD RESISTORS} 0 640 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 720 0 0 {name=RPA
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 690 0 0 {name=lP_64_x lab=step_p}
+C {devices/lab_pin.sym} 0 750 0 0 {name=lM_65_x lab=half_p}
+C {devices/lab_pin.sym} -20 720 2 0 {name=lB_66_x lab=vss}
+T {R_HALF = 2 units of 1.5 kohm} -40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 360 720 0 0 {name=RPB
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 690 0 0 {name=lP_69_x lab=half_p}
+C {devices/lab_pin.sym} 360 750 0 0 {name=lM_70_x lab=vg_cal}
+C {devices/lab_pin.sym} 340 720 2 0 {name=lB_71_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 720 0 0 {name=RNA
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 690 0 0 {name=lP_73_x lab=vg_cal}
+C {devices/lab_pin.sym} 720 750 0 0 {name=lM_74_x lab=half_n}
+C {devices/lab_pin.sym} 700 720 2 0 {name=lB_75_x lab=vss}
+T {R_HALF = 2 units of 1.5 kohm} 680 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1080 720 0 0 {name=RNB
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1080 690 0 0 {name=lP_78_x lab=half_n}
+C {devices/lab_pin.sym} 1080 750 0 0 {name=lM_79_x lab=step_n}
+C {devices/lab_pin.sym} 1060 720 2 0 {name=lB_80_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 720 0 0 {name=RT0
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1440 690 0 0 {name=lP_82_x lab=vth}
+C {devices/lab_pin.sym} 1440 750 0 0 {name=lM_83_x lab=th1}
+C {devices/lab_pin.sym} 1420 720 2 0 {name=lB_84_x lab=vss}
+T {R_TH = 8 units plus trim} 1400 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1800 720 0 0 {name=RT1
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 690 0 0 {name=lP_87_x lab=th1}
+C {devices/lab_pin.sym} 1800 750 0 0 {name=lM_88_x lab=th2}
+C {devices/lab_pin.sym} 1780 720 2 0 {name=lB_89_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 980 0 0 {name=RT2
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 950 0 0 {name=lP_91_x lab=th2}
+C {devices/lab_pin.sym} 0 1010 0 0 {name=lM_92_x lab=th3}
+C {devices/lab_pin.sym} -20 980 2 0 {name=lB_93_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 360 980 0 0 {name=RT3
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 950 0 0 {name=lP_95_x lab=th3}
+C {devices/lab_pin.sym} 360 1010 0 0 {name=lM_96_x lab=th4}
+C {devices/lab_pin.sym} 340 980 2 0 {name=lB_97_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 980 0 0 {name=RT4
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 950 0 0 {name=lP_99_x lab=th4}
+C {devices/lab_pin.sym} 720 1010 0 0 {name=lM_100_x lab=th5}
+C {devices/lab_pin.sym} 700 980 2 0 {name=lB_101_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1080 980 0 0 {name=RT5
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1080 950 0 0 {name=lP_103_x lab=th5}
+C {devices/lab_pin.sym} 1080 1010 0 0 {name=lM_104_x lab=th6}
+C {devices/lab_pin.sym} 1060 980 2 0 {name=lB_105_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 980 0 0 {name=RT6
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1440 950 0 0 {name=lP_107_x lab=th6}
+C {devices/lab_pin.sym} 1440 1010 0 0 {name=lM_108_x lab=th7}
+C {devices/lab_pin.sym} 1420 980 2 0 {name=lB_109_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1800 980 0 0 {name=RT7
+L=2.07
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 950 0 0 {name=lP_111_x lab=th7}
+C {devices/lab_pin.sym} 1800 1010 0 0 {name=lM_112_x lab=th8}
+C {devices/lab_pin.sym} 1780 980 2 0 {name=lB_113_x lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1240 0 0 {name=RT8
+L=1.22
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1210 0 0 {name=lP_115_x lab=th8}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=lM_116_x lab=vss}
+C {devices/lab_pin.sym} -20 1240 2 0 {name=lB_117_x lab=vss}
+T {1.1 kohm trim} -40 1290 0 0 0.2 0.2 {}
+T {WIRE LOAD} 0 1620 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 1700 0 0 {name=C1
+m=1
+value=20f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 0 1670 0 0 {name=lp_121_x lab=iref}
+C {devices/lab_pin.sym} 0 1730 0 0 {name=lm_122_x lab=vss}
+C {devices/capa.sym} 360 1700 0 0 {name=C2
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 360 1670 0 0 {name=lp_124_x lab=vth}
+C {devices/lab_pin.sym} 360 1730 0 0 {name=lm_125_x lab=vss}
+C {devices/capa.sym} 720 1700 0 0 {name=C3
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 720 1670 0 0 {name=lp_127_x lab=step_p}
+C {devices/lab_pin.sym} 720 1730 0 0 {name=lm_128_x lab=vss}
+C {devices/capa.sym} 1080 1700 0 0 {name=C4
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1080 1670 0 0 {name=lp_130_x lab=step_n}
+C {devices/lab_pin.sym} 1080 1730 0 0 {name=lm_131_x lab=vss}
+C {devices/capa.sym} 1440 1700 0 0 {name=C5
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1440 1670 0 0 {name=lp_133_x lab=sink_gate}
+C {devices/lab_pin.sym} 1440 1730 0 0 {name=lm_134_x lab=vss}
