@@ -100,14 +100,16 @@ The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed of
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the CI log (`make test` prints them), which bound core time from above. The budget is 1 core-minute an `rf` run and 2 a `pulse` run.
+Each ngspice run has one thread. The times are wall times of each run in the CI log of 2026-12-22 (`make test` prints them), which bound core time from above. The budget is 1 core-minute an `rf` run and 2 a `pulse` run.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 44 s | 8.6 min |
-| pulse | 3 | 66 s | 3.1 min |
-| comparator | 3 | 3.3 s | 0.15 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 53 s | 10.4 min |
+| pulse | 3 | 79 s | 3.7 min |
+| comparator | 3 | 4.0 s | 0.19 min |
 | cell | 1 | 0.2 s | 0.00 min |
+
+The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2 min 12 s of wall time and 14.0 core-minutes of user time on an 8-core machine, which would be about 7 minutes on 2 cores (an estimate, not run).
 
 ## Layout of the sources
 
