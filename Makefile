@@ -50,5 +50,29 @@ test: all check
 	python3 tools/bench_times.py build/signoff/cuadamp || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# CROSSINGS AND MISMATCH
+# Neither runs in CI. signoff sim empties its --out folder, so the logs and
+# tables are written beside it. It also exits 1 on a missed row, which is a
+# result here, so the scripts check that every run is there instead.
+CROSSINGS := ss_cold_typ_rc,ff_hot_low_vdd,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+CROSSING_JOBS ?= 4
+MC_SAMPLES ?= 100
+MC_JOBS ?= 6
+MC_DIR ?= build/mc
+
+.PHONY: crossings mc
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in cell comparator rf pulse; do \
+	  signoff sim crossings/cuadamp_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    -j $(CROSSING_JOBS) --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
+	done
+	$(PYTHON) tools/crossings_table.py crossings/cuadamp_crossings.toml build/crossings
+
+mc: all
+	-signoff sim signoff/cuadamp.toml rf --corner tt --samples $(MC_SAMPLES) --seed 1 -j $(MC_JOBS) --out $(MC_DIR)/rf
+	$(PYTHON) tools/mc_summary.py $(MC_DIR)/rf $(MC_DIR)/summary.md --samples $(MC_SAMPLES)
+
 clean:
 	rm -rf build

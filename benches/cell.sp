@@ -4,7 +4,7 @@ cuadamp_cell bench: bias for 35 mS, then line tap capacitance
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Vcas vcas 0 {vdd*2/3}
+Vcas vcas 0 {vdd*0.7}
 Vbias bias 0 dc 0.8
 * The bias node is held at AC ground so that the gate feed resistors are pure conductances
 * and add nothing to the measured capacitance.

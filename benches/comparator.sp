@@ -1,7 +1,5 @@
 cuadamp comparator offset and kickback
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
 * SUPPLY
 Vdd vdd 0 {vdd}
 

@@ -52,3 +52,8 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - serious
      - Once the core is drawn, the rf bench's S-parameter runs take the core extracted in the same CI run (``parasitics = "c"`` on its cells), and noise stays on the schematic. Each figure says which netlist made it.
      - Not built yet: the drawn core and this rule stand in ``signoff/pending``.
+   * - 9
+     - The planned circuit fault that shorts a cell's cascode gate damping resistor is not caught. With ``vcas`` fed from a pure MIM, K stays near 11 with the resistor shorted, so no row fails.
+     - moderate
+     - The fault is replaced by one in the comparator (``comparator_reset_width``). Its reset device on ``node_p`` is drawn 2 um wide where the other three are 1 um, which unbalances the two integration nodes and moves the offset. The damping short waits for a modelled ``vcas`` route, as the design notes describe.
+     - ``signoff run --only faults``, where the ``comparator`` bench reads an offset from -2.75 mV (ss_cold) to -5.25 mV (ff_hot) with the fault and fails ``comparator_offset``.

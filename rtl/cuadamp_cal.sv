@@ -15,21 +15,25 @@ module cuadamp_cal (
 );
 
     localparam logic [5:0] MIDSCALE = 6'd32;
+    localparam logic [5:0] PRESET   = 6'd26;   // near the held code at every corner
     localparam logic [5:0] TOP_BIT  = 6'b100000;
+    localparam logic [2:0] SETTLE   = 3'd4;    // cycles for vg_line after hold closes
 
     typedef enum logic [2:0] {
         IDLE,
-        OPEN,
         ARM,
         TRIAL,
         STROBE,
         REPORT,
+        SETTLING,
         DONE
     } state_t;
 
     state_t     state;
     logic [5:0] trial_bit;     // one-hot bit under test
     logic [5:0] first_code;    // result of the search with swap low
+    logic [2:0] wait_count;
+    logic       fault_seen;
 
     // DECISION ON THE STROBED BIT
     logic [5:0] decided;
@@ -48,7 +52,9 @@ module cuadamp_cal (
             state      <= IDLE;
             trial_bit  <= TOP_BIT;
             first_code <= MIDSCALE;
-            code       <= MIDSCALE;
+            wait_count <= 3'd0;
+            fault_seen <= 1'b0;
+            code       <= PRESET;
             swap       <= 1'b0;
             hold       <= 1'b1;
             strobe     <= 1'b0;
@@ -57,11 +63,7 @@ module cuadamp_cal (
         end else begin
             case (state)
                 IDLE: begin
-                    hold  <= 1'b0;
-                    state <= OPEN;
-                end
-
-                OPEN: begin
+                    hold      <= 1'b0;
                     code      <= MIDSCALE;
                     trial_bit <= TOP_BIT;
                     state     <= ARM;
@@ -87,10 +89,21 @@ module cuadamp_cal (
                         first_code <= decided;
                         state      <= REPORT;
                     end else begin
-                        code      <= code_sum[6:1];
-                        hold      <= 1'b1;
+                        code       <= code_sum[6:1];
+                        hold       <= 1'b1;
+                        fault_seen <= first_at_rail || second_at_rail;
+                        wait_count <= 3'd0;
+                        state      <= SETTLING;
+                    end
+                end
+
+                // the cells' gate node carries the line and the input DC
+                // block, so cal_done waits for it after the hold switch closes
+                SETTLING: begin
+                    wait_count <= wait_count + 3'd1;
+                    if (wait_count == SETTLE - 3'd1) begin
                         cal_done  <= 1'b1;
-                        cal_fault <= first_at_rail || second_at_rail;
+                        cal_fault <= fault_seen;
                         state     <= DONE;
                     end
                 end

@@ -16,10 +16,19 @@ xrf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b 
 xsense drain_a drain_b swap swap_b rext vdd vss cuadamp_sense
 xcomparator rext vth strobe cmp vdd vss cuadamp_comparator
 
-* cascode gate divider, 2/3 vdd, about 28 uA
-xrcas_top vdd vcas vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
-xrcas_bot1 vcas vcas_mid vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
-xrcas_bot2 vcas_mid vss vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+* cascode gate divider, 0.7 vdd, about 25 uA
+* At ss, 85 C and 1.71 V a 2/3 divider left the common-source devices so little
+* Vds that their gm peaked near the loop's target, and the search ran to code 63.
+xrcas_top1 vdd vcas_t1 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_top2 vcas_t1 vcas_t2 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_top3 vcas_t2 vcas vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot1 vcas vcas_b1 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot2 vcas_b1 vcas_b2 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot3 vcas_b2 vcas_b3 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot4 vcas_b3 vcas_b4 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot5 vcas_b4 vcas_b5 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot6 vcas_b5 vcas_b6 vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
+xrcas_bot7 vcas_b6 vss vss sky130_fd_pr__res_high_po_0p35 L=6 mult=1 m=1
 
 * decoupling
 * vg_cal 10 pF, vth 10 pF, rext 10 pF, vcas 20 pF, vdd 200 pF

@@ -19,7 +19,7 @@ Cshunt a b 50f
 
 * PORT DC BLOCK
 .subckt cuadamp_dcblock a b
-Cblock a x 1n
+Cblock a x 470p
 Rblock x y 0.1
 Lblock y b 0.1n
 .ends cuadamp_dcblock

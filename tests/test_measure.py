@@ -162,36 +162,50 @@ class Calibration(unittest.TestCase):
     BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 
     def run_of(self, first=37, trial=0b100111, decision=1.8, held_code=38):
-        """Release at 130 ns, edges every 100 ns from 50 ns, swap after edge 15, done after edge 28."""
+        """Release at 130 ns, edges every 100 ns from 50 ns, swap after edge 15, mean after edge 28, done after edge 31."""
         stop = 4e-6
-        release, swap, done = 130e-9, 15 * 100e-9 + 50e-9 + 1e-9, 28 * 100e-9 + 50e-9 + 1e-9
+        release, swap = 130e-9, 15 * 100e-9 + 50e-9 + 1e-9
+        mean, done = 28 * 100e-9 + 50e-9 + 1e-9, 31 * 100e-9 + 50e-9 + 1e-9
         data = {"clk": square(100e-9, 0, stop, self.VDD, first=50e-9), "rst_n": step(release, self.VDD),
                 "cal_done": step(done, self.VDD), "cal_fault": held(0.0), "swap": step(swap, self.VDD),
-                "cmp": held(decision)}
+                "cmp": [(0.0, decision), (mean, decision), (mean + 1e-9, self.VDD - decision), (stop, self.VDD - decision)]}
         for index, name in enumerate(self.BITS):
             weight = 1 << (5 - index)
             bit = lambda code: self.VDD * bool(code & weight)  # noqa: E731
             data[name] = [(0.0, bit(32)), (swap - 50e-9, bit(first)), (swap, bit(first)),
-                          (swap + 1e-9, bit(trial)), (done, bit(trial)), (done + 1e-9, bit(held_code)), (stop, bit(held_code))]
+                          (swap + 1e-9, bit(trial)), (mean, bit(trial)), (mean + 1e-9, bit(held_code)), (stop, bit(held_code))]
         return data
 
     def test_known_run(self):
-        result = measure.calibration(self.run_of(), self.BITS, self.VDD)
-        self.assertEqual(result["cal_cycles"], 28)
+        result = measure.calibration(self.run_of(), self.BITS, self.VDD, 3)
+        self.assertEqual(result["cal_cycles"], 31)
         self.assertEqual(result["code"], 38)
         self.assertEqual(result["code_first"], 37)
         self.assertEqual(result["code_second"], 0b100110)
+        self.assertEqual(result["code_split"], 0b100110 - 37)
         self.assertEqual(result["cal_fault"], 0)
 
     def test_last_decision_low_keeps_the_bit(self):
-        result = measure.calibration(self.run_of(decision=0.0), self.BITS, self.VDD)
+        result = measure.calibration(self.run_of(decision=0.0), self.BITS, self.VDD, 3)
         self.assertEqual(result["code_second"], 0b100111)
+
+    def test_split_keeps_its_sign(self):
+        result = measure.calibration(self.run_of(first=20), self.BITS, self.VDD, 3)
+        self.assertEqual(result["code_split"], 0b100110 - 20)
+        result = measure.calibration(self.run_of(first=50), self.BITS, self.VDD, 3)
+        self.assertEqual(result["code_split"], 0b100110 - 50)
+
+    def test_wrong_wait_reads_the_mean(self):
+        result = measure.calibration(self.run_of(held_code=41), self.BITS, self.VDD, 3)
+        self.assertEqual(result["code_second"], 0b100110)
+        result = measure.calibration(self.run_of(held_code=41), self.BITS, self.VDD, 0)
+        self.assertEqual(result["code_second"], 41)
 
     def test_falling_done_only_fails(self):
         data = self.run_of()
         data["cal_done"] = [(t, self.VDD - v) for t, v in data["cal_done"]]
         with self.assertRaises(MeasureError):
-            measure.calibration(data, self.BITS, self.VDD)
+            measure.calibration(data, self.BITS, self.VDD, 3)
 
     def test_bit_order(self):
         self.assertEqual(measure.code_of([1.8, 0, 0, 0, 0, 0], 1.8), 32)
@@ -205,7 +219,48 @@ class Calibration(unittest.TestCase):
         data = self.run_of()
         del data["cmp"]
         with self.assertRaises(MeasureError):
-            measure.calibration(data, self.BITS, self.VDD)
+            measure.calibration(data, self.BITS, self.VDD, 3)
+
+
+class Settling(unittest.TestCase):
+    TAU = 50e-9
+
+    def exponential(self, start, step, stop=2e-6, points=2000):
+        return [(k * stop / points, step * math.exp(-k * stop / points / self.TAU) if k * stop / points >= start else step)
+                for k in range(points + 1)]
+
+    def test_known_exponential(self):
+        # 20 mV decaying with 50 ns reaches 1 mV after 50 ns * ln(20)
+        line = [(t, 0.8 - v) for t, v in self.exponential(0.0, 0.02)]
+        settle, error = measure.settling(line, 0.0, 1.9e-6, 1e-3)
+        self.assertAlmostEqual(settle, self.TAU * math.log(20), delta=2e-9)
+        self.assertAlmostEqual(error, -0.02, delta=1e-6)
+
+    def test_sign_of_the_error(self):
+        line = [(t, 0.8 + v) for t, v in self.exponential(0.0, 0.02)]
+        settle, error = measure.settling(line, 0.0, 1.9e-6, 1e-3)
+        self.assertAlmostEqual(settle, self.TAU * math.log(20), delta=2e-9)
+        self.assertGreater(error, 0.0)
+
+    def test_settled_before_done(self):
+        line = [(t, 0.8 + v) for t, v in self.exponential(0.0, 0.02)]
+        settle, error = measure.settling(line, 1e-6, 1.9e-6, 1e-3)
+        self.assertEqual(settle, 0.0)
+        self.assertLess(abs(error), 1e-3)
+
+    def test_late_disturbance_counts(self):
+        line = [(0.0, 0.8), (1.0e-6, 0.8), (1.001e-6, 0.81), (1.2e-6, 0.81), (1.201e-6, 0.8), (2e-6, 0.8)]
+        settle, _ = measure.settling(line, 0.0, 1.9e-6, 1e-3)
+        self.assertAlmostEqual(settle, 1.2e-6 + 0.9e-9, delta=1e-10)
+
+    def test_never_settles_fails(self):
+        line = [(0.0, 0.8), (1.94e-6, 0.8), (1.95e-6, 0.81), (2e-6, 0.81)]
+        with self.assertRaises(MeasureError):
+            measure.settling(line, 0.0, 1.95e-6, 1e-3)
+
+    def test_nan_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.settling([(0.0, 0.8), (1e-6, math.nan), (2e-6, 0.8)], 0.0, 1.9e-6, 1e-3)
 
 
 class Pulse(unittest.TestCase):

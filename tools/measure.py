@@ -3,6 +3,7 @@ import math
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
+SETTLE_CYCLES = 4              # the calibrator's wait between hold and cal_done
 
 
 class MeasureError(Exception):
@@ -182,12 +183,13 @@ def value_at(points, time):
     raise MeasureError(f"{time:g} s lies outside the run")
 
 
-def calibration(data, bits, vdd):
+def calibration(data, bits, vdd, settle_cycles):
     """Held code, both searches' codes, fault and cycle count of one calibration.
 
     The second search's code never shows on the pins, because the finish cycle
     puts up the mean at once. It is the last trial less the comparator's last
-    decision, read just before cal_done rises.
+    decision, read just before the edge that puts up the mean, settle_cycles
+    edges ahead of the one that raises cal_done.
     """
     half = vdd / 2
     for name in ("clk", "rst_n", "cal_done", "cal_fault", "swap", "cmp", *bits):
@@ -203,9 +205,15 @@ def calibration(data, bits, vdd):
     swapped = crossing(data["swap"], half, release)
     if swapped is None or swapped > done:
         raise MeasureError("swap never rose during the calibration")
-    cycles, start = 0, release
+    edges, start = [], release
     while (edge := crossing(data["clk"], half, start)) is not None and edge < done:
-        cycles, start = cycles + 1, edge
+        edges.append(edge)
+        start = edge
+    if len(edges) <= settle_cycles:
+        raise MeasureError(f"cal_done rose {len(edges)} clock edges after the release")
+    held = edges[-1 - settle_cycles]
+    if held < swapped:
+        raise MeasureError("the mean was put up before the second search")
     end = min(data[name][-1][0] for name in ("clk", "cal_fault", *bits))
     before = 10e-9
 
@@ -215,14 +223,40 @@ def calibration(data, bits, vdd):
     def level(name, time):
         return code_of([value_at(data[name], time)], vdd)
 
+    first = code(swapped - before)
+    second = code(held - before) - level("cmp", held - before)
     return {
         "code": code(end),
-        "code_first": code(swapped - before),
-        "code_second": code(done - before) - level("cmp", done - before),
+        "code_first": first,
+        "code_second": second,
+        "code_split": second - first,
         "cal_fault": level("cal_fault", end),
-        "cal_cycles": cycles,
+        "cal_cycles": len(edges),
         "done_s": done,
     }
+
+
+def settling(points, done, final, tolerance):
+    """Time after done until the waveform stays within tolerance of its value at final, and its error at done."""
+    check_finite(points, "the settling waveform")
+    if not done < final:
+        raise MeasureError("the settling window is empty")
+    if tolerance <= 0.0:
+        raise MeasureError("the settling tolerance must be positive")
+    target = value_at(points, final)
+    error = value_at(points, done) - target
+    inside = [(done, value_at(points, done))] + [(t, v) for t, v in points if done < t < final]
+    settled = done
+    for (t1, v1), (t2, v2) in zip(inside, inside[1:]):
+        if abs(v2 - target) > tolerance:
+            settled = t2
+        elif abs(v1 - target) > tolerance:
+            # last way in, interpolated to the tolerance band
+            edge = target + math.copysign(tolerance, v1 - target)
+            settled = t1 + (edge - v1) * (t2 - t1) / (v2 - v1)
+    if abs(inside[-1][1] - target) > tolerance:
+        raise MeasureError("the waveform has not settled by the end of the window")
+    return settled - done, error
 
 
 def _plateau(points, base, sign, start, stop):

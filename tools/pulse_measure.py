@@ -12,13 +12,18 @@ NAMES = ["clk", "rst_n", "cal_done", "cal_fault", "code5", "code4", "code3", "co
 BITS = NAMES[4:10]
 PULSE = (8499e-9, 8508e-9)     # source edge at 8500 ns
 IDLE = (8000e-9, 8490e-9)      # after cal_done and vg_line settling
+SETTLED_V = 1e-3               # vg_line within 1 mV of its held value
 
 
 def figures(path, vdd):
     data = measure.read_wrdata(path, NAMES)
-    result = measure.calibration(data, BITS, vdd)
-    if result.pop("done_s") > IDLE[0]:
+    result = measure.calibration(data, BITS, vdd, measure.SETTLE_CYCLES)
+    done = result.pop("done_s")
+    if done > IDLE[0]:
         raise MeasureError("the calibration ended inside the idle window")
+    settle, error = measure.settling(data["vg_line"], done, IDLE[1], SETTLED_V)
+    result["settle_ns"] = 1e9 * settle
+    result["settle_mv"] = 1e3 * abs(error)
     result["pulse_gain_db"] = measure.pulse_gain_db(data["source"], data["rf_out"], *PULSE)
     result["pulse_peak_db"] = measure.pulse_peak_db(data["source"], data["rf_out"], *PULSE)
     result["power_mw"] = measure.mean_power_mw(data["vdd"], data["supply_current"], *IDLE)

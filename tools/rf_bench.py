@@ -10,8 +10,10 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICE = ["cuadamp_passives", "cuadamp_lines", "cuadamp_core", "cuadamp", "cuadamp_logic"]
+SPICE = ["cuadamp_passives", "cuadamp_lines", "cuadamp", "cuadamp_logic"]
+CORE = "cuadamp_core"
 BITS = [f"code{bit}" for bit in range(5, -1, -1)]
+RESET_CODE = 26               # PRESET of the calibrator
 CLOCK_NS = 100.0
 RELEASE_NS = 130.0
 STOP_NS = 5100.0
@@ -68,19 +70,46 @@ def run(folder, name, body):
     return done.stdout
 
 
-def preamble(env, folder, title):
-    return "\n".join([
-        title,
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        project_spice(folder),
-    ])
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def without_subcircuit(text, name):
+    pattern = rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\b.*?^\s*\.ends\b[^\n]*\n?"
+    stripped, count = re.subn(pattern, "", text)
+    if count != 1:
+        raise BenchError(f"the netlist defines {name} {count} times")
+    return stripped
+
+
+def preamble(env, folder, title, core="netlist"):
+    """Models, leaves and the project's SPICE, with the core as signoff gives it or as drawn in the schematic.
+
+    signoff's netlist holds the core as extracted once the core has a layout.
+    Noise is taken on the schematic core, so that run swaps it out.
+    """
+    try:
+        netlist = Path(env["netlist"]).read_text()
+    except OSError as error:
+        raise BenchError(f"can't read {env['netlist']}: {error.strerror}") from None
+    schematic_core = (ROOT / "spice" / f"{CORE}.spice").read_text()
+    lines = [title, f".include {env['header']}"]
+    if core == "schematic" and CORE in subcircuits(netlist):
+        leaves = Path(folder) / "leaves.spice"
+        leaves.write_text(without_subcircuit(netlist, CORE))
+        lines += [f".include {leaves}", schematic_core]
+    elif core == "schematic" or CORE not in subcircuits(netlist):
+        lines += [f".include {env['netlist']}", schematic_core]
+    else:
+        lines.append(f".include {env['netlist']}")
+    lines.append(project_spice(folder))
+    return "\n".join(lines)
 
 
 # CALIBRATION
 
 def reset_deck(env, folder):
-    return preamble(env, folder, "cuadamp rf bench, operating point at the reset code") + held_circuit(32, swap=0) + """
+    return preamble(env, folder, "cuadamp rf bench, operating point at the reset code") + held_circuit(RESET_CODE, swap=0) + """
 rsource rf_in 0 50
 rload rf_out 0 50
 
@@ -140,7 +169,7 @@ def calibration(env, folder):
     run(folder, "calibration", calibration_deck(env, folder, start))
     names = ["clk", "rst_n", "cal_done", "cal_fault", *BITS, "swap", "cmp", "rext"]
     data = measure.read_wrdata(Path(folder) / "calibration.dat", names)
-    figures = measure.calibration(data, BITS, float(env["vdd"]))
+    figures = measure.calibration(data, BITS, float(env["vdd"]), measure.SETTLE_CYCLES)
     del figures["done_s"]
     return figures, data["rext"][-1][1]
 
@@ -189,7 +218,7 @@ wrdata sparameters.dat s_1_1 s_2_1 s_1_2 s_2_2
 
 
 def noise_deck(env, folder, code):
-    return preamble(env, folder, "cuadamp rf bench, noise at the held code") + held_circuit(code) + """
+    return preamble(env, folder, "cuadamp rf bench, noise at the held code", core="schematic") + held_circuit(code) + """
 * noiseless source and load, so only the amplifier's own noise counts
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0

@@ -149,114 +149,114 @@ C {devices/lab_pin.sym} 380 230 0 0 {name=lS_59_x lab=th_mid}
 C {devices/lab_pin.sym} 380 260 0 0 {name=lB_60_x lab=vdd}
 T {grounded-gate cascode, MTH Vsd near that of MSP} 320 310 0 0 0.2 0.2 {}
 T {STEP AND THRESHOLD RESISTORS} 0 640 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 720 0 0 {name=RPA
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 720 0 0 {name=RPA
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 690 0 0 {name=lP_64_x lab=step_p}
 C {devices/lab_pin.sym} 0 750 0 0 {name=lM_65_x lab=half_p}
 C {devices/lab_pin.sym} -20 720 2 0 {name=lB_66_x lab=vss}
-T {R_HALF = 2 units of 1.5 kohm} -40 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 720 0 0 {name=RPB
-L=2.07
-model=res_high_po_0p69
+T {R_HALF = 2 units of 1.38 kohm, 2.85 um wide for matching} -40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 720 0 0 {name=RPB
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 690 0 0 {name=lP_69_x lab=half_p}
 C {devices/lab_pin.sym} 360 750 0 0 {name=lM_70_x lab=vg_cal}
 C {devices/lab_pin.sym} 340 720 2 0 {name=lB_71_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 720 720 0 0 {name=RNA
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 720 0 0 {name=RNA
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 690 0 0 {name=lP_73_x lab=vg_cal}
 C {devices/lab_pin.sym} 720 750 0 0 {name=lM_74_x lab=half_n}
 C {devices/lab_pin.sym} 700 720 2 0 {name=lB_75_x lab=vss}
-T {R_HALF = 2 units of 1.5 kohm} 680 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1080 720 0 0 {name=RNB
-L=2.07
-model=res_high_po_0p69
+T {R_HALF = 2 units of 1.38 kohm, 2.85 um wide for matching} 680 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1080 720 0 0 {name=RNB
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1080 690 0 0 {name=lP_78_x lab=half_n}
 C {devices/lab_pin.sym} 1080 750 0 0 {name=lM_79_x lab=step_n}
 C {devices/lab_pin.sym} 1060 720 2 0 {name=lB_80_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1440 720 0 0 {name=RT0
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 1440 720 0 0 {name=RT0
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1440 690 0 0 {name=lP_82_x lab=vth}
 C {devices/lab_pin.sym} 1440 750 0 0 {name=lM_83_x lab=th1}
 C {devices/lab_pin.sym} 1420 720 2 0 {name=lB_84_x lab=vss}
-T {R_TH = 8 units plus trim} 1400 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 720 0 0 {name=RT1
-L=2.07
-model=res_high_po_0p69
+T {R_TH = 9 units, so R_TH / R_HALF = 4.5 at every corner} 1400 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1800 720 0 0 {name=RT1
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 690 0 0 {name=lP_87_x lab=th1}
 C {devices/lab_pin.sym} 1800 750 0 0 {name=lM_88_x lab=th2}
 C {devices/lab_pin.sym} 1780 720 2 0 {name=lB_89_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 980 0 0 {name=RT2
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 980 0 0 {name=RT2
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 950 0 0 {name=lP_91_x lab=th2}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=lM_92_x lab=th3}
 C {devices/lab_pin.sym} -20 980 2 0 {name=lB_93_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 360 980 0 0 {name=RT3
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 980 0 0 {name=RT3
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 950 0 0 {name=lP_95_x lab=th3}
 C {devices/lab_pin.sym} 360 1010 0 0 {name=lM_96_x lab=th4}
 C {devices/lab_pin.sym} 340 980 2 0 {name=lB_97_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 720 980 0 0 {name=RT4
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 980 0 0 {name=RT4
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 950 0 0 {name=lP_99_x lab=th4}
 C {devices/lab_pin.sym} 720 1010 0 0 {name=lM_100_x lab=th5}
 C {devices/lab_pin.sym} 700 980 2 0 {name=lB_101_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1080 980 0 0 {name=RT5
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 1080 980 0 0 {name=RT5
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1080 950 0 0 {name=lP_103_x lab=th5}
 C {devices/lab_pin.sym} 1080 1010 0 0 {name=lM_104_x lab=th6}
 C {devices/lab_pin.sym} 1060 980 2 0 {name=lB_105_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1440 980 0 0 {name=RT6
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 1440 980 0 0 {name=RT6
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1440 950 0 0 {name=lP_107_x lab=th6}
 C {devices/lab_pin.sym} 1440 1010 0 0 {name=lM_108_x lab=th7}
 C {devices/lab_pin.sym} 1420 980 2 0 {name=lB_109_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 980 0 0 {name=RT7
-L=2.07
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 1800 980 0 0 {name=RT7
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 950 0 0 {name=lP_111_x lab=th7}
 C {devices/lab_pin.sym} 1800 1010 0 0 {name=lM_112_x lab=th8}
 C {devices/lab_pin.sym} 1780 980 2 0 {name=lB_113_x lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1240 0 0 {name=RT8
-L=1.22
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 1240 0 0 {name=RT8
+L=11
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 1210 0 0 {name=lP_115_x lab=th8}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=lM_116_x lab=vss}
 C {devices/lab_pin.sym} -20 1240 2 0 {name=lB_117_x lab=vss}
-T {1.1 kohm trim} -40 1290 0 0 0.2 0.2 {}
+T {ninth unit} -40 1290 0 0 0.2 0.2 {}
 T {WIRE LOAD} 0 1620 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 1700 0 0 {name=C1
 m=1

@@ -14,8 +14,6 @@ T {100 ohm damps the resonance of the
 vcas route with the local MIM.} 20 -340 0 0 0.2 0.2 {}
 T {1 pF, about eight times the
 cascode gate capacitance.} 20 -100 0 0 0.2 0.2 {}
-T {Estimated wire loads: gate strap, drain strap,
-CS to cascode, cascode gate.} 560 -360 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -480 0 0 {name=p1 lab=in}
 C {devices/opin.sym} 120 -480 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} 40 -450 0 0 {name=p3 lab=vcas}
@@ -57,7 +55,7 @@ C {devices/lab_pin.sym} 320 -230 0 1 {name=l4 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l5 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 150 -260 0 0 {name=R1
-L=0.5
+L=0.52
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -67,31 +65,3 @@ C {devices/lab_pin.sym} 130 -260 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -150 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -180 0 1 {name=l10 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 150 -120 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 580 -270 0 0 {name=C2
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 580 -300 0 1 {name=l12 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 580 -240 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 660 -270 0 0 {name=C3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 660 -300 0 1 {name=l14 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 660 -240 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 740 -270 0 0 {name=C4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 740 -300 0 1 {name=l16 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 740 -240 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 820 -270 0 0 {name=C5
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l18 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 820 -240 0 1 {name=l19 sig_type=std_logic lab=vss}

@@ -16,14 +16,14 @@ C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vss}
 T {FIXED CURRENT AND BIAS DIODE} 0 -80 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MS0F
-W=280
+W=480
 L=1
-nf=140
+nf=240
 mult=1
-ad=40.6
-pd=320.6
-as=41.57
-ps=328.2
+ad=69.6
+pd=549.6
+as=70.18
+ps=554.2
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -32,16 +32,16 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=lD_18_x lab=tail_fixed}
 C {devices/lab_pin.sym} -20 0 2 0 {name=lG_19_x lab=vbp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=lS_20_x lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lB_21_x lab=vdd}
-T {I_0 = 140 uA, 140 unit fingers of 2 x 1 um, centres the range (DIBL)} -40 50 0 0 0.2 0.2 {}
+T {I_0 = 240 uA, 240 unit fingers of 2 x 1 um; the range reaches ss at 85 C and 1.71 V} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MOF
-W=14
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
-ad=2.03
-pd=14.58
-as=4.06
-ps=29.16
+ad=3.48
+pd=25.16
+as=5.22
+ps=37.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -52,14 +52,14 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=lS_26_x lab=tail_fixed}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lB_27_x lab=vdd}
 T {always on, matches the bit switches} 320 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MDIODE
-W=11.25
+W=45
 L=0.15
-nf=3
+nf=12
 mult=1
-ad=2.175
-pd=16.16
-as=2.175
-ps=16.16
+ad=6.525
+pd=48.48
+as=7.612
+ps=56.56
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -68,17 +68,17 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=lD_30_x lab=vg_cal}
 C {devices/lab_pin.sym} 700 0 2 0 {name=lG_31_x lab=vg_cal}
 C {devices/lab_pin.sym} 740 30 0 0 {name=lS_32_x lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=lB_33_x lab=vss}
-T {one sixteenth of the cell CS, 3 x 3.75 um} 680 50 0 0 0.2 0.2 {}
+T {a quarter of the cell CS, 12 x 3.75 um, so vg_line settles fast after hold} 680 50 0 0 0.2 0.2 {}
 T {BIT CELLS} 0 380 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 460 0 0 {name=MS0
-W=10
+W=72
 L=1
-nf=5
+nf=36
 mult=1
-ad=1.74
-pd=13.74
-as=1.74
-ps=13.74
+ad=10.44
+pd=82.44
+as=11.02
+ps=87.02
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -87,16 +87,16 @@ C {devices/lab_pin.sym} 20 490 0 0 {name=lD_37_x lab=tail0}
 C {devices/lab_pin.sym} -20 460 2 0 {name=lG_38_x lab=vbp}
 C {devices/lab_pin.sym} 20 430 0 0 {name=lS_39_x lab=vdd}
 C {devices/lab_pin.sym} 20 460 0 0 {name=lB_40_x lab=vdd}
-T {5 uA, 5 unit fingers} -40 510 0 0 0.2 0.2 {}
+T {36 uA, 36 unit fingers} -40 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 460 0 0 {name=MO0
-W=0.5
+W=4
 L=0.15
-nf=1
+nf=4
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
+ad=0.58
+pd=5.16
+as=0.87
+ps=7.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -107,14 +107,14 @@ C {devices/lab_pin.sym} 380 430 0 0 {name=lS_45_x lab=tail0}
 C {devices/lab_pin.sym} 380 460 0 0 {name=lB_46_x lab=vdd}
 T {switch W scales with current} 320 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 460 0 0 {name=MD0
-W=0.5
+W=4
 L=0.15
-nf=1
+nf=4
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
+ad=0.58
+pd=5.16
+as=0.87
+ps=7.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -124,14 +124,14 @@ C {devices/lab_pin.sym} 700 460 2 0 {name=lG_50_x lab=d0}
 C {devices/lab_pin.sym} 740 430 0 0 {name=lS_51_x lab=tail0}
 C {devices/lab_pin.sym} 740 460 0 0 {name=lB_52_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 460 0 0 {name=MS1
-W=20
+W=144
 L=1
-nf=10
+nf=72
 mult=1
-ad=2.9
-pd=22.9
-as=3.48
-ps=27.48
+ad=20.88
+pd=164.9
+as=21.46
+ps=169.5
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -140,16 +140,16 @@ C {devices/lab_pin.sym} 1100 490 0 0 {name=lD_54_x lab=tail1}
 C {devices/lab_pin.sym} 1060 460 2 0 {name=lG_55_x lab=vbp}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=lS_56_x lab=vdd}
 C {devices/lab_pin.sym} 1100 460 0 0 {name=lB_57_x lab=vdd}
-T {10 uA, 10 unit fingers} 1040 510 0 0 0.2 0.2 {}
+T {72 uA, 72 unit fingers} 1040 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 460 0 0 {name=MO1
-W=1
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=1.16
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -159,14 +159,14 @@ C {devices/lab_pin.sym} 1420 460 2 0 {name=lG_61_x lab=d1_b}
 C {devices/lab_pin.sym} 1460 430 0 0 {name=lS_62_x lab=tail1}
 C {devices/lab_pin.sym} 1460 460 0 0 {name=lB_63_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 460 0 0 {name=MD1
-W=1
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=1.16
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -176,14 +176,14 @@ C {devices/lab_pin.sym} 1780 460 2 0 {name=lG_66_x lab=d1}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=lS_67_x lab=tail1}
 C {devices/lab_pin.sym} 1820 460 0 0 {name=lB_68_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MS2
-W=40
+W=288
 L=1
-nf=20
+nf=144
 mult=1
-ad=5.8
-pd=45.8
-as=6.38
-ps=50.38
+ad=41.76
+pd=329.8
+as=42.34
+ps=334.3
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -192,16 +192,16 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=lD_70_x lab=tail2}
 C {devices/lab_pin.sym} -20 720 2 0 {name=lG_71_x lab=vbp}
 C {devices/lab_pin.sym} 20 690 0 0 {name=lS_72_x lab=vdd}
 C {devices/lab_pin.sym} 20 720 0 0 {name=lB_73_x lab=vdd}
-T {20 uA, 20 unit fingers} -40 770 0 0 0.2 0.2 {}
+T {144 uA, 144 unit fingers} -40 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 720 0 0 {name=MO2
-W=2
+W=16
 L=0.15
-nf=1
+nf=4
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=2.32
+pd=17.16
+as=3.48
+ps=25.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -211,14 +211,14 @@ C {devices/lab_pin.sym} 340 720 2 0 {name=lG_77_x lab=d2_b}
 C {devices/lab_pin.sym} 380 690 0 0 {name=lS_78_x lab=tail2}
 C {devices/lab_pin.sym} 380 720 0 0 {name=lB_79_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=MD2
-W=2
+W=16
 L=0.15
-nf=1
+nf=4
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=2.32
+pd=17.16
+as=3.48
+ps=25.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -228,14 +228,14 @@ C {devices/lab_pin.sym} 700 720 2 0 {name=lG_82_x lab=d2}
 C {devices/lab_pin.sym} 740 690 0 0 {name=lS_83_x lab=tail2}
 C {devices/lab_pin.sym} 740 720 0 0 {name=lB_84_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 720 0 0 {name=MS3
-W=80
+W=576
 L=1
-nf=40
+nf=288
 mult=1
-ad=11.6
-pd=91.6
-as=12.18
-ps=96.18
+ad=83.52
+pd=659.5
+as=84.1
+ps=664.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -244,16 +244,16 @@ C {devices/lab_pin.sym} 1100 750 0 0 {name=lD_86_x lab=tail3}
 C {devices/lab_pin.sym} 1060 720 2 0 {name=lG_87_x lab=vbp}
 C {devices/lab_pin.sym} 1100 690 0 0 {name=lS_88_x lab=vdd}
 C {devices/lab_pin.sym} 1100 720 0 0 {name=lB_89_x lab=vdd}
-T {40 uA, 40 unit fingers} 1040 770 0 0 0.2 0.2 {}
+T {288 uA, 288 unit fingers} 1040 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 720 0 0 {name=MO3
-W=4
+W=32
 L=0.15
-nf=2
+nf=8
 mult=1
-ad=0.58
-pd=4.58
-as=1.16
-ps=9.16
+ad=4.64
+pd=34.32
+as=5.8
+ps=42.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -263,14 +263,14 @@ C {devices/lab_pin.sym} 1420 720 2 0 {name=lG_93_x lab=d3_b}
 C {devices/lab_pin.sym} 1460 690 0 0 {name=lS_94_x lab=tail3}
 C {devices/lab_pin.sym} 1460 720 0 0 {name=lB_95_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MD3
-W=4
+W=32
 L=0.15
-nf=2
+nf=8
 mult=1
-ad=0.58
-pd=4.58
-as=1.16
-ps=9.16
+ad=4.64
+pd=34.32
+as=5.8
+ps=42.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -280,14 +280,14 @@ C {devices/lab_pin.sym} 1780 720 2 0 {name=lG_98_x lab=d3}
 C {devices/lab_pin.sym} 1820 690 0 0 {name=lS_99_x lab=tail3}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=lB_100_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 980 0 0 {name=MS4
-W=160
+W=1152
 L=1
-nf=80
+nf=576
 mult=1
-ad=23.2
-pd=183.2
-as=23.78
-ps=187.78
+ad=167
+pd=1319
+as=167.6
+ps=1324
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -296,16 +296,16 @@ C {devices/lab_pin.sym} 20 1010 0 0 {name=lD_102_x lab=tail4}
 C {devices/lab_pin.sym} -20 980 2 0 {name=lG_103_x lab=vbp}
 C {devices/lab_pin.sym} 20 950 0 0 {name=lS_104_x lab=vdd}
 C {devices/lab_pin.sym} 20 980 0 0 {name=lB_105_x lab=vdd}
-T {80 uA, 80 unit fingers} -40 1030 0 0 0.2 0.2 {}
+T {576 uA, 576 unit fingers} -40 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 980 0 0 {name=MO4
-W=8
+W=64
 L=0.15
-nf=4
+nf=16
 mult=1
-ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+ad=9.28
+pd=68.64
+as=10.44
+ps=77.22
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -315,14 +315,14 @@ C {devices/lab_pin.sym} 340 980 2 0 {name=lG_109_x lab=d4_b}
 C {devices/lab_pin.sym} 380 950 0 0 {name=lS_110_x lab=tail4}
 C {devices/lab_pin.sym} 380 980 0 0 {name=lB_111_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 980 0 0 {name=MD4
-W=8
+W=64
 L=0.15
-nf=4
+nf=16
 mult=1
-ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+ad=9.28
+pd=68.64
+as=10.44
+ps=77.22
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -332,14 +332,14 @@ C {devices/lab_pin.sym} 700 980 2 0 {name=lG_114_x lab=d4}
 C {devices/lab_pin.sym} 740 950 0 0 {name=lS_115_x lab=tail4}
 C {devices/lab_pin.sym} 740 980 0 0 {name=lB_116_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 980 0 0 {name=MS5
-W=320
+W=2304
 L=1
-nf=160
+nf=1152
 mult=1
-ad=46.4
-pd=366.4
-as=46.98
-ps=370.98
+ad=334.1
+pd=2638
+as=334.7
+ps=2643
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -348,16 +348,16 @@ C {devices/lab_pin.sym} 1100 1010 0 0 {name=lD_118_x lab=tail5}
 C {devices/lab_pin.sym} 1060 980 2 0 {name=lG_119_x lab=vbp}
 C {devices/lab_pin.sym} 1100 950 0 0 {name=lS_120_x lab=vdd}
 C {devices/lab_pin.sym} 1100 980 0 0 {name=lB_121_x lab=vdd}
-T {160 uA, 160 unit fingers} 1040 1030 0 0 0.2 0.2 {}
+T {1152 uA, 1152 unit fingers} 1040 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 980 0 0 {name=MO5
-W=16
+W=128
 L=0.15
-nf=8
+nf=32
 mult=1
-ad=2.32
-pd=18.32
-as=2.9
-ps=22.9
+ad=18.56
+pd=137.3
+as=19.72
+ps=145.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -367,14 +367,14 @@ C {devices/lab_pin.sym} 1420 980 2 0 {name=lG_125_x lab=d5_b}
 C {devices/lab_pin.sym} 1460 950 0 0 {name=lS_126_x lab=tail5}
 C {devices/lab_pin.sym} 1460 980 0 0 {name=lB_127_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 980 0 0 {name=MD5
-W=16
+W=128
 L=0.15
-nf=8
+nf=32
 mult=1
-ad=2.32
-pd=18.32
-as=2.9
-ps=22.9
+ad=18.56
+pd=137.3
+as=19.72
+ps=145.9
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8

@@ -11,42 +11,42 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=hold_b}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vss}
 T {TRANSMISSION GATE} 0 -80 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN
-W=40
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN
+W=80
 L=0.15
-nf=8
+nf=16
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=lD_14_x lab=a}
 C {devices/lab_pin.sym} -20 0 2 0 {name=lG_15_x lab=hold}
 C {devices/lab_pin.sym} 20 30 0 0 {name=lS_16_x lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lB_17_x lab=vss}
-T {carries the settling at ss_cold, where vg_cal near 0.9 V leaves the PMOS off} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP
-W=40
-L=0.15
-nf=8
+T {lvt, because at 1.71 V and -40 C both standard devices are near threshold with vg_cal at 0.9 V} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MP
+W=80
+L=0.35
+nf=16
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 30 0 0 {name=lD_20_x lab=a}
 C {devices/lab_pin.sym} 340 0 2 0 {name=lG_21_x lab=hold_b}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=lS_22_x lab=b}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lB_23_x lab=vdd}
-T {helps at ff_hot and at typical} 320 50 0 0 0.2 0.2 {}
+T {lvt at its least length} 320 50 0 0 0.2 0.2 {}
 T {WIRE LOAD} 0 380 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 460 0 0 {name=C1
 m=1

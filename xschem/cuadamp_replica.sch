@@ -224,53 +224,3 @@ C {devices/lab_pin.sym} 380 750 0 0 {name=lD_78_x lab=step_p}
 C {devices/lab_pin.sym} 340 720 2 0 {name=lG_79_x lab=swap_b}
 C {devices/lab_pin.sym} 380 690 0 0 {name=lS_80_x lab=gate_b}
 C {devices/lab_pin.sym} 380 720 0 0 {name=lB_81_x lab=vdd}
-T {WIRE LOAD} 0 1100 0 0 0.5 0.5 {}
-C {devices/capa.sym} 0 1180 0 0 {name=C1
-m=1
-value=15f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=lp_84_x lab=drain_a}
-C {devices/lab_pin.sym} 0 1210 0 0 {name=lm_85_x lab=vss}
-C {devices/capa.sym} 360 1180 0 0 {name=C2
-m=1
-value=15f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 360 1150 0 0 {name=lp_87_x lab=drain_b}
-C {devices/lab_pin.sym} 360 1210 0 0 {name=lm_88_x lab=vss}
-C {devices/capa.sym} 720 1180 0 0 {name=C3
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 720 1150 0 0 {name=lp_90_x lab=gate_a}
-C {devices/lab_pin.sym} 720 1210 0 0 {name=lm_91_x lab=vss}
-C {devices/capa.sym} 1080 1180 0 0 {name=C4
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1080 1150 0 0 {name=lp_93_x lab=gate_b}
-C {devices/lab_pin.sym} 1080 1210 0 0 {name=lm_94_x lab=vss}
-C {devices/capa.sym} 1440 1180 0 0 {name=C5
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1440 1150 0 0 {name=lp_96_x lab=step_p}
-C {devices/lab_pin.sym} 1440 1210 0 0 {name=lm_97_x lab=vss}
-C {devices/capa.sym} 1800 1180 0 0 {name=C6
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1800 1150 0 0 {name=lp_99_x lab=step_n}
-C {devices/lab_pin.sym} 1800 1210 0 0 {name=lm_100_x lab=vss}
-C {devices/capa.sym} 0 1440 0 0 {name=C7
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 0 1410 0 0 {name=lp_102_x lab=vcas}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=lm_103_x lab=vss}

@@ -11,8 +11,147 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=swap_b}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=rext}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-T {FIRST MIRROR} 0 -80 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFA
+T {CROSSBAR} 0 -80 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNAH
+W=20
+L=0.15
+nf=4
+mult=1
+ad=2.9
+pd=21.16
+as=4.35
+ps=31.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=drain_a}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=high}
+C {devices/lab_pin.sym} -20 0 2 0 {name=l3 lab=swap_b}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {in series with the current, never in a diode loop} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MPAH
+W=40
+L=0.35
+nf=8
+mult=1
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=drain_a}
+C {devices/lab_pin.sym} 380 -30 0 0 {name=l6 lab=high}
+C {devices/lab_pin.sym} 340 0 2 0 {name=l7 lab=swap}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vdd}
+T {lvt, Vsg near 1 V at ss_cold} 320 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNBL
+W=20
+L=0.15
+nf=4
+mult=1
+ad=2.9
+pd=21.16
+as=4.35
+ps=31.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=drain_b}
+C {devices/lab_pin.sym} 740 30 0 0 {name=l10 lab=low}
+C {devices/lab_pin.sym} 700 0 2 0 {name=l11 lab=swap_b}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MPBL
+W=40
+L=0.35
+nf=8
+mult=1
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=l13 lab=drain_b}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l14 lab=low}
+C {devices/lab_pin.sym} 1060 0 2 0 {name=l15 lab=swap}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNAL
+W=20
+L=0.15
+nf=4
+mult=1
+ad=2.9
+pd=21.16
+as=4.35
+ps=31.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=drain_a}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l18 lab=low}
+C {devices/lab_pin.sym} -20 200 2 0 {name=l19 lab=swap}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 0 0 {name=MPAL
+W=40
+L=0.35
+nf=8
+mult=1
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 380 230 0 0 {name=l21 lab=drain_a}
+C {devices/lab_pin.sym} 380 170 0 0 {name=l22 lab=low}
+C {devices/lab_pin.sym} 340 200 2 0 {name=l23 lab=swap_b}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MNBH
+W=20
+L=0.15
+nf=4
+mult=1
+ad=2.9
+pd=21.16
+as=4.35
+ps=31.74
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 740 170 0 0 {name=l25 lab=drain_b}
+C {devices/lab_pin.sym} 740 230 0 0 {name=l26 lab=high}
+C {devices/lab_pin.sym} 700 200 2 0 {name=l27 lab=swap}
+C {devices/lab_pin.sym} 740 200 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=MPBH
+W=40
+L=0.35
+nf=8
+mult=1
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 230 0 0 {name=l29 lab=drain_b}
+C {devices/lab_pin.sym} 1100 170 0 0 {name=l30 lab=high}
+C {devices/lab_pin.sym} 1060 200 2 0 {name=l31 lab=swap_b}
+C {devices/lab_pin.sym} 1100 200 0 0 {name=l32 lab=vdd}
+T {FIRST MIRROR} 0 380 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MFL
 W=240
 L=1
 nf=48
@@ -25,12 +164,12 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=lD_15_x lab=drain_a}
-C {devices/lab_pin.sym} -20 0 2 0 {name=lG_16_x lab=gate_first}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=lS_17_x lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=lB_18_x lab=vdd}
-T {lvt at L 1 for output resistance with Vsg near 0.85 V at ss_cold} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MFB
+C {devices/lab_pin.sym} 20 490 0 0 {name=l33 lab=low}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} -20 460 2 0 {name=l35 lab=low}
+C {devices/lab_pin.sym} 20 460 0 0 {name=l36 lab=vdd}
+T {diode on the smaller current} -40 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 460 0 0 {name=MFH
 W=240
 L=1
 nf=48
@@ -43,136 +182,49 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 30 0 0 {name=lD_21_x lab=drain_b}
-C {devices/lab_pin.sym} 340 0 2 0 {name=lG_22_x lab=gate_first}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=lS_23_x lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=lB_24_x lab=vdd}
-T {matched to MFA} 320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNGB
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=lD_27_x lab=gate_first}
-C {devices/lab_pin.sym} 700 0 2 0 {name=lG_28_x lab=swap_b}
-C {devices/lab_pin.sym} 740 30 0 0 {name=lS_29_x lab=drain_b}
-C {devices/lab_pin.sym} 740 0 0 0 {name=lB_30_x lab=vss}
-T {gate switches, no DC} 680 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MPGB
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=lD_33_x lab=gate_first}
-C {devices/lab_pin.sym} 1060 0 2 0 {name=lG_34_x lab=swap}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=lS_35_x lab=drain_b}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=lB_36_x lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MNGA
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=lD_38_x lab=gate_first}
-C {devices/lab_pin.sym} 1420 0 2 0 {name=lG_39_x lab=swap}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=lS_40_x lab=drain_a}
-C {devices/lab_pin.sym} 1460 0 0 0 {name=lB_41_x lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPGA
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=lD_43_x lab=gate_first}
-C {devices/lab_pin.sym} 1780 0 2 0 {name=lG_44_x lab=swap_b}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=lS_45_x lab=drain_a}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=lB_46_x lab=vdd}
-T {DIFFERENCE MIRROR} 0 380 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MDA
-W=400
-L=2
+C {devices/lab_pin.sym} 380 490 0 0 {name=l37 lab=high}
+C {devices/lab_pin.sym} 380 430 0 0 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 340 460 2 0 {name=l39 lab=low}
+C {devices/lab_pin.sym} 380 460 0 0 {name=l40 lab=vdd}
+T {matched to MFL} 320 510 0 0 0.2 0.2 {}
+T {DIFFERENCE MIRROR} 0 640 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=MD
+W=800
+L=4
 nf=80
 mult=1
-ad=58
-pd=423.2
-as=59.45
-ps=433.78
+ad=116.0
+pd=823.2
+as=118.9
+ps=843.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 490 0 0 {name=lD_49_x lab=drain_a}
-C {devices/lab_pin.sym} -20 460 2 0 {name=lG_50_x lab=gate_diff_a}
-C {devices/lab_pin.sym} 20 430 0 0 {name=lS_51_x lab=vdd}
-C {devices/lab_pin.sym} 20 460 0 0 {name=lB_52_x lab=vdd}
-T {L 2 for output resistance, Vsg near that of MFB at lock} -40 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 460 0 0 {name=MDB
-W=400
-L=2
+C {devices/lab_pin.sym} 20 750 0 0 {name=l41 lab=high}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} -20 720 2 0 {name=l43 lab=high}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l44 lab=vdd}
+T {L 4, because MO sits at another Vsd across the corners} -40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 720 0 0 {name=MO
+W=800
+L=4
 nf=80
 mult=1
-ad=58
-pd=423.2
-as=59.45
-ps=433.78
+ad=116.0
+pd=823.2
+as=118.9
+ps=843.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 490 0 0 {name=lD_55_x lab=drain_b}
-C {devices/lab_pin.sym} 340 460 2 0 {name=lG_56_x lab=gate_diff_b}
-C {devices/lab_pin.sym} 380 430 0 0 {name=lS_57_x lab=vdd}
-C {devices/lab_pin.sym} 380 460 0 0 {name=lB_58_x lab=vdd}
-T {matched to MDA} 320 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 460 0 0 {name=MO
-W=400
-L=2
-nf=80
-mult=1
-ad=58
-pd=423.2
-as=59.45
-ps=433.78
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 490 0 0 {name=lD_61_x lab=out_mid}
-C {devices/lab_pin.sym} 700 460 2 0 {name=lG_62_x lab=gate_diff}
-C {devices/lab_pin.sym} 740 430 0 0 {name=lS_63_x lab=vdd}
-C {devices/lab_pin.sym} 740 460 0 0 {name=lB_64_x lab=vdd}
-T {1:1 with MDA and MDB} 680 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 460 0 0 {name=MK
+C {devices/lab_pin.sym} 380 750 0 0 {name=l45 lab=out_mid}
+C {devices/lab_pin.sym} 380 690 0 0 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 340 720 2 0 {name=l47 lab=high}
+C {devices/lab_pin.sym} 380 720 0 0 {name=l48 lab=vdd}
+T {1:1 with MD} 320 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 720 0 0 {name=MK
 W=100
 L=0.5
 nf=20
@@ -185,12 +237,12 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 490 0 0 {name=lD_67_x lab=rext}
-C {devices/lab_pin.sym} 1060 460 2 0 {name=lG_68_x lab=gate_k}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=lS_69_x lab=out_mid}
-C {devices/lab_pin.sym} 1100 460 0 0 {name=lB_70_x lab=out_mid}
-T {cascode on its own well, Vsg near the follower Vgs} 1040 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 460 0 0 {name=MFOL
+C {devices/lab_pin.sym} 740 750 0 0 {name=l49 lab=rext}
+C {devices/lab_pin.sym} 740 690 0 0 {name=l50 lab=out_mid}
+C {devices/lab_pin.sym} 700 720 2 0 {name=l51 lab=gate_k}
+C {devices/lab_pin.sym} 740 720 0 0 {name=l52 lab=out_mid}
+T {cascode on its own well} 680 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 720 0 0 {name=MFOL
 W=2
 L=1
 nf=1
@@ -203,240 +255,67 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 430 0 0 {name=lD_73_x lab=vdd}
-C {devices/lab_pin.sym} 1420 460 2 0 {name=lG_74_x lab=gate_diff}
-C {devices/lab_pin.sym} 1460 490 0 0 {name=lS_75_x lab=gate_k}
-C {devices/lab_pin.sym} 1460 460 0 0 {name=lB_76_x lab=vss}
-T {follower, puts out_mid near the diode drain} 1400 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 460 0 0 {name=RFOL
+C {devices/lab_pin.sym} 1100 690 0 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1100 750 0 0 {name=l54 lab=gate_k}
+C {devices/lab_pin.sym} 1060 720 2 0 {name=l55 lab=high}
+C {devices/lab_pin.sym} 1100 720 0 0 {name=l56 lab=vss}
+T {follower, puts out_mid near high} 1040 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 720 0 0 {name=RFOL
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=lP_79_x lab=gate_k}
-C {devices/lab_pin.sym} 1800 490 0 0 {name=lM_80_x lab=vss}
-C {devices/lab_pin.sym} 1780 460 2 0 {name=lB_81_x lab=vss}
-T {about 40 kohm, a few uA} 1760 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MNDA
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 690 0 0 {name=lD_84_x lab=gate_diff}
-C {devices/lab_pin.sym} -20 720 2 0 {name=lG_85_x lab=swap_b}
-C {devices/lab_pin.sym} 20 750 0 0 {name=lS_86_x lab=drain_a}
-C {devices/lab_pin.sym} 20 720 0 0 {name=lB_87_x lab=vss}
-T {gate switches, no DC} -40 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 720 0 0 {name=MPDA
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 380 750 0 0 {name=lD_90_x lab=gate_diff}
-C {devices/lab_pin.sym} 340 720 2 0 {name=lG_91_x lab=swap}
-C {devices/lab_pin.sym} 380 690 0 0 {name=lS_92_x lab=drain_a}
-C {devices/lab_pin.sym} 380 720 0 0 {name=lB_93_x lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 720 0 0 {name=MNDB
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 690 0 0 {name=lD_95_x lab=gate_diff}
-C {devices/lab_pin.sym} 700 720 2 0 {name=lG_96_x lab=swap}
-C {devices/lab_pin.sym} 740 750 0 0 {name=lS_97_x lab=drain_b}
-C {devices/lab_pin.sym} 740 720 0 0 {name=lB_98_x lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 720 0 0 {name=MPDB
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1100 750 0 0 {name=lD_100_x lab=gate_diff}
-C {devices/lab_pin.sym} 1060 720 2 0 {name=lG_101_x lab=swap_b}
-C {devices/lab_pin.sym} 1100 690 0 0 {name=lS_102_x lab=drain_b}
-C {devices/lab_pin.sym} 1100 720 0 0 {name=lB_103_x lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 720 0 0 {name=MNEA
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1460 690 0 0 {name=lD_105_x lab=gate_diff_a}
-C {devices/lab_pin.sym} 1420 720 2 0 {name=lG_106_x lab=swap_b}
-C {devices/lab_pin.sym} 1460 750 0 0 {name=lS_107_x lab=gate_diff}
-C {devices/lab_pin.sym} 1460 720 0 0 {name=lB_108_x lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPEA
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 750 0 0 {name=lD_110_x lab=gate_diff_a}
-C {devices/lab_pin.sym} 1780 720 2 0 {name=lG_111_x lab=swap}
-C {devices/lab_pin.sym} 1820 690 0 0 {name=lS_112_x lab=gate_diff}
-C {devices/lab_pin.sym} 1820 720 0 0 {name=lB_113_x lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MNEB
-W=2
-L=0.15
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 950 0 0 {name=lD_115_x lab=gate_diff_b}
-C {devices/lab_pin.sym} -20 980 2 0 {name=lG_116_x lab=swap}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=lS_117_x lab=gate_diff}
-C {devices/lab_pin.sym} 20 980 0 0 {name=lB_118_x lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 360 980 0 0 {name=MPEB
-W=4
-L=0.15
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 380 1010 0 0 {name=lD_120_x lab=gate_diff_b}
-C {devices/lab_pin.sym} 340 980 2 0 {name=lG_121_x lab=swap_b}
-C {devices/lab_pin.sym} 380 950 0 0 {name=lS_122_x lab=gate_diff}
-C {devices/lab_pin.sym} 380 980 0 0 {name=lB_123_x lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 980 0 0 {name=MUA
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 1010 0 0 {name=lD_125_x lab=gate_diff_a}
-C {devices/lab_pin.sym} 700 980 2 0 {name=lG_126_x lab=swap_b}
-C {devices/lab_pin.sym} 740 950 0 0 {name=lS_127_x lab=vdd}
-C {devices/lab_pin.sym} 740 980 0 0 {name=lB_128_x lab=vdd}
-T {parks MDA off while swap is high} 680 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 980 0 0 {name=MUB
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1010 0 0 {name=lD_131_x lab=gate_diff_b}
-C {devices/lab_pin.sym} 1060 980 2 0 {name=lG_132_x lab=swap}
-C {devices/lab_pin.sym} 1100 950 0 0 {name=lS_133_x lab=vdd}
-C {devices/lab_pin.sym} 1100 980 0 0 {name=lB_134_x lab=vdd}
-T {parks MDB off while swap is low} 1040 1030 0 0 0.2 0.2 {}
-T {WIRE LOAD} 0 1360 0 0 0.5 0.5 {}
-C {devices/capa.sym} 0 1440 0 0 {name=C1
+C {devices/lab_pin.sym} 1440 690 0 0 {name=l57 lab=gate_k}
+C {devices/lab_pin.sym} 1440 750 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1420 720 2 0 {name=l59 lab=vss}
+T {about 40 kohm, a few uA} 1400 770 0 0 0.2 0.2 {}
+T {WIRE LOAD} 0 900 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 980 0 0 {name=C1
 m=1
 value=20f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 0 1410 0 0 {name=lp_138_x lab=drain_a}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=lm_139_x lab=vss}
-C {devices/capa.sym} 360 1440 0 0 {name=C2
+C {devices/lab_pin.sym} 0 950 0 0 {name=l60 lab=drain_a}
+C {devices/lab_pin.sym} 0 1010 0 0 {name=l61 lab=vss}
+C {devices/capa.sym} 360 980 0 0 {name=C2
 m=1
 value=20f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 360 1410 0 0 {name=lp_141_x lab=drain_b}
-C {devices/lab_pin.sym} 360 1470 0 0 {name=lm_142_x lab=vss}
-C {devices/capa.sym} 720 1440 0 0 {name=C3
+C {devices/lab_pin.sym} 360 950 0 0 {name=l62 lab=drain_b}
+C {devices/lab_pin.sym} 360 1010 0 0 {name=l63 lab=vss}
+C {devices/capa.sym} 720 980 0 0 {name=C3
 m=1
-value=10f
+value=20f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 720 1410 0 0 {name=lp_144_x lab=gate_first}
-C {devices/lab_pin.sym} 720 1470 0 0 {name=lm_145_x lab=vss}
-C {devices/capa.sym} 1080 1440 0 0 {name=C4
+C {devices/lab_pin.sym} 720 950 0 0 {name=l64 lab=low}
+C {devices/lab_pin.sym} 720 1010 0 0 {name=l65 lab=vss}
+C {devices/capa.sym} 1080 980 0 0 {name=C4
 m=1
-value=10f
+value=20f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 1080 1410 0 0 {name=lp_147_x lab=gate_diff}
-C {devices/lab_pin.sym} 1080 1470 0 0 {name=lm_148_x lab=vss}
-C {devices/capa.sym} 1440 1440 0 0 {name=C5
+C {devices/lab_pin.sym} 1080 950 0 0 {name=l66 lab=high}
+C {devices/lab_pin.sym} 1080 1010 0 0 {name=l67 lab=vss}
+C {devices/capa.sym} 1440 980 0 0 {name=C5
 m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 1440 1410 0 0 {name=lp_150_x lab=out_mid}
-C {devices/lab_pin.sym} 1440 1470 0 0 {name=lm_151_x lab=vss}
-C {devices/capa.sym} 1800 1440 0 0 {name=C6
+C {devices/lab_pin.sym} 1440 950 0 0 {name=l68 lab=out_mid}
+C {devices/lab_pin.sym} 1440 1010 0 0 {name=l69 lab=vss}
+C {devices/capa.sym} 1800 980 0 0 {name=C6
 m=1
 value=20f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 1800 1410 0 0 {name=lp_153_x lab=rext}
-C {devices/lab_pin.sym} 1800 1470 0 0 {name=lm_154_x lab=vss}
-C {devices/capa.sym} 0 1700 0 0 {name=C7
+C {devices/lab_pin.sym} 1800 950 0 0 {name=l70 lab=rext}
+C {devices/lab_pin.sym} 1800 1010 0 0 {name=l71 lab=vss}
+C {devices/capa.sym} 2160 980 0 0 {name=C7
 m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=lp_156_x lab=gate_k}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=lm_157_x lab=vss}
+C {devices/lab_pin.sym} 2160 950 0 0 {name=l72 lab=gate_k}
+C {devices/lab_pin.sym} 2160 1010 0 0 {name=l73 lab=vss}

@@ -1,0 +1,3 @@
+[[corner]
+name = "ss_cold_low_rc"
+process = "ss

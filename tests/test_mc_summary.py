@@ -1,0 +1,140 @@
+import contextlib
+import io
+import math
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import mc_summary  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "mc"
+
+
+def summarise(runs, *options):
+    output = Path(runs) / "summary.md"
+    with contextlib.redirect_stdout(io.StringIO()):
+        mc_summary.main([str(runs), str(output), *options])
+    return output.read_text()
+
+
+class Statistics(unittest.TestCase):
+    def test_mean_and_sample_sigma(self):
+        samples = {"a": {"x": 9.0}, "b": {"x": 11.0}, "c": {"x": 10.0}, "d": {"x": 10.0}}
+        mean, sigma, _, _ = mc_summary.statistics(samples, "x")
+        self.assertAlmostEqual(mean, 10.0)
+        self.assertAlmostEqual(sigma, math.sqrt(2.0 / 3.0))
+
+    def test_worst_in_both_orders(self):
+        for values in ((9.0, 11.0), (11.0, 9.0)):
+            samples = {"a": {"x": values[0]}, "b": {"x": values[1]}}
+            _, _, lowest, highest = mc_summary.statistics(samples, "x")
+            with self.subTest(values=values):
+                self.assertEqual(lowest, (9.0, "a" if values[0] == 9.0 else "b"))
+                self.assertEqual(highest, (11.0, "b" if values[1] == 11.0 else "a"))
+
+    def test_split_is_second_minus_first(self):
+        samples = {"a": {"code_first": 20.0, "code_second": 30.0}, "b": {"code_first": 30.0, "code_second": 20.0}}
+        self.assertTrue(mc_summary.add_split(samples))
+        self.assertEqual(samples["a"]["code_split"], 10.0)
+        self.assertEqual(samples["b"]["code_split"], -10.0)
+
+    def test_printed_split_is_kept(self):
+        samples = {"a": {"code_first": 20.0, "code_second": 30.0, "code_split": 10.0}}
+        self.assertFalse(mc_summary.add_split(samples))
+        self.assertEqual(samples["a"]["code_split"], 10.0)
+
+    def test_spread_on_both_sides(self):
+        self.assertEqual(mc_summary.spread(10.0, 0.3, 10.0)[2], True)
+        below, above, holds = mc_summary.spread(10.2, 0.3, 10.0)
+        self.assertAlmostEqual(below, -0.7)
+        self.assertAlmostEqual(above, 1.1)
+        self.assertFalse(holds)
+        below, above, holds = mc_summary.spread(9.8, 0.3, 10.0)
+        self.assertAlmostEqual(below, -1.1)
+        self.assertAlmostEqual(above, 0.7)
+        self.assertFalse(holds)
+
+
+class Summary(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+        shutil.copytree(CASES / "good", self.folder, dirs_exist_ok=True)
+
+    def test_known_figures(self):
+        typical, samples = mc_summary.read_runs(self.folder)
+        mc_summary.add_split(samples)
+        self.assertEqual(typical["s21_mid_db"], 10.4)
+        self.assertEqual(len(samples), 4)
+
+        mean, sigma, lowest, highest = mc_summary.statistics(samples, "s21_mid_db")
+        self.assertAlmostEqual(mean, 10.5)
+        self.assertAlmostEqual(sigma, math.sqrt(0.32 / 3.0))
+        self.assertEqual(lowest, (10.1, "tt_sample_10003"))
+        self.assertEqual(highest, (10.9, "tt_sample_10002"))
+
+        mean, sigma, lowest, highest = mc_summary.statistics(samples, "code_split")
+        self.assertAlmostEqual(mean, 1.5)
+        self.assertAlmostEqual(sigma, math.sqrt(91.0 / 3.0))
+        self.assertEqual(lowest, (-4.0, "tt_sample_10002"))
+        self.assertEqual(highest, (8.0, "tt_sample_10001"))
+
+        mean, sigma, _, _ = mc_summary.statistics(samples, "code")
+        self.assertAlmostEqual(mean, 29.5)
+        self.assertAlmostEqual(sigma, math.sqrt(25.0 / 3.0))
+
+    # Mean + 3 sigma is 1.080 dB above the tt run's 10.4 dB, and a population
+    # sigma would put it at 0.949 dB, inside the limit.
+    def test_verdict_against_the_tt_run(self):
+        text = summarise(self.folder, "--samples", "4")
+        self.assertIn("-0.880 dB and +1.080 dB from the typical 10.400 dB (tt run)", text)
+        self.assertIn("does not hold", text)
+        self.assertIn("| code_split | 1.50 | 5.51 | -4 (tt_sample_10002) | 8 (tt_sample_10001) |", text)
+        self.assertIn("computed as code_second - code_first", text)
+
+    def test_verdict_against_a_given_typical(self):
+        text = summarise(self.folder, "--typical", "10.5")
+        self.assertIn("-0.980 dB and +0.980 dB from the typical 10.500 dB (given)", text)
+        self.assertIn("The spread holds", text)
+
+    def test_wrong_sample_count_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder, "--samples", "100")
+        self.assertIn("holds 4 samples, not 100", str(caught.exception))
+
+    def test_failed_sample_fails(self):
+        shutil.copy(CASES / "failed_command.log", self.folder / "spec" / "rf" / "tt_sample_10003" / "command.log")
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder)
+        self.assertIn("tt_sample_10003", str(caught.exception))
+        self.assertIn("is not 'name = number'", str(caught.exception))
+
+    def test_cut_sample_fails(self):
+        shutil.copy(CASES / "cut_command.log", self.folder / "spec" / "rf" / "tt_sample_10001" / "command.log")
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder)
+        self.assertIn("no s21_mid_db", str(caught.exception))
+
+    def test_missing_log_fails(self):
+        (self.folder / "spec" / "rf" / "tt_sample_10004" / "command.log").unlink()
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder)
+        self.assertIn("command.log is missing", str(caught.exception))
+
+    def test_missing_typical_fails(self):
+        shutil.rmtree(self.folder / "spec" / "rf" / "tt")
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder)
+        self.assertIn("give --typical", str(caught.exception))
+        self.assertIn("The spread holds", summarise(self.folder, "--typical", "10.5"))
+
+    def test_missing_runs_fail(self):
+        with self.assertRaises(SystemExit):
+            summarise(self.folder / "nothing")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+SPREAD_DB = 1.0                # mid-band S21 against its typical value
+SAMPLE = re.compile(r"tt_sample_\d+")
+LINE = re.compile(r"(\w+) = (\S+)")
+FORMATS = {"s21_mid_db": ".3f", "code": ".2f", "code_split": ".2f"}
+
+
+class InputError(Exception):
+    pass
+
+
+def read_run(folder):
+    """Figures that the rf bench printed in one run folder."""
+    path = folder / "command.log"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise InputError(f"{path} is missing") from None
+
+    result = {}
+    for line in filter(None, map(str.strip, lines)):
+        match = LINE.fullmatch(line)
+        try:
+            if not match:
+                raise ValueError
+            value = float(match[2])
+        except ValueError:
+            raise InputError(f"{path}: '{line}' is not 'name = number'; the run failed or its log is garbled") from None
+        if match[1] in result:
+            raise InputError(f"{path}: {match[1]} is printed twice")
+        result[match[1]] = value
+
+    for name in ("s21_mid_db", "code", "code_first", "code_second"):
+        if name not in result:
+            raise InputError(f"{path}: no {name}; the run did not finish")
+    return result
+
+
+def read_runs(folder):
+    """(typical run or None, samples by name) from signoff sim's --out folder."""
+    runs = Path(folder) / "spec" / "rf"
+    if not runs.is_dir():
+        raise InputError(f"{runs} is missing; run make mc")
+    samples = {path.name: read_run(path) for path in sorted(runs.iterdir()) if SAMPLE.fullmatch(path.name)}
+    typical = read_run(runs / "tt") if (runs / "tt").is_dir() else None
+    return typical, samples
+
+
+def add_split(samples):
+    """code_second - code_first where the bench printed no code_split; True if any was added."""
+    added = False
+    for figures in samples.values():
+        if "code_split" not in figures:
+            figures["code_split"] = figures["code_second"] - figures["code_first"]
+            added = True
+    return added
+
+
+def statistics(samples, name):
+    """Mean, sample sigma (N - 1), and the lowest and highest (value, sample)."""
+    values = [(figures[name], sample) for sample, figures in samples.items()]
+    mean = sum(value for value, _ in values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value, _ in values) / (len(values) - 1))
+    return mean, sigma, min(values), max(values)
+
+
+def spread(mean, sigma, typical):
+    """Offsets of mean - 3 sigma and mean + 3 sigma from typical, and whether both lie within the limit."""
+    below, above = mean - 3.0 * sigma - typical, mean + 3.0 * sigma - typical
+    return below, above, max(abs(below), abs(above)) <= SPREAD_DB
+
+
+def summary(samples, typical, source, computed_split):
+    lines = ["# Mismatch at tt", "",
+             f"{len(samples)} samples of the rf bench at tt. Sigma is the sample standard deviation.", ""]
+    if computed_split:
+        lines += ["The bench does not print code_split, so it is computed as code_second - code_first.", ""]
+
+    lines += ["| Figure | Mean | Sigma | Lowest | Highest |", "|---|---|---|---|---|"]
+    results = {}
+    for name, form in FORMATS.items():
+        mean, sigma, lowest, highest = results[name] = statistics(samples, name)
+        lines.append(f"| {name} | {mean:{form}} | {sigma:{form}} | {lowest[0]:g} ({lowest[1]}) "
+                     f"| {highest[0]:g} ({highest[1]}) |")
+
+    mean, sigma = results["s21_mid_db"][:2]
+    below, above, holds = spread(mean, sigma, typical)
+    verdict = "holds" if holds else "does not hold"
+    lines += ["", f"Mean - 3 sigma and mean + 3 sigma of s21_mid_db are {below:+.3f} dB and {above:+.3f} dB "
+                  f"from the typical {typical:.3f} dB ({source}). The spread {verdict} within {SPREAD_DB:g} dB."]
+    return "\n".join(lines) + "\n", verdict
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Mean, sigma and worst of the rf bench's mismatch samples")
+    parser.add_argument("runs", help="signoff sim's --out folder")
+    parser.add_argument("output", help="summary to write (markdown)")
+    parser.add_argument("--samples", type=int, help="samples that must be there")
+    parser.add_argument("--typical", type=float, help="typical mid-band S21 in dB, in place of the tt run's")
+    options = parser.parse_args(arguments)
+
+    try:
+        typical, samples = read_runs(options.runs)
+        if options.samples is not None and len(samples) != options.samples:
+            raise InputError(f"{options.runs} holds {len(samples)} samples, not {options.samples}")
+        if len(samples) < 2:
+            raise InputError(f"{options.runs} holds {len(samples)} samples; a sigma needs two")
+        if options.typical is not None:
+            reference, source = options.typical, "given"
+        elif typical is not None:
+            reference, source = typical["s21_mid_db"], "tt run"
+        else:
+            raise InputError(f"{options.runs} holds no tt run; give --typical")
+    except InputError as error:
+        sys.exit(f"mc_summary: {error}")
+
+    text, verdict = summary(samples, reference, source, add_split(samples))
+    Path(options.output).write_text(text)
+    print(f"mc_summary: the mid-band spread {verdict} at three sigma; wrote {options.output}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

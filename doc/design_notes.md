@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure that we met while building the first cut, with its cause and the fix. Figures are from `signoff sim` of one bench at one corner unless a note names another run.
+Each note is a failure that we met, with its cause and the fix. Figures are from `signoff sim` of one bench at one corner unless a note names another run. The crossing corners are those of `crossings/cuadamp_crossings.toml`.
 
 ## DAC range off centre
 
@@ -46,15 +46,60 @@ Outputs of the calibrator through d_cosim are zero until the first clock edge, s
 
 The peak of the output pulse includes the ringing of the lines, which added about 1.4 dB at tt. Pulse gain is now the ratio of the plateaus, each averaged over the middle half of the part above half height, and the peak is still printed as `pulse_peak_db`.
 
-## Flatness at the corners (open)
-
-The flatness stretch row is missed at ss_cold (2.30 dB) and ff_hot (1.29 dB) and met at tt (0.76 dB) (`signoff run`). At ss_cold S21 falls from 11.5 dB at 0.1 GHz to 9.2 dB at 0.9 GHz, and at ff_hot it rises from 9.5 to 10.8 dB over the same band. The tilt reverses with the poly corner (high R at ss_cold, low R at ff_hot), which points to the terminations and the damping resistors. This has not been analysed further and is listed in `signoff/pending`.
-
 ## Cascode damping fault does not move K
 
 The planned circuit fault shorts a cell's cascode gate damping resistor and expects K below 1. With `vcas` fed from a pure MIM capacitor, K stays near 11 with the resistor shorted. K fell below 1 only with about 12 nH in the `vcas` feed. The fault needs a modelled `vcas` route (or another slip) before it can be planted, and stays in `signoff/pending`.
 
+## Sense mirror rang at every trial
+
+With only the poly and MIM corners changed from ss_cold (ss, 1.71 V, -40 C, low R and C) the held code went from 25 to 40 and mid-band S21 sat 1.6 dB above tt. The ratio of R_TH to R_HALF was exact at that corner (213.3 mV against 49.3 mV, the same 4.33 as at ff with high R and C), so the target was right and the decisions were wrong. V(rext) swung by up to 150 mV within a trial, and the comparator took whatever the ringing showed at the strobe. Both diode connections of the sense mirror ran through the swap switches (W = 2 um NMOS, 4 um PMOS) into 4 to 14 pF of mirror gate, a loop whose second pole sat far below its unity-gain frequency. The damping moved with the cap corner and the temperature, so the code moved with the passives, and the two searches could end 33 codes apart.
+
+The swap now steers the replica drains through a crossbar of transmission gates into two fixed nodes, the smaller current into a fixed diode and the larger into the mirror output and the difference diode. No switch sits in a diode loop. V(rext) settles within a few mV in 50 ns, both searches land on the same code at every corner and crossing (split 0 or 1), and the crossing at ss, -40 C with low R and C holds code 24 against 25 at tt. The swap still reverses the replica pair's offset, which is what the mean cancels. The first mirror's own error no longer reverses, but at W = 240 um and L = 1 um it is about 0.35% of the smaller current.
+
+## vg_line was not settled at cal_done
+
+At tt `vg_line` was 20 mV below `vg_cal` when `cal_done` rose and reached its value about 1.5 us later. At ss, 1.71 V and -40 C it was still short after the whole idle window, because the hold switch (standard NMOS and PMOS at 0.9 V on both sides) was close to off there. The bias diode (one sixteenth of a cell) drove 1.1 nF with a time constant near 0.5 us.
+
+- The bias diode is a quarter of a cell and the DAC carries four times the current, so its 1/gm is about 90 ohm.
+- The input DC block is 470 pF instead of 1 nF, which leaves its corner near 3 MHz.
+- The hold switch uses lvt devices (80 um each), which stay on at 1.71 V and -40 C.
+- The calibrator waits four clock cycles after the hold switch closes before it raises `cal_done`. It opens the hold switch and puts up the first trial in the same cycle, which the first cut spent two cycles on, so a calibration takes 31 cycles.
+- The reset code, at which `vg_line` is pre-charged while `rst_n` is low, is 26 instead of 32. The held codes lie from 21 to 32 across the corners and crossings, so the last step onto `vg_line` is at most six codes.
+
+The pulse bench prints `settle_mv` (the distance of `vg_line` from its held value when `cal_done` rises) and `settle_ns` (the time after `cal_done` until it stays within 1 mV), and the row `vg_line_settled` holds the first to 1 mV at every corner.
+
+## Step and threshold resistor mismatch
+
+R_HALF was two 0.69 um wide units and R_TH eight units with a short trim unit. The contact resistance of a 0.69 um unit varies by 6.4% between samples and its body by 2.7%, so the ratio of R_TH to R_HALF had a sigma near 1.6%, about 0.14 dB of mid-band S21. Both now use 2.85 um wide units of the same length (1.38 kohm), two for each R_HALF and nine for R_TH. The ratio is 4.5 with no trim unit, so it holds at every poly corner, and its sigma is about 0.4%. The ratio rose from 4.35 to 4.5, which raises the target gm by 3.4%.
+
+## Sense mirror output at another Vsd
+
+The cascode on the sense mirror's output took its gate from an NMOS follower, which held `out_mid` near 0.91 V at every corner while the difference diode sat at 0.68 V (tt), 0.51 V (ff_hot) and 0.86 V (ss_cold). The copy into R_EXT was 1.1% high at tt and 2.7% high at ff_hot. The difference diode and its copy are now 800 um by 4 um, which halves their channel-length modulation, and the copy lies within 0.6% at tt, 1.4% at ff_hot and 0.2% at ss_cold.
+
+## Calibration range at ss, 85 C and 1.71 V
+
+At the crossing ss, 85 C, 1.71 V with low R and C the search ran to code 63 and raised `cal_fault`. A wider DAC range made it worse. The cascode gate at 2/3 of the supply (1.14 V) left the common-source devices about 0.3 V, and their gm peaked at 37.6 mS (cell bench, DC sweep) against a target near 36 mS, so more current gave less gm and the search saw "gm low" at every trial. The cascode gate divider is now 0.7 of the supply, which lifts the peak to 41.4 mS there, and the DAC is I_0 = 240 uA with a 36 uA LSB. The held codes now lie from 21 (ff, -40 C, high R and C) to 32 (ss, 85 C, 1.71 V) with tt at 25.
+
+## Mid-band spread
+
+We separated the contributors to the corner spread of mid-band S21 by rerunning the S-parameter deck of the tt rf run at the held code with one corner file changed at a time, and by an operating point of the cells and the replica pair at the held code of each corner.
+
+| Contributor | Effect on mid-band S21 |
+|---|---|
+| MIM corner on Z0 (cap high, cap low) | -0.60 dB, +0.55 dB |
+| Poly corner on terminations and line loss (res high, res low) | -0.14 dB, +0.16 dB |
+| Cell against replica chord (ss_cold, ff_hot) | +0.2 dB, -0.1 dB |
+| Sense mirror copy into R_EXT, before the fix above | up to -0.2 dB (ff_hot) |
+| Comparator offset, 1 to 1.75 mV on 250 mV | 0.05 dB |
+| DAC step, half an LSB of the mean code | 0.06 dB |
+
+The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line, so the spread at the corners stays near 0.6 dB, with the worst crossing (ff, 85 C, high R and C) near 0.9 dB below tt. The reducible terms above were reduced (sense mirror, resistor ratio and its mismatch).
+
+## Flatness tilt at the corners (open)
+
+The flatness stretch row is missed at ss_cold and ff_hot. The S-parameter deck of the tt rf run, rerun with one corner file changed, gives flatness 2.0 dB with res high and 0.88 dB with res low, 1.35 dB with cap high and 0.27 dB with cap low, against 0.8 dB at tt. At 0.1 GHz both terminations sit in parallel with a port (the gate termination with the source, the drain termination with the load), so S21 there goes as (2 R_T / (R_T + 50))^2. The kit's poly corner moves R_T by 14%, which moves S21 at 0.1 GHz by 0.9 dB up (res high) or 1.1 dB down (res low), while mid-band S21 moves by 0.15 dB. The MIM corner moves mid-band and upper-band S21 and leaves 0.1 GHz alone. At ss_cold both push the same way and the band falls by 2.3 dB. Every resistor of the kit (poly, diffusion, metal) has a corner of 14 to 20% in the same direction, so a better material does not exist here, and flatness within 1 dB at the corners would need trimmed terminations. The row gates nothing and stays in `signoff/pending`.
+
 ## Open hazards
 
 - `rst_n` is not synchronised on chip.
-- While `rst_n` is low the hold switch is closed at code 32, so a recalibration moves the gain until the new code is held.
+- While `rst_n` is low the hold switch is closed at the reset code (26), so a recalibration moves the gain until the new code is held.
