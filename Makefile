@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 .PHONY: all netlist rtl check sim plot test clean
 .NOTPARALLEL:
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,38 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/xschem $< \
 	  || { rm -f $@; echo "xschem failed on $<"; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# DRAWN CORE
+# Magic runs the layout script in batch. A Tcl error ends the script before
+# the GDS is written, so a missing GDS is the failure test. The core's LVS
+# schematic is the core subcircuit with its two leaves as subcircuits.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/layout/cuadamp_core.gds build/layout/cuadamp_core.spice
+
+build/layout/cuadamp_core.gds: layout/cuadamp_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cuadamp_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; echo "magic failed on layout/cuadamp_core.tcl"; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	@! grep -E '^(Error|Unknown|Bad)' build/layout/magic.log || { echo "magic reported errors"; rm -f $@; exit 1; }
+
+build/layout/cuadamp_core.spice: spice/cuadamp_core.spice build/xschem/cuadamp_cell.spice build/xschem/cuadamp_replica.spice
+	@mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/cuadamp_cell.spice build/xschem/cuadamp_replica.spice > $@.tmp
+	cat spice/cuadamp_core.spice >> $@.tmp
+	@test $$(grep -c '^\.subckt' $@.tmp) -eq 3 || { echo "expected three subcircuits in $@"; exit 1; }
+	mv $@.tmp $@
+
+# doc/core_layout.png, redrawn from the GDS
+layout-plot: build/layout/cuadamp_core.gds
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/cuadamp_core.gds doc/core_layout.png
 
 rtl: build/rtl/cuadamp_cal.vvp
 

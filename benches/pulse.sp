@@ -2,7 +2,6 @@ cuadamp pulse bench, power-up, calibration and a 1 ns pulse
 
 .include $ROOT/spice/cuadamp_passives.spice
 .include $ROOT/spice/cuadamp_lines.spice
-.include $ROOT/spice/cuadamp_core.spice
 .include $ROOT/spice/cuadamp.spice
 .include $ROOT/spice/cuadamp_logic.spice
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated. The figures that close each row are in the README's results table, with the run that made them.
+The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The figures that close each row are in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,28 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - moderate
      - The fault is replaced by one in the comparator (``comparator_reset_width``). Its reset device on ``node_p`` is drawn 2 um wide where the other three are 1 um, which unbalances the two integration nodes and moves the offset. The damping short waits for a modelled ``vcas`` route, as the design notes describe.
      - ``signoff run --only faults``, where the ``comparator`` bench reads an offset from -2.75 mV (ss_cold) to -5.25 mV (ff_hot) with the fault and fails ``comparator_offset``.
+   * - 10
+     - ``cal_done`` rose while ``vg_line`` was 20 mV short of ``vg_cal`` at tt, and at ss, 1.71 V, -40 C with low R and C it was still 40 mV short 1.75 us later (pulse gain 8.96 dB against 11.8 dB of S21 at the same code). The pre-charge had also left ``vg_line`` 56 mV short at reset release.
+     - serious
+     - The bias diode is a quarter of a cell with four times the DAC current, the input DC block is 470 pF, the hold switch uses lvt devices, the reset code is 26, and the calibrator waits four cycles after closing the hold switch before it raises ``cal_done`` (31 cycles in all).
+     - The ``pulse`` bench prints ``settle_mv`` and ``settle_ns`` at every corner, and the row ``vg_line_settled`` holds ``settle_mv`` to 1 mV. ``make crossings`` prints both at the crossings, and the RF pulse comes about 1.3 us after ``cal_done``.
+   * - 11
+     - With only the poly and MIM corners changed from ss_cold (low R and C) the held code went from 25 to 40 and mid-band S21 sat 1.62 dB above tt. The threshold and step kept their ratio exactly, so the decisions were wrong, not the target. The sense mirror's diode connections ran through small swap switches into several pF of gate, and V(rext) rang by up to 150 mV within a trial, with a damping that followed the cap corner.
+     - serious
+     - A crossbar of transmission gates in the current path steers the replica drains into fixed diodes, so no switch sits in a diode loop.
+     - ``make crossings`` (the crossing table in the README), where the held code at that crossing lies within one code of ss_cold.
+   * - 12
+     - At a cold corner with high R and C the two searches ended 33 codes apart, one short step from a rail and ``cal_fault``.
+     - moderate
+     - The same ringing, which depended on which half was the diode, so it changed with ``swap``. The crossbar of row 11 removes it.
+     - The ``rf`` bench prints ``code_split`` (second search less first). It is 0 or 1 at every corner and crossing, and ``make mc`` records its spread over 100 samples, which is the replica pair's own offset that the mean cancels.
+   * - 13
+     - Mid-band S21 sat 0.84 dB below tt at ss_cold and 0.72 dB below in the ten samples, against 1 dB.
+     - moderate
+     - The contributors are separated in the design notes. The reducible ones were reduced: the step and threshold resistors are 2.85 um wide units with no trim unit, and the sense output copy holds its ratio within 1.4% across the corners. The largest, the MIM corner on Z0 (about 0.6 dB each way), is a property of an MIM-loaded line that the loop cannot see, so the aim of 0.5 dB at every corner is not reached.
+     - Rows ``s21_mid_low``, ``s21_mid_high``, ``s21_mid_mc_low``, ``s21_mid_mc_high`` and their goals, ``make crossings`` and ``make mc``.
+   * - 14
+     - S21 fell by 2.3 dB across the band at ss_cold and rose at ff_hot (flatness stretch row).
+     - minor
+     - None. At 0.1 GHz both terminations sit in parallel with a port, so the poly corner (14% on every resistor of the kit) moves the low end by about 1 dB while mid-band moves by 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations. The analysis is in the design notes.
+     - The stretch row ``flatness`` at every corner, listed in ``signoff/pending``.
