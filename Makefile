@@ -77,9 +77,14 @@ plot: all
 
 # what CI runs; the pending list is printed whatever the verdict
 test: all check
-	@status=0; signoff run signoff/cuadamp.toml || status=$$?; \
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
 	echo; echo "bench times (wall, one thread a run):"; \
 	python3 tools/bench_times.py build/signoff/cuadamp || status=1; \
+	python3 tools/bench_times.py build/signoff/cuadamp_core || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # CROSSINGS AND MISMATCH

@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - 13
      - Mid-band S21 sat 0.84 dB below tt at ss_cold and 0.72 dB below in the ten samples, against 1 dB.
      - moderate
-     - The contributors are separated in the design notes. The reducible ones were reduced: the step and threshold resistors are 2.85 um wide units with no trim unit, and the sense output copy holds its ratio within 1.4% across the corners. The largest, the MIM corner on Z0 (about 0.6 dB each way), is a property of an MIM-loaded line that the loop cannot see, so the aim of 0.5 dB at every corner is not reached.
+     - The contributors are separated in the design notes. The step and threshold resistors, one of the reducible terms, are now 2.85 um wide units with no trim unit. The sense output copy (up to 2.7% at ff_hot) is still open, because the longer devices that reduced it slowed the trials at -40 C on the extracted core. The largest, the MIM corner on Z0 (about 0.6 dB each way), is a property of an MIM-loaded line that the loop cannot see, so the aim of 0.5 dB at every corner is not reached.
      - Rows ``s21_mid_low``, ``s21_mid_high``, ``s21_mid_mc_low``, ``s21_mid_mc_high`` and their goals, ``make crossings`` and ``make mc``.
    * - 14
      - S21 fell by 2.3 dB across the band at ss_cold and rose at ff_hot (flatness stretch row).

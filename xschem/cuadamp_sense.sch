@@ -189,14 +189,14 @@ C {devices/lab_pin.sym} 380 460 0 0 {name=l40 lab=vdd}
 T {matched to MFL} 320 510 0 0 0.2 0.2 {}
 T {DIFFERENCE MIRROR} 0 640 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=MD
-W=800
-L=4
+W=400
+L=2
 nf=80
 mult=1
-ad=116.0
-pd=823.2
-as=118.9
-ps=843.78
+ad=58.0
+pd=423.2
+as=59.45
+ps=433.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -205,16 +205,16 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=l41 lab=high}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} -20 720 2 0 {name=l43 lab=high}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l44 lab=vdd}
-T {L 4, because MO sits at another Vsd across the corners} -40 770 0 0 0.2 0.2 {}
+T {L 2, because L 4 slowed the trials at -40 C} -40 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 720 0 0 {name=MO
-W=800
-L=4
+W=400
+L=2
 nf=80
 mult=1
-ad=116.0
-pd=823.2
-as=118.9
-ps=843.78
+ad=58.0
+pd=423.2
+as=59.45
+ps=433.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt

@@ -48,7 +48,7 @@ The peak of the output pulse includes the ringing of the lines, which added abou
 
 ## Cascode damping fault does not move K
 
-The planned circuit fault shorts a cell's cascode gate damping resistor and expects K below 1. With `vcas` fed from a pure MIM capacitor, K stays near 11 with the resistor shorted. K fell below 1 only with about 12 nH in the `vcas` feed. The fault needs a modelled `vcas` route (or another slip) before it can be planted, and stays in `signoff/pending`.
+The planned circuit fault shorts a cell's cascode gate damping resistor and expects K below 1. With `vcas` fed from a pure MIM capacitor, K stays near 11 with the resistor shorted. K fell below 1 only with about 12 nH in the `vcas` feed. The fault needs a modelled `vcas` route before it can be planted. The second circuit fault is now a comparator reset device drawn twice as wide as its three partners (`comparator_reset_width`), which the comparator testbench catches at every corner.
 
 ## Sense mirror rang at every trial
 
@@ -72,9 +72,9 @@ The pulse bench prints `settle_mv` (the distance of `vg_line` from its held valu
 
 R_HALF was two 0.69 um wide units and R_TH eight units with a short trim unit. The contact resistance of a 0.69 um unit varies by 6.4% between samples and its body by 2.7%, so the ratio of R_TH to R_HALF had a sigma near 1.6%, about 0.14 dB of mid-band S21. Both now use 2.85 um wide units of the same length (1.38 kohm), two for each R_HALF and nine for R_TH. The ratio is 4.5 with no trim unit, so it holds at every poly corner, and its sigma is about 0.4%. The ratio rose from 4.35 to 4.5, which raises the target gm by 3.4%.
 
-## Sense mirror output at another Vsd
+## Sense mirror output at another Vsd (open)
 
-The cascode on the sense mirror's output took its gate from an NMOS follower, which held `out_mid` near 0.91 V at every corner while the difference diode sat at 0.68 V (tt), 0.51 V (ff_hot) and 0.86 V (ss_cold). The copy into R_EXT was 1.1% high at tt and 2.7% high at ff_hot. The difference diode and its copy are now 800 um by 4 um, which halves their channel-length modulation, and the copy lies within 0.6% at tt, 1.4% at ff_hot and 0.2% at ss_cold.
+The cascode on the sense mirror's output takes its gate from an NMOS follower, which holds `out_mid` near 0.91 V at every corner while the difference diode sits at 0.68 V (tt), 0.51 V (ff_hot) and 0.86 V (ss_cold). The copy into R_EXT is 1.1% high at tt, 2.7% high at ff_hot and 0.4% low at ss_cold, about 0.25 dB of corner spread. We tried the difference diode and its copy at 800 um by 4 um, which halved the error on the schematic. On the extracted core the four times larger gate capacitance slowed each trial at -40 C, so the decisions were taken on a V(rext) still moving by a few mV, and the crossing at ss, -40 C with low R and C held code 30 and sat 1.12 dB above tt. At 400 um by 2 um it holds code 27 and 0.74 dB. The devices are back at 400 um by 2 um, and a cascode bias that tracks the diode's own Vsd is still to be found.
 
 ## Calibration range at ss, 85 C and 1.71 V
 
@@ -89,15 +89,23 @@ We separated the contributors to the corner spread of mid-band S21 by rerunning 
 | MIM corner on Z0 (cap high, cap low) | -0.60 dB, +0.55 dB |
 | Poly corner on terminations and line loss (res high, res low) | -0.14 dB, +0.16 dB |
 | Cell against replica chord (ss_cold, ff_hot) | +0.2 dB, -0.1 dB |
-| Sense mirror copy into R_EXT, before the fix above | up to -0.2 dB (ff_hot) |
+| Sense mirror copy into R_EXT | up to -0.23 dB (ff_hot) |
 | Comparator offset, 1 to 1.75 mV on 250 mV | 0.05 dB |
 | DAC step, half an LSB of the mean code | 0.06 dB |
 
-The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line, so the spread at the corners stays near 0.6 dB, with the worst crossing (ff, 85 C, high R and C) near 0.9 dB below tt. The reducible terms above were reduced (sense mirror, resistor ratio and its mismatch).
+The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line, so the spread at the corners stays near 0.6 dB, with the worst crossing (ff, 85 C, high R and C) near 0.9 dB below tt. Of the reducible terms, the resistor ratio and its mismatch were reduced, and the sense mirror copy is still open (see above).
 
 ## Flatness tilt at the corners (open)
 
 The flatness stretch row is missed at ss_cold and ff_hot. The S-parameter deck of the tt rf run, rerun with one corner file changed, gives flatness 2.0 dB with res high and 0.88 dB with res low, 1.35 dB with cap high and 0.27 dB with cap low, against 0.8 dB at tt. At 0.1 GHz both terminations sit in parallel with a port (the gate termination with the source, the drain termination with the load), so S21 there goes as (2 R_T / (R_T + 50))^2. The kit's poly corner moves R_T by 14%, which moves S21 at 0.1 GHz by 0.9 dB up (res high) or 1.1 dB down (res low), while mid-band S21 moves by 0.15 dB. The MIM corner moves mid-band and upper-band S21 and leaves 0.1 GHz alone. At ss_cold both push the same way and the band falls by 2.3 dB. Every resistor of the kit (poly, diffusion, metal) has a corner of 14 to 20% in the same direction, so a better material does not exist here, and flatness within 1 dB at the corners would need trimmed terminations. The row gates nothing and stays in `signoff/pending`.
+
+## Line taps on the drawn core
+
+The extracted core put both taps at 1.66 pF against 1.59 pF, about 90 fF of drawn wiring more than the 10 fF that the schematic budgeted. Part of it is Magic's extraction of each MIM, which adds metal4 over metal3 under the top plate (57 fF on a bare 25 um MIM) although the top plate should shield that overlap. We centred the taps on the extraction as it stands, with a gate MIM of 24.72 um and a drain MIM of 26.32 um, which gives 1.59 pF at tt (core testbench). If the overlap is not real, the taps on silicon are near 1.53 pF and Z0 is about 2% high. The tap rows moved from the cell testbench, which sees only the schematic, to the core testbench on the extracted core, where they keep the same limits.
+
+## Cascode gate resistor at its least length
+
+Magic's read-back of the kit's res_high_po_5p73 at L = 0.5 um leaves a 10 nm sliver that fails its P+ poly rule (KLayout's deck passes it). The cascode gate resistor is 0.52 um long instead, about 97 ohm against 96 ohm, in the schematic and the layout alike.
 
 ## Open hazards
 
