@@ -2,9 +2,9 @@
 
 cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-of-flight lidar chip. It gives at least 8 dB of flat gain from 0.1 to 1.5 GHz into 50 ohms from a 1.71 to 1.89 V supply, over -40 to 85 C. At start-up it calibrates the transconductance of its four gain cells against an off-chip resistor, so that pulse gain holds across process and temperature.
 
-Four cascode common-source cells (nfet_01v8, 48 x 3.75 um at L = 0.15 um) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks are lumped models with a stated Q, placed outside the drawn core.
+Four cascode common-source cells (nfet_01v8, 48 x 3.75 um at L = 0.15 um) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks (470 pF) are lumped models with a stated Q, placed outside the drawn core. The drawn core holds the four cells, their line MIMs and the replica pair, and is drawn in Magic from a Tcl script (`doc/core_layout.png`).
 
-The calibration loop is an eighth-size replica pair beside the cells. A 60 mV gate step, centred on the cells' bias, is set by the reference current. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with a threshold drawn from the same reference. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step and the sense mirror swapped for the second search, and holds the mean code, which cancels the replica pair's own offset. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch, and the switch closes when the code is held.
+The calibration loop is an eighth-size replica pair beside the cells. A gate step of about 55 mV, centred on the cells' bias, is set by the reference current through poly resistors, and the threshold by the same current through nine units of the same poly, so the ratio of the two is 4.5 at every corner. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with the threshold. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step swapped between the halves of the pair for the second search, and holds the mean code, which cancels the pair's own offset. The swap steers the two drain currents through a crossbar into fixed mirror diodes, so no switch sits in a diode loop. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch. The switch closes when the code is held, and `cal_done` rises four cycles later, when `vg_line` has settled.
 
 ```
                  IREF                                   R_EXT (1 kohm, off chip)
@@ -21,7 +21,7 @@ The calibration loop is an eighth-size replica pair beside the cells. A 60 mV ga
                                           |
   rf_in --DC block--+-- gate line: m-derived end, 4 taps, m-derived end --R_TG-- vg_line
                     |        |      |      |      |
-                    |      cell1  cell2  cell3  cell4    (cascode, vcas = 2/3 vdd)
+                    |      cell1  cell2  cell3  cell4    (cascode, vcas = 0.7 vdd)
                     |        |      |      |      |
   rf_out --DC block-+-- drain line: m-derived end, 4 taps, m-derived end --R_TD-- vdd
                                                          drain choke to vdd
@@ -29,33 +29,63 @@ The calibration loop is an eighth-size replica pair beside the cells. A 60 mV ga
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken after calibration, and was made by the run of `signoff run signoff/cuadamp.toml` in CI (`make test`) on 2026-12-22. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Noise figure comes from `.noise` with the calibrator static at the held code.
+Every figure below was made by `.ci/run` (`make test`) in a fresh clone on 2026-12-22, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as signoff extracts it (capacitance only) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf bench's figures as schematic, because that bench is a command of the project's, but its S-parameter and calibration runs take the core from signoff's netlist, which holds the extracted core. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
-| Row | Limit | tt | ss_cold | ff_hot |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.30 dB | 9.98 dB | 9.73 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 10.13 dB | 10.63 dB |
+| S11, greatest in band | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.4 dB |
+| S22, greatest in band | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.7 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 4.01 dB | 3.30 dB | 4.52 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 5.09 | 6.93 | 3.75 |
+| \|delta\|, greatest from 10 MHz to 10 GHz | below 1 | extracted | 0.78 | 0.81 | 0.75 |
+| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 247 mV | 279 mV | 219 mV |
+| Pulse gain (1 ns pulse, plateau) | at least 8 dB | extracted | 11.35 dB | 12.24 dB | 10.31 dB |
+| Supply power after calibration | at most 52 mW at tt | extracted | 31.7 mW | 29.8 mW | 35.6 mW |
+| Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
+| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.002 mV | 0.61 mV | 0.03 mV |
+| Held code (first search, second search) | inside 1 to 62 | extracted | 26 (26, 26) | 30 (28, 32) | 25 (25, 25) |
+| Comparator input offset, from 13.1 kohm and 1 kohm sources | within 2.5 mV (project row) | schematic | -1.25 mV | -1.00 mV | -1.75 mV |
+| Flatness, S21 peak to peak in band (stretch) | at most 1 dB | extracted | 0.87 dB | 2.34 dB (missed) | 1.16 dB (missed) |
+| Noise figure at 1 GHz, tt (stretch) | at most 5 dB | schematic | 4.01 dB | | |
+
+Across the corners mid-band S21 lies 0.25 dB below and 0.25 dB above tt. Over the ten fixed-seed mismatch samples at tt, comparator offset included, it lies from 9.55 to 10.71 dB (0.83 dB below and 0.34 dB above tt). The held codes of the samples lie from 20 to 28, while the two searches alone range from 19 to 30 and from 16 to 33, which is the replica pair's offset that the mean cancels.
+
+### Drawn core
+
+The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (36 devices and 17 ports), and covers 19,514 um2. Its own testbench biases cell 1 of the extracted core for 35 mS (3.29 mA at 0.830 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, with 1.41 pF of extracted wiring over the whole core. `doc/core_layout.png` shows it (`make layout-plot`).
+
+### Mismatch, 100 samples
+
+`make mc` on 2026-12-22 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the extracted core, on the circuit of this release.
+
+| Figure | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | 10.10 dB | 9.18 dB | 9.49 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | 10.17 dB | 9.34 dB | 10.47 dB |
-| S11, greatest in band | at most -10 dB | -15.5 dB | -14.4 dB | -16.4 dB |
-| S22, greatest in band | at most -10 dB | -18.9 dB | -16.4 dB | -19.4 dB |
-| Noise figure at 1 GHz | at most 6 dB | 4.15 dB | 3.61 dB | 4.59 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | 7.49 | 11.09 | 5.30 |
-| \|delta\|, greatest from 10 MHz to 10 GHz | below 1 | 0.78 | 0.81 | 0.75 |
-| Sensed difference across R_EXT at the held code | at least 150 mV | 259 mV | 269 mV | 232 mV |
-| Pulse gain (1 ns pulse, plateau) | at least 8 dB | 11.24 dB | 9.89 dB | 10.25 dB |
-| Supply power after calibration | at most 52 mW at tt | 26.0 mW | 15.0 mW | 30.0 mW |
-| Clock cycles from reset release to a held code | at most 32 | 28 | 28 | 28 |
-| Held code (first search, second search) | inside 1 to 62 | 28 (28, 28) | 25 (27, 23) | 30 (30, 30) |
-| Comparator input offset, from 13.1 kohm and 1 kohm sources | within 2.5 mV | -1.25 mV | -1.00 mV | -1.75 mV |
-| Flatness, S21 peak to peak in band (stretch) | at most 1 dB | 0.76 dB | 2.30 dB (missed) | 1.29 dB (missed) |
-| Noise figure at 1 GHz, tt (stretch) | at most 5 dB | 4.15 dB | | |
+| Mid-band S21 | 10.436 dB | 0.278 dB | 9.625 dB | 11.122 dB |
+| Held code | 26.6 | 2.3 | 22 | 33 |
+| Second search less first | 0.3 | 9.3 | -24 | 22 |
 
-Mid-band S21 over the ten fixed-seed mismatch samples at tt, comparator offset included, lies from 9.45 to 10.61 dB (0.72 dB below and 0.44 dB above tt). The held codes lie from 25 to 34, while the two searches alone range from 18 to 46 and from 17 to 41, which is the replica offset that the swap cancels. Across the corners mid-band S21 lies 0.84 dB below and 0.30 dB above tt.
+Mean less and plus three sigma lie 0.78 dB below and 0.89 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.75 dB of tt.
 
-The cell bench biases one cell for 35 mS at tt (0.831 V on the gate, 3.23 mA) and gives a gate tap of 1.588 pF and a drain tap of 1.588 pF, cell and MIM together.
+### Crossings
 
-`doc/calibration.png` shows `vg_cal` and `vg_line` through one calibration at tt, from the pulse bench (`make plot`).
+`make crossings` on 2026-12-22 ran the shortest bench of each block once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.89 dB below it, at ff, 85 C with high R and C.
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. They include the real-number model, the calibrator's own bench and flow, the drawn and extracted core, the crossings, the datasheet, the planted faults and the flatness stretch row above.
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Pulse gain | Comparator offset |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, R and C typical | 30 (28, 32) | 10.91 dB | 10.86 dB | -14.7 dB | -19.0 dB | 5.33 | 3.26 dB | 246 mV | 11.70 dB | -1.00 mV |
+| ff, 1.71 V, 85 C, R and C typical | 32 (32, 32) | 10.20 dB | 10.09 dB | -14.3 dB | -19.0 dB | 4.80 | 4.52 dB | 257 mV | 11.28 dB | -1.50 mV |
+| ss, 1.71 V, -40 C, R and C low | 27 (27, 27) | 11.12 dB | 9.83 dB | -15.2 dB | -19.1 dB | 4.26 | 3.34 dB | 203 mV | 10.52 dB | -1.00 mV |
+| ss, 1.71 V, 85 C, R and C low | 35 (35, 35) | 10.87 dB | 9.93 dB | -15.2 dB | -19.3 dB | 4.52 | 4.55 dB | 217 mV | 10.33 dB | -1.25 mV |
+| ff, 1.89 V, -40 C, R and C high | 21 (21, 21) | 9.82 dB | 9.67 dB | -13.5 dB | -16.5 dB | 6.00 | 3.37 dB | 275 mV | 12.08 dB | -1.50 mV |
+| ff, 1.89 V, 85 C, R and C high | 27 (27, 27) | 9.49 dB | 9.31 dB | -13.0 dB | -15.8 dB | 5.89 | 4.53 dB | 294 mV | 11.91 dB | -1.75 mV |
+
+Every crossing takes 31 cycles with `cal_fault` low, and `vg_line` lies within 0.77 mV of its held value at `cal_done` (worst at ss, 85 C with low R and C). Flatness is missed at five crossings (up to 2.79 dB). The comparator is a schematic leaf, and its offset at the crossings is from its own bench.
+
+`doc/calibration.png` shows `vg_cal` and `vg_line` through one calibration at tt, drawn by `tools/plot_calibration.py` from the pulse bench of the CI run (`make plot` redraws it from a run of its own).
+
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. They are the real-number model, the calibrator's own bench, reset test and flow, their two planted faults, the datasheet and the flatness stretch row. The design notes (`doc/design_notes.md`) keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
 
 ## Ports
 
@@ -74,7 +104,7 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which CI
 
 ## Operation
 
-`rst_n` must be held low for at least 4 us after the supply is within range. The gate line's node carries 1.1 nF (the line's decoupling and the input DC block), and the DAC charges it from zero at about 0.27 V/us through the closed hold switch, so a shorter reset starts the search before the bias has settled. After release the calibration takes 28 clock cycles. Every release of `rst_n` starts a new calibration. While `rst_n` is low the hold switch is closed at the reset code (32), so a recalibration moves the gain until the new code is held. Note that `rst_n` is not synchronised on chip and must be released away from a rising clock edge.
+`rst_n` must be held low for at least 4 us after the supply is within range. While it is low the hold switch is closed at the reset code (26), and the DAC pre-charges the gate line's node, which carries 570 pF (the line's decoupling and the input DC block). At ss_cold it is within 0.2 mV of its final value 2.5 us after the supply ramp starts (pulse testbench in CI). After release the calibration takes 31 clock cycles, and `cal_done` rises when `vg_line` is within 1 mV of its held value. Every release of `rst_n` starts a new calibration, and while `rst_n` is low the gain moves to that of the reset code until the new code is held. Note that `rst_n` is not synchronised on chip and must be released away from a rising clock edge.
 
 ## Building and testing
 
@@ -83,7 +113,15 @@ On a fresh machine with the tools below:
     make sim     # whole circuit at tt: pulse, rf and comparator benches, figures printed
     make test    # what CI runs (.ci/run calls it)
 
-`make test` netlists the xschem cells, compiles the calibrator, runs the project's own tests, runs `signoff run signoff/cuadamp.toml` whole, prints the time of each bench run and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. `make plot` redraws `doc/calibration.png` and needs matplotlib (`python3 -m pip install matplotlib`), which nothing else uses.
+`make test` netlists the xschem cells, draws the core, compiles the calibrator, runs the project's own tests, runs `signoff run` whole on both configurations (`signoff/cuadamp.toml`, the whole circuit, and `signoff/cuadamp_core.toml`, the drawn core), prints the time of each bench run and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+
+    make layout       # the drawn core, under build/layout
+    make crossings    # the shortest bench of each block at the six crossings, build/crossings/table.md
+    make mc           # 100 fixed-seed samples of the rf bench at tt, build/mc/summary.md
+    make plot         # doc/calibration.png, needs matplotlib
+    make layout-plot  # doc/core_layout.png, needs Python with the klayout module ($PYTHON_EXE)
+
+`make plot` needs matplotlib (`python3 -m pip install matplotlib`), which nothing else uses.
 
 The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where cuadamp stands now.
 
@@ -95,21 +133,22 @@ The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed of
 | ngspice 45, with d_cosim and the Icarus shim (ivlng.so) | every bench, with the calibrator in the loop |
 | Icarus Verilog | compiles `rtl/cuadamp_cal.sv` for d_cosim |
 | xschem | netlists the leaf cells |
+| Magic | draws the core from `layout/cuadamp_core.tcl` |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | devices, models and sky130_fd_sc_hd cells |
 | Python 3, GNU make | measurements, the rf bench and the build |
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the CI log of 2026-12-22 (`make test` prints them), which bound core time from above. The budget is 1 core-minute an `rf` run and 2 a `pulse` run.
+Each ngspice run has one thread. The times are wall times of each run in the CI log of 2026-12-22 (`make test` prints them), which bound core time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 53 s | 10.4 min |
-| pulse | 3 | 79 s | 3.7 min |
-| comparator | 3 | 4.0 s | 0.19 min |
-| cell | 1 | 0.2 s | 0.00 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 188 s | 36.0 min |
+| pulse | 3 | 247 s | 11.3 min |
+| comparator | 3 (and 3 more under the planted fault) | 3.3 s | 0.15 min |
+| core | 1 | 3.3 s | 0.06 min |
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2 min 12 s of wall time and 14.0 core-minutes of user time on an 8-core machine, which would be about 7 minutes on 2 cores (an estimate, not run).
+The rf and pulse runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (444 devices where the schematic core has 12), and each runs about three times longer than on the schematic. The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 7 min 39 s of wall time and 47.4 core-minutes of user time on an 8-core machine, which would be about 24 minutes on 2 cores (an estimate, not run).
 
 ## Layout of the sources
 
@@ -118,7 +157,9 @@ The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2 min 12 s
 | `xschem/` | leaf cells: cell, replica, sense, bias, DAC, hold switch, comparator |
 | `spice/` | lumped passives, core, lines, the top level and the logic's d_cosim wrapper |
 | `rtl/` | the calibrator |
-| `benches/` | plain ngspice decks: cell, comparator, pulse |
-| `tools/` | the rf bench, measurements and plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the drawn core, a Magic Tcl script |
+| `crossings/` | the crossing corners, kept out of CI |
+| `benches/` | plain ngspice decks: cell, core, comparator, pulse |
+| `tools/` | the rf bench, measurements, the crossing and mismatch summaries, plots |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
