@@ -54,7 +54,7 @@ The planned circuit fault shorts a cell's cascode gate damping resistor and expe
 
 With only the poly and MIM corners changed from ss_cold (ss, 1.71 V, -40 C, low R and C) the held code went from 25 to 40 and mid-band S21 sat 1.6 dB above tt. The ratio of R_TH to R_HALF was exact at that corner (213.3 mV against 49.3 mV, the same 4.33 as at ff with high R and C), so the target was right and the decisions were wrong. V(rext) swung by up to 150 mV within a trial, and the comparator took whatever the ringing showed at the strobe. Both diode connections of the sense mirror ran through the swap switches (W = 2 um NMOS, 4 um PMOS) into 4 to 14 pF of mirror gate, a loop whose second pole sat far below its unity-gain frequency. The damping moved with the cap corner and the temperature, so the code moved with the passives, and the two searches could end 33 codes apart.
 
-The swap now steers the replica drains through a crossbar of transmission gates into two fixed nodes, the smaller current into a fixed diode and the larger into the mirror output and the difference diode. No switch sits in a diode loop. V(rext) settles within a few mV in 50 ns, both searches land on the same code at every corner and crossing (split 0 or 1), and the crossing at ss, -40 C with low R and C holds code 24 against 25 at tt. The swap still reverses the replica pair's offset, which is what the mean cancels. The first mirror's own error no longer reverses, but at W = 240 um and L = 1 um it is about 0.35% of the smaller current.
+The swap now steers the replica drains through a crossbar of transmission gates into two fixed nodes, the smaller current into a fixed diode and the larger into the mirror output and the difference diode. No switch sits in a diode loop. V(rext) settles within a few mV in 50 ns, both searches land on the same code at every corner and crossing (split 0 or 1), and the crossing at ss, -40 C with low R and C holds code 27 against 26 at tt (extracted core, `make crossings`). The swap still reverses the replica pair's offset, which is what the mean cancels. The first mirror's own error no longer reverses, but at W = 240 um and L = 1 um it is about 0.35% of the smaller current.
 
 ## vg_line was not settled at cal_done
 
@@ -64,7 +64,7 @@ At tt `vg_line` was 20 mV below `vg_cal` when `cal_done` rose and reached its va
 - The input DC block is 470 pF instead of 1 nF, which leaves its corner near 3 MHz.
 - The hold switch uses lvt devices (80 um each), which stay on at 1.71 V and -40 C.
 - The calibrator waits four clock cycles after the hold switch closes before it raises `cal_done`. It opens the hold switch and puts up the first trial in the same cycle, which the first cut spent two cycles on, so a calibration takes 31 cycles.
-- The reset code, at which `vg_line` is pre-charged while `rst_n` is low, is 26 instead of 32. The held codes lie from 21 to 32 across the corners and crossings, so the last step onto `vg_line` is at most six codes.
+- The reset code, at which `vg_line` is pre-charged while `rst_n` is low, is 26 instead of 32. The held codes lie from 21 to 35 across the corners and crossings of the extracted core, so the last step onto `vg_line` is at most nine codes, and `vg_line` lies within 0.77 mV of its held value at `cal_done` everywhere (worst at ss, 85 C, low R and C).
 
 The pulse bench prints `settle_mv` (the distance of `vg_line` from its held value when `cal_done` rises) and `settle_ns` (the time after `cal_done` until it stays within 1 mV), and the row `vg_line_settled` holds the first to 1 mV at every corner.
 
@@ -78,7 +78,7 @@ The cascode on the sense mirror's output takes its gate from an NMOS follower, w
 
 ## Calibration range at ss, 85 C and 1.71 V
 
-At the crossing ss, 85 C, 1.71 V with low R and C the search ran to code 63 and raised `cal_fault`. A wider DAC range made it worse. The cascode gate at 2/3 of the supply (1.14 V) left the common-source devices about 0.3 V, and their gm peaked at 37.6 mS (cell bench, DC sweep) against a target near 36 mS, so more current gave less gm and the search saw "gm low" at every trial. The cascode gate divider is now 0.7 of the supply, which lifts the peak to 41.4 mS there, and the DAC is I_0 = 240 uA with a 36 uA LSB. The held codes now lie from 21 (ff, -40 C, high R and C) to 32 (ss, 85 C, 1.71 V) with tt at 25.
+At the crossing ss, 85 C, 1.71 V with low R and C the search ran to code 63 and raised `cal_fault`. A wider DAC range made it worse. The cascode gate at 2/3 of the supply (1.14 V) left the common-source devices about 0.3 V, and their gm peaked at 37.6 mS (cell bench, DC sweep) against a target near 36 mS, so more current gave less gm and the search saw "gm low" at every trial. The cascode gate divider is now 0.7 of the supply, which lifts the peak to 41.4 mS there, and the DAC is I_0 = 240 uA with a 36 uA LSB. The held codes now lie from 21 (ff, -40 C, high R and C) to 35 (ss, 85 C, 1.71 V) with tt at 26, on the extracted core.
 
 ## Mid-band spread
 
@@ -93,7 +93,7 @@ We separated the contributors to the corner spread of mid-band S21 by rerunning 
 | Comparator offset, 1 to 1.75 mV on 250 mV | 0.05 dB |
 | DAC step, half an LSB of the mean code | 0.06 dB |
 
-The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line, so the spread at the corners stays near 0.6 dB, with the worst crossing (ff, 85 C, high R and C) near 0.9 dB below tt. Of the reducible terms, the resistor ratio and its mismatch were reduced, and the sense mirror copy is still open (see above).
+The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line. On the extracted core the corners lie within 0.25 dB of tt (CI run), because the transistor and temperature terms partly cancel the MIM term there, but the crossings that pair the MIM corner against the transistors reach 0.89 dB below tt (ff, 85 C, high R and C) and 0.74 dB above (ss, -40 C, low R and C), so the aim of 0.5 dB is not met at the crossings. Of the reducible terms, the resistor ratio and its mismatch were reduced, and the sense mirror copy is still open (see above).
 
 ## Flatness tilt at the corners (open)
 
