@@ -85,7 +85,7 @@ Every crossing takes 31 cycles with `cal_fault` low, and `vg_line` lies within 0
 
 `doc/calibration.png` shows `vg_cal` and `vg_line` through one calibration at tt, drawn by `tools/plot_calibration.py` from the pulse bench of the CI run (`make plot` redraws it from a run of its own).
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. They are the real-number model, the calibrator's own bench, reset test and flow, their two planted faults, the datasheet and the flatness stretch row. The design notes (`doc/design_notes.md`) keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. They are the real-number model, the calibrator's own bench, reset test and flow, their two planted faults, the datasheet and the flatness stretch row. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
 
 ## Ports
 
