@@ -90,9 +90,9 @@ def preamble(env, folder, title, core="netlist"):
     """
     try:
         netlist = Path(env["netlist"]).read_text()
+        schematic_core = (ROOT / "spice" / f"{CORE}.spice").read_text()
     except OSError as error:
-        raise BenchError(f"can't read {env['netlist']}: {error.strerror}") from None
-    schematic_core = (ROOT / "spice" / f"{CORE}.spice").read_text()
+        raise BenchError(f"can't read {error.filename}: {error.strerror}") from None
     lines = [title, f".include {env['header']}"]
     if core == "schematic" and CORE in subcircuits(netlist):
         leaves = Path(folder) / "leaves.spice"
