@@ -143,12 +143,12 @@ Each ngspice run has one thread. The times are wall times of each run in the CI 
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 188 s | 36.0 min |
-| pulse | 3 | 247 s | 11.3 min |
-| comparator | 3 (and 3 more under the planted fault) | 3.3 s | 0.15 min |
-| core | 1 | 3.3 s | 0.06 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 191 s | 37.9 min |
+| pulse | 3 | 275 s | 13.3 min |
+| comparator | 3 (and 3 more under the planted fault) | 3.4 s | 0.16 min |
+| core | 1 | 3.1 s | 0.05 min |
 
-The rf and pulse runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (444 devices where the schematic core has 12), and each runs about three times longer than on the schematic. The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 7 min 39 s of wall time and 47.4 core-minutes of user time on an 8-core machine, which would be about 24 minutes on 2 cores (an estimate, not run).
+The rf and pulse runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (444 devices where the schematic core has 12), and each runs about three times longer than on the schematic. The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 8 min 7 s of wall time and 51.3 core-minutes of user time on an 8-core machine, which would be about 26 minutes on 2 cores (an estimate, not run).
 
 ## Layout of the sources
 
