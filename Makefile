@@ -111,5 +111,43 @@ mc: all
 	-signoff sim signoff/cuadamp.toml rf --corner tt --samples $(MC_SAMPLES) --seed 1 -j $(MC_JOBS) --out $(MC_DIR)/rf
 	$(PYTHON) tools/mc_summary.py $(MC_DIR)/rf $(MC_DIR)/summary.md --samples $(MC_SAMPLES)
 
+# DATASHEET PLOTS
+# The rf bench runs at the three corners without mismatch samples. A missed
+# row is still plotted, so signoff sim's status is ignored and plot_rf.py
+# checks that every run folder holds its data. spread-plot reads the samples
+# that make mc leaves in MC_DIR and runs no simulation.
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_JOBS ?= 3
+PLOT_DIR ?= build/plots
+
+.PHONY: rf-plots spread-plot
+
+rf-plots: all
+	-signoff sim signoff/cuadamp.toml rf --corner tt,ss_cold,ff_hot --samples 0 -j $(PLOT_JOBS) --out $(PLOT_DIR)/rf
+	$(PYTHON) tools/plot_rf.py $(addprefix $(PLOT_DIR)/rf/spec/rf/,$(PLOT_CORNERS)) \
+	  --sparameters doc/s_parameters.png --noise doc/noise_figure.png
+
+spread-plot:
+	$(PYTHON) tools/plot_spread.py $(MC_DIR)/rf doc/s21_spread.png --samples $(MC_SAMPLES)
+
+# MODEL RECORDS
+# The model bench runs at every corner and leaves its block figures in each
+# run folder. The comparator's offset spread is from its own testbench with
+# mismatch. A missed row still leaves the block figures, so signoff sim's
+# status is ignored and model_records.py checks that each file is there.
+MODEL_DIR ?= build/model
+COMPARATOR_SAMPLES ?= 30
+
+.PHONY: model-records logic
+
+model-records: all
+	-signoff sim signoff/cuadamp.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_DIR)/runs
+	-signoff sim signoff/cuadamp.toml comparator --corner tt --samples $(COMPARATOR_SAMPLES) --seed 1 -j 4 --out $(MODEL_DIR)/comparator
+	$(PYTHON) tools/model_records.py $(MODEL_DIR)/runs $(MODEL_DIR)/comparator $(MODEL_DIR)
+
+# calibrator's testbench and reset test, outside signoff
+logic:
+	$(PYTHON) tools/logic_bench.py
+
 clean:
 	rm -rf build

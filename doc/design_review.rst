@@ -82,3 +82,9 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - minor
      - None. At 0.1 GHz both terminations sit in parallel with a port, so the poly corner (14% on every resistor of the kit) moves the low end by about 1 dB while mid-band moves by 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations. The analysis is in the design notes.
      - The stretch row ``flatness`` at every corner, listed in ``signoff/pending``.
+   * - 15
+     - ``rst_n`` reached the calibrator's registers unsynchronised, so a release within a flip-flop's recovery window could leave part of the sequencer in reset and part running.
+     - serious
+     - A two-flop synchroniser releases the sequencer two clock edges after ``rst_n`` rises, and asserts reset at once. The cycle between the first code and the first strobe (state ARM) is removed to stay within 32 cycles, since the reset code (26) leaves ``vg_cal`` six codes from the first trial (32).
+     - The ``logic`` bench (every flip code, a reset in mid-search, both rails) and the reset test in Icarus, the ``pulse`` bench's ``cal_cycles`` row at every corner (32), and the OpenROAD flow's recovery and removal checks at slow and fast corners.
+

@@ -21,7 +21,6 @@ module cuadamp_cal (
 
     typedef enum logic [2:0] {
         IDLE,
-        ARM,
         TRIAL,
         STROBE,
         REPORT,
@@ -30,6 +29,7 @@ module cuadamp_cal (
     } state_t;
 
     state_t     state;
+    logic [1:0] reset_sync;    // rst_n, released on clk
     logic [5:0] trial_bit;     // one-hot bit under test
     logic [5:0] first_code;    // result of the search with swap low
     logic [2:0] wait_count;
@@ -46,9 +46,22 @@ module cuadamp_cal (
     assign first_at_rail  = (first_code == 6'd0) || (first_code == 6'd63);
     assign second_at_rail = (decided == 6'd0) || (decided == 6'd63);
 
-    // SEQUENCER
+    // RESET SYNCHRONISER
+    // rst_n asserts at once and releases two clock edges later, so the
+    // sequencer never sees a release near its own clock edge.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    logic run_n;
+    assign run_n = reset_sync[1];
+
+    // SEQUENCER
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             state      <= IDLE;
             trial_bit  <= TOP_BIT;
             first_code <= MIDSCALE;
@@ -66,10 +79,8 @@ module cuadamp_cal (
                     hold      <= 1'b0;
                     code      <= MIDSCALE;
                     trial_bit <= TOP_BIT;
-                    state     <= ARM;
+                    state     <= TRIAL;
                 end
-
-                ARM: state <= TRIAL;
 
                 TRIAL: begin
                     strobe <= 1'b1;

@@ -228,6 +228,12 @@ rload rf_out 0 50 noisy=0
 set num_threads=1
 noise v(rf_out) vsource lin 1 1g 1g
 print inoise_spectrum
+* The datasheet's spectrum is swept in a second run, so the printed figure stays
+* the single point at 1 GHz. A sweep leaves its integrated plot current, so
+* setplot goes back to the spectral density before wrdata.
+noise v(rf_out) vsource lin 141 100meg 1.5g
+setplot previous
+wrdata noise.dat inoise_spectrum
 .endc
 .end
 """

@@ -1,0 +1,287 @@
+// Real-number model of cuadamp: gm against code and temperature, the lines, gain, noise and the calibration loop.
+
+`timescale 1ns / 1ps
+
+// COMPARATOR
+// Decides at the strobe's rising edge, as the StrongARM's latch does, and
+// holds its decision until the next strobe.
+module cuadamp_comparator_model (
+    input  logic   strobe,
+    input  real    v_plus,           // rext pin
+    input  real    v_minus,          // vth
+    input  real    offset,           // V, referred to v_plus
+    input  real    noise_sigma,      // V rms, each decision
+    input  integer seed,
+    output logic   decision
+);
+    integer state;
+    real    noise;
+
+    initial begin
+        state    = seed;
+        decision = 1'b0;
+    end
+
+    // Box-Muller on two uniform draws
+    real u1, u2;
+
+    always @(posedge strobe) begin
+        noise = 0.0;
+        if (noise_sigma > 0.0) begin
+            u1 = ($unsigned($random(state)) + 0.5) / 4294967296.0;
+            u2 = ($unsigned($random(state)) + 0.5) / 4294967296.0;
+            noise = noise_sigma * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+        end
+        decision <= (v_plus - v_minus - offset + noise) > 0.0;
+    end
+endmodule
+
+// AMPLIFIER AND CALIBRATION LOOP
+module cuadamp_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        r_ext,            // ohm; 0 for a shorted pin, 1e12 for an open one
+    input  real        temp_c,
+    input  real        offset_draw,      // V, added to the characterised comparator offset
+    input  real        noise_sigma,      // V rms, comparator noise
+    input  integer     seed,
+    output logic [5:0] code,
+    output logic       cal_done,
+    output logic       cal_fault,
+    output real        v_rext,
+    output real        gm_cell,          // S, one cell at the present code
+    output real        s21_db,           // mid-band
+    output real        nf_db             // at the noise frequency
+);
+    localparam int  CELLS = 4;
+    localparam int  CODES = 64;
+    localparam real PI = 3.141592653589793;
+    localparam real STANDARD_KELVIN = 290.0;
+
+    // CHARACTERISATION
+    // Tables by DAC code at the reference temperature and at a second one.
+    real gm_table        [0:CODES-1];    // S, one cell
+    real gm_table_alt    [0:CODES-1];
+    real delta_table     [0:CODES-1];    // A, replica pair's difference, swap low
+    real delta_table_alt [0:CODES-1];
+    real sense_table     [0:CODES-1];    // A into R_EXT, swap low
+    real sense_table_alt [0:CODES-1];
+    real sense_swap      [0:CODES-1];    // A into R_EXT, swap high, reference temperature
+    real tap_gate_c      [0:CODES-1];    // F, interpolated from the tap grid
+    real tap_gate_g      [0:CODES-1];
+    real tap_drain_c     [0:CODES-1];
+    real tap_drain_g     [0:CODES-1];
+    real gamma_table     [0:CODES-1];    // channel noise over 4kT gm
+
+    real temp_ref, temp_alt;             // C
+    real vth_ref, vth_alt;               // V
+    real v_compliance;                   // V, rext pin with no resistor
+    real comparator_offset;              // V
+    real inductor_l, inductor_r;         // section inductor at the gain frequency
+    real end_l, end_r;                   // end arm inductor
+    real wire_c;                         // F, line wire at each tap
+    real gain_frequency, noise_frequency;
+
+    // PARAMETER FILE
+    // One "name index value" line each; scalars take index 0.
+    string  file_name;
+    string  name;
+    integer file, count, index, loaded;
+    real    value;
+    logic   ready = 1'b0;
+
+    initial begin
+        if (!$value$plusargs("model_params=%s", file_name))
+            $fatal(1, "cuadamp_model: no +model_params=FILE");
+        file = $fopen(file_name, "r");
+        if (file == 0)
+            $fatal(1, "cuadamp_model: can't open %s", file_name);
+        loaded = 0;
+        while (!$feof(file)) begin
+            count = $fscanf(file, "%s %d %f\n", name, index, value);
+            if (count != 3)
+                $fatal(1, "cuadamp_model: unreadable line in %s", file_name);
+            if (index < 0 || index >= CODES)
+                $fatal(1, "cuadamp_model: index %0d of %s out of range", index, name);
+            loaded = loaded + 1;
+            if (name == "gm") gm_table[index] = value;
+            else if (name == "gm_alt") gm_table_alt[index] = value;
+            else if (name == "sense") sense_table[index] = value;
+            else if (name == "sense_alt") sense_table_alt[index] = value;
+            else if (name == "sense_swap") sense_swap[index] = value;
+            else if (name == "delta") delta_table[index] = value;
+            else if (name == "delta_alt") delta_table_alt[index] = value;
+            else if (name == "tap_gate_c") tap_gate_c[index] = value;
+            else if (name == "tap_gate_g") tap_gate_g[index] = value;
+            else if (name == "tap_drain_c") tap_drain_c[index] = value;
+            else if (name == "tap_drain_g") tap_drain_g[index] = value;
+            else if (name == "gamma") gamma_table[index] = value;
+            else if (name == "temp_ref") temp_ref = value;
+            else if (name == "temp_alt") temp_alt = value;
+            else if (name == "vth_ref") vth_ref = value;
+            else if (name == "vth_alt") vth_alt = value;
+            else if (name == "v_compliance") v_compliance = value;
+            else if (name == "comparator_offset") comparator_offset = value;
+            else if (name == "inductor_l") inductor_l = value;
+            else if (name == "inductor_r") inductor_r = value;
+            else if (name == "end_l") end_l = value;
+            else if (name == "end_r") end_r = value;
+            else if (name == "wire_c") wire_c = value;
+            else if (name == "gain_frequency") gain_frequency = value;
+            else if (name == "noise_frequency") noise_frequency = value;
+            else $fatal(1, "cuadamp_model: unknown parameter %s", name);
+        end
+        $fclose(file);
+        if (loaded != 12 * CODES + 13)
+            $fatal(1, "cuadamp_model: %s holds %0d values, not %0d", file_name, loaded, 12 * CODES + 13);
+        ready = 1'b1;
+    end
+
+    // TEMPERATURE
+    // Each figure follows a power of absolute temperature fitted between the
+    // two characterised temperatures.
+    function automatic real kelvin(input real celsius);
+        return celsius + 273.15;
+    endfunction
+
+    function automatic real power_law(input real at_ref, input real at_alt, input real celsius);
+        real exponent;
+        exponent = $ln(at_alt / at_ref) / $ln(kelvin(temp_alt) / kelvin(temp_ref));
+        return at_ref * $pow(kelvin(celsius) / kelvin(temp_ref), exponent);
+    endfunction
+
+    // CELLS AND REPLICA
+    function automatic real cell_gm(input int c, input real celsius);
+        return power_law(gm_table[c], gm_table_alt[c], celsius);
+    endfunction
+
+    function automatic real replica_difference(input int c, input real celsius);
+        return power_law(delta_table[c], delta_table_alt[c], celsius);
+    endfunction
+
+    // SENSE MIRROR
+    // The swap moves the pair's own offset from one sign to the other, so its
+    // share of the sensed current is scaled from the reference temperature.
+    function automatic real mirror_gain(input int c, input logic swapped, input real celsius);
+        real gain;
+        gain = power_law(sense_table[c] / delta_table[c], sense_table_alt[c] / delta_table_alt[c], celsius);
+        return swapped ? gain * sense_swap[c] / sense_table[c] : gain;
+    endfunction
+
+    function automatic real sense_current(input int c, input logic swapped, input real celsius);
+        return mirror_gain(c, swapped, celsius) * replica_difference(c, celsius);
+    endfunction
+
+    function automatic real threshold(input real celsius);
+        return vth_ref + (vth_alt - vth_ref) * (celsius - temp_ref) / (temp_alt - temp_ref);
+    endfunction
+
+    // SENSE PIN
+    // The mirror's output stage limits the pin below the supply.
+    function automatic real rext_voltage(input real current, input real resistance);
+        real v;
+        v = current * resistance;
+        if (v > v_compliance) v = v_compliance;
+        if (v < 0.0) v = 0.0;
+        return v;
+    endfunction
+
+    // LINES
+    // Constant-k sections: Z0 = sqrt(L/C), fc = 1/(pi sqrt(LC)), and the taps sit
+    // at mid-shunt points, where the image impedance is Z0 / sqrt(1 - (f/fc)^2).
+    function automatic real line_z0(input real c_tap);
+        return $sqrt(inductor_l / c_tap);
+    endfunction
+
+    function automatic real line_cutoff(input real c_tap);
+        return 1.0 / (PI * $sqrt(inductor_l * c_tap));
+    endfunction
+
+    function automatic real tap_impedance(input real c_tap, input real f);
+        real x;
+        x = f / line_cutoff(c_tap);
+        return line_z0(c_tap) / $sqrt(1.0 - x * x);
+    endfunction
+
+    // loss of one section, in nepers: series R and shunt G, low-loss form
+    function automatic real section_loss(input real c_tap, input real g_tap);
+        return inductor_r / (2.0 * line_z0(c_tap)) + g_tap * line_z0(c_tap) / 2.0;
+    endfunction
+
+    function automatic real end_loss(input real c_tap);
+        return end_r / (2.0 * line_z0(c_tap));
+    endfunction
+
+    // GAIN
+    // S21 = (gm / 2) sqrt(Zg Zd) sum over k of exp(-(gate loss to tap k) - (drain loss from tap k)),
+    // which is n gm Z0 / 2 for a lossless line.
+    function automatic real gain(input int c, input real celsius);
+        real cg, cd, gate_loss, drain_loss, sum;
+        cg = tap_gate_c[c] + wire_c;
+        cd = tap_drain_c[c] + wire_c;
+        gate_loss  = section_loss(cg, tap_gate_g[c]);
+        drain_loss = section_loss(cd, tap_drain_g[c]);
+        sum = 0.0;
+        for (int k = 1; k <= CELLS; k++)
+            sum += $exp(-(end_loss(cg) + (k - 1) * gate_loss) - (end_loss(cd) + (CELLS - k) * drain_loss));
+        return cell_gm(c, celsius) / 2.0
+               * $sqrt(tap_impedance(cg, gain_frequency) * tap_impedance(cd, gain_frequency)) * sum;
+    endfunction
+
+    // NOISE
+    // F = 1 + (gate termination + drain termination + channel + gate line loss) T / T0
+    // (Aitchison's form for n cells, each source at the die's temperature). The gate termination's noise travels
+    // back along the gate line and reaches the output with a phase that walks
+    // by twice the section phase from cell to cell.
+    function automatic real noise_factor(input int c, input real celsius);
+        real cg, cd, z0, theta, gm, gate_term, drain_term, channel, loss;
+        cg = tap_gate_c[c] + wire_c;
+        cd = tap_drain_c[c] + wire_c;
+        z0 = $sqrt(tap_impedance(cg, noise_frequency) * tap_impedance(cd, noise_frequency));
+        theta = 2.0 * $asin(noise_frequency / line_cutoff(cg));
+        gm = cell_gm(c, celsius);
+        gate_term  = $pow($sin(CELLS * theta) / (CELLS * $sin(theta)), 2.0);
+        drain_term = 4.0 / $pow(CELLS * gm * z0, 2.0);
+        channel    = 4.0 * gamma_table[c] / (CELLS * gm * z0);
+        loss = $exp(2.0 * (end_loss(cg) + (CELLS - 1) * section_loss(cg, tap_gate_g[c]) / 2.0)) - 1.0;
+        return 1.0 + (gate_term + drain_term + channel + loss) * kelvin(celsius) / STANDARD_KELVIN;
+    endfunction
+
+    // CALIBRATOR AND COMPARATOR
+    logic swap, hold, strobe, cmp;
+    real  vth;
+
+    cuadamp_cal calibrator (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cmp       (cmp),
+        .code      (code),
+        .swap      (swap),
+        .hold      (hold),
+        .strobe    (strobe),
+        .cal_done  (cal_done),
+        .cal_fault (cal_fault)
+    );
+
+    always @(code or swap or temp_c or r_ext or ready) if (ready) begin
+        v_rext = rext_voltage(sense_current(code, swap, temp_c), r_ext);
+        vth    = threshold(temp_c);
+    end
+
+    cuadamp_comparator_model comparator (
+        .strobe      (strobe),
+        .v_plus      (v_rext),
+        .v_minus     (vth),
+        .offset      (comparator_offset + offset_draw),
+        .noise_sigma (noise_sigma),
+        .seed        (seed),
+        .decision    (cmp)
+    );
+
+    // FIGURES AT THE PRESENT CODE
+    always @(code or temp_c or ready) if (ready) begin
+        gm_cell = cell_gm(code, temp_c);
+        s21_db  = 20.0 * $log10(gain(code, temp_c));
+        nf_db   = 10.0 * $log10(noise_factor(code, temp_c));
+    end
+endmodule

@@ -1,0 +1,110 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import logic_bench  # noqa: E402
+import model_bench  # noqa: E402
+import model_records  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+class NgspiceOutput(unittest.TestCase):
+    def test_real_and_complex_values_in_order(self):
+        text = "y11 = 1.5e-06,-7.9e-03\nother = 2\ny11 = 2.0e-06,8.0e-03\n"
+        self.assertEqual(model_bench.numbers(text, "y11", 2), [complex(1.5e-6, -7.9e-3), complex(2e-6, 8e-3)])
+        self.assertEqual(model_bench.numbers("v(rext) = 1.799\n", "v(rext)", 1), [1.799])
+
+    def test_wrong_count_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.numbers("y11 = 1,2\n", "y11", 2)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.numbers("offset_mv = nope\n", "offset_mv", 1)
+
+    def test_sweep_reads_every_code(self):
+        values = model_bench.sweep_columns(CASES, "sweep_good.dat", ["vg"])["vg"]
+        self.assertEqual(len(values), 64)
+        self.assertAlmostEqual(values[26], 0.826)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.sweep_columns(CASES, "sweep_short.dat", ["vg"])
+
+
+class TapGrid(unittest.TestCase):
+    def test_interpolates_between_points(self):
+        self.assertAlmostEqual(model_bench.interpolate([0, 8, 16], [1.0, 3.0, 2.0], 4), 2.0)
+        self.assertAlmostEqual(model_bench.interpolate([0, 8, 16], [1.0, 3.0, 2.0], 12), 2.5)
+        self.assertAlmostEqual(model_bench.interpolate([0, 8, 16], [1.0, 3.0, 2.0], 16), 2.0)
+
+    def test_off_grid_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.interpolate([0, 8], [1.0, 2.0], 9)
+
+
+class ParameterFile(unittest.TestCase):
+    def test_written_and_read_back(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.txt"
+            model_bench.write_params(path, {"temp_ref": [27.0], "gm": [0.012, 0.036]})
+            self.assertEqual(path.read_text().splitlines()[2], "gm 1 3.600000000e-02")
+            self.assertEqual(model_records.scalar(path, "temp_ref"), 27.0)
+            with self.assertRaises(MeasureError):
+                model_records.scalar(path, "vth_ref")
+
+    def test_nan_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                model_bench.write_params(Path(folder) / "params.txt", {"gm": [math.nan]})
+
+
+class ModelOutput(unittest.TestCase):
+    def test_calibration_line(self):
+        runs = model_bench.model_runs("noise\ncalibration 0 code 26 fault 0 cycles 32 s21_db 10.2620\n")
+        self.assertEqual(runs, [{"code": 26.0, "fault": 0.0, "cycles": 32.0, "s21_db": 10.262}])
+
+    def test_no_calibration_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.model_runs("$finish called\n")
+
+
+class ComparatorSpread(unittest.TestCase):
+    def test_sigma_of_resolved_runs(self):
+        sigma, total, beyond = model_records.comparator_sigma_mv(CASES / "resolved")
+        self.assertAlmostEqual(sigma, 1.36515, places=4)
+        self.assertEqual((total, beyond), (12, 0))
+
+    def test_runs_beyond_the_ramp_widen_sigma(self):
+        # half of the runs beyond 6 mV puts 6 mV at the 75th percentile
+        sigma, total, beyond = model_records.comparator_sigma_mv(CASES / "censored")
+        self.assertAlmostEqual(sigma, 8.8956, places=3)
+        self.assertEqual((total, beyond), (10, 5))
+
+    def test_run_with_no_value_and_no_reason_fails(self):
+        with self.assertRaises(MeasureError):
+            model_records.comparator_sigma_mv(CASES / "garbled")
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(MeasureError):
+            model_records.comparator_sigma_mv(CASES / "absent")
+
+
+class LogicFigures(unittest.TestCase):
+    def test_one_line(self):
+        self.assertEqual(logic_bench.figure("checks = 553\nfailures = 3\n", "failures"), 3)
+
+    def test_missing_or_twice_fails(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.figure("checks = 553\n", "failures")
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.figure("failures = 0\nfailures = 1\n", "failures")
+
+
+if __name__ == "__main__":
+    unittest.main()
