@@ -145,6 +145,17 @@ model-records: all
 	-signoff sim signoff/cuadamp.toml comparator --corner tt --samples $(COMPARATOR_SAMPLES) --seed 1 -j 4 --out $(MODEL_DIR)/comparator
 	$(PYTHON) tools/model_records.py $(MODEL_DIR)/runs $(MODEL_DIR)/comparator $(MODEL_DIR)
 
+# CALIBRATOR FLOW
+# The stock ORFS flow on the calibrator, into build/flow. flow-plot redraws
+# doc/calibrator_layout.png from its final GDS.
+.PHONY: flow flow-plot
+
+flow:
+	bash flow/run.sh build/flow
+
+flow-plot:
+	$(PYTHON_EXE) tools/plot_flow.py build/flow/results/sky130hd/cuadamp_cal/base/6_final.gds doc/calibrator_layout.png
+
 # calibrator's testbench and reset test, outside signoff
 logic:
 	$(PYTHON) tools/logic_bench.py

@@ -1,0 +1,32 @@
+current_design cuadamp_cal
+
+# CLOCK
+create_clock -name clk -period 100.0 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# ENVIRONMENT
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# DERATES
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORT BUDGETS
+# The budgets count from the mean clock arrival at the registers, so the
+# flow sources this file again once the clock tree is built.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+set synchronous_inputs [get_ports cmp]
+set_input_delay {*}$outside -max 20.0 $synchronous_inputs
+set_input_delay {*}$outside -min 0.0 $synchronous_inputs
+set_output_delay {*}$outside -max 20.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# ASYNCHRONOUS RESET
+# rst_n clears the synchroniser at any time and its release is resampled
+# there, so its paths keep a bound and lose the removal check.
+set_input_delay {*}$outside 0.0 [get_ports rst_n]
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]

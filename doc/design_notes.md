@@ -107,7 +107,29 @@ The extracted core put both taps at 1.66 pF against 1.59 pF, about 90 fF of draw
 
 Magic's read-back of the kit's res_high_po_5p73 at L = 0.5 um leaves a 10 nm sliver that fails its P+ poly rule (KLayout's deck passes it). The cascode gate resistor is 0.52 um long instead, about 97 ohm against 96 ohm, in the schematic and the layout alike.
 
+## Reset release
+
+`rst_n` reached the calibrator's flip-flops directly, so a release close to a clock edge could leave some of them in reset for one more cycle than the rest. A two-flop synchroniser now releases the sequencer, while `rst_n` still asserts reset at once. The synchroniser costs two cycles, and the calibration had 31. We removed the idle cycle between the first code and the first strobe (state ARM), which left 32. The reset code (26) is six codes from the first trial (32), and `V(rext)` settles from such a step within the one cycle before the strobe, as it does after the first search's last trial. The held codes at the three corners did not move (rf testbench at each corner, with the pulse testbench at tt giving 32 cycles).
+
+## Real-number model
+
+The model (`model/cuadamp_model.sv`) calibrates through the RTL calibrator and computes the gain and noise at the held code. Its parameters come from four block testbenches that the model bench runs at the same corner on the same netlist as the transistor run:
+
+- A DC sweep of the bias, the DAC, the core and the sense mirror over every code, at the corner's temperature and at the other end of -40 to 85 C, gives each cell's gm (from a 2 mV step on the gates), the replica pair's current difference, the sensed current into R_EXT in both swap states, the threshold, and the pin's voltage with no resistor.
+- An AC run at 0.8 GHz on a grid of nine codes gives each tap's capacitance and conductance, and the impedance of the section and end inductors and the line's own wire at a tap.
+- A `.noise` run of one cell gives gamma, its drain noise over 4kT gm.
+- The comparator testbench gives the comparator's offset.
+
+Between the two temperatures each table follows a power of absolute temperature, fitted code by code.
+
+The model bench then calibrates the transistors, takes S21 at 0.8 GHz and compares. The model lies within 0.2 dB of the transistors at every corner. Its code is the transistors' code at tt and ff_hot. At ss_cold the model holds 28 where the transistors hold 30, which is the mean of their two searches (28 and 32). The DC sweep finds the same sensed current in both swap states, so the 4-code split at ss_cold comes from the transient, not from the pair's static offset. We state the model's code as within 2 codes of the transistors (project row `model_code`), and ss_cold sits at that bound.
+
+The model's noise figure is 0.08 to 0.25 dB below `.noise`. It takes gamma and the taps at the corner's temperature only, and leaves out the cascode's own noise at the line frequency and the bias network.
+
+## Comparator offset under mismatch
+
+The comparator testbench ramps its input over 6 mV each way. In 30 mismatch samples at tt, 8 offsets lay beyond that range, so the spread is wider than the 2.5 mV of the project's row on the nominal device. A normal distribution that puts 8 of 30 beyond 6 mV has a sigma of 5.4 mV, about 1.4 codes at `rext`, and `make model-records` uses it for its seeded calibrations. The spread moves mid-band S21 by about 0.2 dB (one sigma), and it is already part of the mismatch rows, which run the comparator with the rest of the circuit.
+
 ## Open hazards
 
-- `rst_n` is not synchronised on chip.
 - While `rst_n` is low the hold switch is closed at the reset code (26), so a recalibration moves the gain until the new code is held.
