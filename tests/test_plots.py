@@ -1,5 +1,4 @@
 import contextlib
-import importlib.util
 import io
 import math
 import shutil
@@ -15,7 +14,6 @@ from mc_summary import InputError  # noqa: E402
 from plot_rf import PlotError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
-HAS_MATPLOTLIB = importlib.util.find_spec("matplotlib") is not None
 
 
 def at(points, frequency):
@@ -100,7 +98,6 @@ class RfPlots(unittest.TestCase):
             quietly(plot_rf.main, [str(CASES / "tt"), str(CASES / "tt"), *self.outputs])
         self.assertIn("share a corner's name", str(caught.exception))
 
-    @unittest.skipUnless(HAS_MATPLOTLIB, "matplotlib is not installed")
     def test_both_plots_are_written(self):
         quietly(plot_rf.main, [str(CASES / "tt"), *self.outputs])
         for name in ("s.png", "nf.png"):
@@ -143,7 +140,6 @@ class Spread(unittest.TestCase):
             quietly(plot_spread.main, [str(self.folder / "nothing"), str(self.folder / "spread.png")])
         self.assertIn("run make mc", str(caught.exception))
 
-    @unittest.skipUnless(HAS_MATPLOTLIB, "matplotlib is not installed")
     def test_plot_is_written(self):
         quietly(plot_spread.main, [str(self.folder), str(self.folder / "spread.png"), "--samples", "3"])
         self.assertEqual((self.folder / "spread.png").read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
