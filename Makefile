@@ -154,7 +154,8 @@ flow:
 	bash flow/run.sh build/flow
 
 flow-plot:
-	$(PYTHON_EXE) tools/plot_flow.py build/flow/results/sky130hd/cuadamp_cal/base/6_final.gds doc/calibrator_layout.png
+	$(PYTHON_EXE) tools/plot_layout.py build/flow/results/sky130hd/cuadamp_cal/base/6_final.gds doc/calibrator_layout.png \
+	  --size 640x640 --top cuadamp_cal
 
 # calibrator's testbench and reset test, outside signoff
 logic:

@@ -76,7 +76,7 @@ module model_tb;
         // transfer: gain at every code, temperature as set
         if ($test$plusargs("transfer"))
             for (int c = 0; c < 64; c++)
-                $display("transfer code %0d s21_db %.4f gm_ms %.4f", c,
+                $display("transfer %0d code %0d s21_db %.4f gm_ms %.4f", c, c,
                          20.0 * $log10(dut.gain(c, temp_c)), 1000.0 * dut.cell_gm(c, temp_c));
         $finish;
     end

@@ -301,15 +301,23 @@ def run_model(folder, params_file, *plusargs):
     return done.stdout
 
 
-def model_runs(text):
-    runs = []
+def model_lines(text, tag):
+    """Lines 'TAG INDEX name value name value ...' that the model testbench prints."""
+    rows = []
     for line in text.splitlines():
-        if line.startswith("calibration "):
-            words = line.split()
-            runs.append({key: float(value) for key, value in zip(words[2::2], words[3::2])})
-    if not runs:
-        raise MeasureError("the model printed no calibration")
-    return runs
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                rows.append({key: float(value) for key, value in zip(words[2::2], words[3::2])})
+            except ValueError:
+                raise MeasureError(f"the model printed an unreadable line: {line}") from None
+    if not rows:
+        raise MeasureError(f"the model printed no {tag} line")
+    return rows
+
+
+def model_runs(text):
+    return model_lines(text, "calibration")
 
 
 # TRANSISTORS

@@ -79,11 +79,7 @@ def simulate(folder, params, **settings):
 
 
 def transfer_rows(text):
-    rows = []
-    for line in text.splitlines():
-        if line.startswith("transfer "):
-            words = line.split()
-            rows.append({key: float(value) for key, value in zip(words[1::2], words[2::2])})
+    rows = model_bench.model_lines(text, "transfer")
     if len(rows) != model_bench.CODES:
         raise MeasureError(f"the model printed {len(rows)} transfer points, expected {model_bench.CODES}")
     return rows

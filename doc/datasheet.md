@@ -1,0 +1,165 @@
+# cuadamp datasheet
+
+cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 32 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature.
+
+## Block diagram
+
+```
+                 IREF                                   R_EXT (1 kohm, off chip)
+                  |                                          |
+           +--------------+    vg_cal     +-----------+  +--------+  rext   +------------+ cmp
+           | bias, 6-bit  |-------------->| replica   |->| sense  |-------->| StrongARM  |-----+
+           | DAC, step    |--- step ----->| pair      |  | mirror |  vth -->| comparator |     |
+           +--------------+               +-----------+  +--------+         +------------+     |
+                  ^ code[5:0]                  ^ swap         ^ swap              ^ strobe      |
+                  |                            |              |                   |             v
+                  +----------------------------+--------------+-------------------+--- cuadamp_cal (RTL)
+                  |                                                                    clk, rst_n
+              vg_cal --[hold switch]-- vg_line                                         cal_done, cal_fault
+                                          |
+  rf_in --DC block--+-- gate line: m-derived end, 4 taps, m-derived end --R_TG-- vg_line
+                    |        |      |      |      |
+                    |      cell1  cell2  cell3  cell4    (cascode, vcas = 0.7 vdd)
+                    |        |      |      |      |
+  rf_out --DC block-+-- drain line: m-derived end, 4 taps, m-derived end --R_TD-- vdd
+                                                         drain choke to vdd
+```
+
+The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cutoff near 4 GHz) with an m-derived bisected pi half-section (m = 0.6) at each end. The inductors, the drain choke and the port DC blocks are lumped models outside the drawn core. The drawn core holds the four cells, their line capacitors and the replica pair.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | in | RF input, 50 ohms, AC coupled on chip |
+| rf_out | out | RF output, 50 ohms, AC coupled on chip |
+| vdd, vss | supply | 1.71 to 1.89 V |
+| iref | in | 20 uA reference current, drawn from the pin to vss |
+| rext | analog | 1 kohm precision resistor to vss, off chip |
+| clk | in | calibration clock, 10 MHz |
+| rst_n | in | active-low reset; its release starts a calibration |
+| cal_done | out | high when the code is held |
+| cal_fault | out | high with `cal_done` when either search ended at code 0 or 63 |
+| code5 to code0 | out | held DAC code, for test |
+
+## Operation
+
+### Start-up
+
+`rst_n` must be held low for at least 4 us after the supply is within range. While it is low the hold switch is closed at the reset code (26) and the DAC pre-charges `vg_line`, which carries the line's decoupling and the input DC block. `rst_n` is asserted asynchronously and released through a two-flop synchroniser on `clk`, so it may be released at any time.
+
+### Calibration
+
+The replica pair is an eighth of a cell. One half gets a gate step of about 55 mV above the cells' bias and the other the same step below it. The step and the comparator's threshold come from the same reference current through the same poly units, so their ratio is fixed at 4.5. The pair's current difference is mirrored onto R_EXT, and the comparator decides at each strobe whether V(rext) is above the threshold, that is whether gm is above target.
+
+The calibrator searches the 6-bit DAC code MSB first, twice. The second search swaps the step between the two halves of the pair, and the held code is the mean of the two results, which cancels the pair's own offset. The hold switch closes on the held code, and `cal_done` rises four cycles later, when `vg_line` has settled to within 1 mV. A calibration takes 32 cycles of `clk` from the release of `rst_n`.
+
+![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
+
+`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench (`make plot`).
+
+### Recalibration
+
+Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain moves to that of the reset code, and it returns to a calibrated value when the new code is held.
+
+### cal_fault
+
+`cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63 (calibrator testbench around the model). The amplifier still runs at the held code, but its gain is not calibrated.
+
+## Results
+
+Every figure is taken after calibration, at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). The source column says what was simulated. "Extracted" is the drawn core as extracted (capacitance only) with every other block from its schematic, "schematic" is the schematic throughout, and "model" is the real-number model with its parameters from block testbenches at the same corner. The noise figure comes from `.noise` on the schematic core at the held code. ngspice has no periodic noise analysis and its devices are silent in transient, so with the clocked parts present the noise figure is an estimate.
+
+The figures below are from the CI run of commit 2cda871 on 2026-12-22 (`.ci/run` in a fresh clone, which runs `signoff run` on every configuration).
+
+| Parameter | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.30 dB | 9.98 dB | 9.73 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 10.13 dB | 10.63 dB |
+| S11, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.4 dB |
+| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.7 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 4.01 dB | 3.30 dB | 4.52 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 5.09 | 6.93 | 3.75 |
+| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 247 mV | 279 mV | 219 mV |
+| Pulse gain, 1 ns pulse | at least 8 dB | extracted | 11.35 dB | 12.24 dB | 10.31 dB |
+| Supply power after calibration | at most 52 mW at tt | extracted | 31.7 mW | 29.8 mW | 35.6 mW |
+| Clock cycles from reset release to `cal_done` | at most 32 | extracted | 32 | 32 | 32 |
+| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.002 mV | 0.61 mV | 0.03 mV |
+| Held code (first search, second search) | inside 1 to 62 | extracted | 26 (26, 26) | 30 (28, 32) | 25 (25, 25) |
+| Comparator input offset | within 2.5 mV | schematic | -1.25 mV | -1.00 mV | -1.75 mV |
+| Flatness, S21 peak to peak from 0.1 to 1.5 GHz (stretch) | at most 1 dB | extracted | 0.87 dB | 2.34 dB (missed) | 1.16 dB (missed) |
+| Mid-band S21, model | at least 8 dB | model | 10.26 dB | 10.07 dB | 10.43 dB |
+| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.06 dB | 0.19 dB |
+
+Mid-band S21 lies within 0.25 dB of tt at the other two corners. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations, which set S21 at 0.1 GHz, by 14% while mid-band S21 moves by 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations.
+
+### Crossings
+
+CROSSINGS_TEXT
+
+### Mismatch
+
+MISMATCH_TEXT
+
+![Mid-band S21 over the mismatch samples at tt](s21_spread.png)
+
+`s21_spread.png` is drawn by `tools/plot_spread.py` from the samples of `make mc` (`make spread-plot`).
+
+### Frequency response
+
+![S21, S11 and S22 at the three corners](s_parameters.png)
+
+![Noise figure at the three corners, from .noise](noise_figure.png)
+
+Both are drawn by `tools/plot_rf.py` from the rf testbench at each corner (`make rf-plots`). The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
+
+## Model
+
+The real-number model (`model/cuadamp_model.sv`) runs the RTL calibrator against a comparator, a sense pin and a replica pair whose figures come from block testbenches at the same corner. It computes the cells' gm at the held code and temperature, each line's Z0 = sqrt(L/C), cutoff 1/(pi sqrt(LC)) and loss per section from the inductor's series R and the tap's conductance, and S21 = (gm / 2) sqrt(Zg Zd) times the sum of the losses along each cell's path, which is n gm Z0 / 2 for a lossless line. The noise factor follows Aitchison's form for n cells at the die's temperature, with gamma from `.noise` of one cell.
+
+| Figure | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Held code, model (transistors) | model, extracted | 26 (26) | 28 (30) | 25 (25) |
+| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.38) dB | 10.07 (10.13) dB | 10.43 (10.63) dB |
+| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.84 (4.01) dB | 3.22 (3.30) dB | 4.27 (4.52) dB |
+| Cell gm at the held code | model | 36.0 mS | 37.1 mS | 34.9 mS |
+
+These come from the CI run of commit 2cda871. At ss_cold the transistors' two searches end at 28 and 32, and the model's at 28. The model's code is stated to lie within 2 codes of the transistors'.
+
+Records too long for CI use the model (`make model-records` on 2026-12-22, design of commit 2cda871):
+
+- Between 0.9 and 1.1 kohm of R_EXT, mid-band S21 goes from 11.13 to 9.45 dB at tt, from 11.04 to 9.15 dB at ss_cold and from 11.35 to 9.60 dB at ff_hot. The loop sets gm to the inverse of R_EXT, so a 1% resistor holds the gain to about 0.1 dB.
+- From -40 to 85 C, with each process corner's own supply and R and C corner, mid-band S21 stays within 10.11 to 10.37 dB at tt, 9.93 to 10.07 dB at ss_cold and 10.39 to 10.78 dB at ff_hot, with the held code moving from 23 to 28, 28 to 39 and 20 to 25.
+- The calibration's transfer runs from 0.86 dB at code 0 to 13.05 dB at code 63 at tt, about 0.14 dB a code near the held code.
+- In 1,000 seeded calibrations at each corner, with a comparator offset of 5.4 mV sigma and 0.5 mV rms of noise at each decision, mid-band S21 has a sigma of 0.19 to 0.21 dB and lies from 9.32 to 11.11 dB over all three corners. No calibration raised `cal_fault`, and none fell below 8 dB.
+
+The offset sigma is estimated from 30 mismatch samples of the comparator testbench, 8 of which lay beyond its 6 mV range. The noise is an estimate, because ngspice's devices are silent in transient.
+
+## Calibrator
+
+`cuadamp_cal` is a successive-approximation sequencer with a two-flop reset synchroniser. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, `cal_fault` at both rails, the 32-cycle bound, a recalibration, a reset in mid-search and an open and a shorted R_EXT (553 checks, none failed). A reset test in Icarus finds no unknown output in reset, before the first clock edge or after it.
+
+The stock OpenROAD flow places and routes it on sky130_fd_sc_hd at 10 MHz, with slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners and a 5% derate.
+
+| Figure | Value |
+|---|---|
+| Standard cells, without fill and tap cells | 214 |
+| Core area | 5,172 um2 |
+| Die area | 6,023 um2 |
+| Routing and DRC violations | 0 |
+| Worst slack, slow corner | 0.83 ns (hold) |
+| Worst slack, fast corner | 0.25 ns (hold) |
+
+These come from the CI run of commit 2cda871.
+
+![The routed calibrator](calibrator_layout.png)
+
+`calibrator_layout.png` is drawn by `tools/plot_layout.py` from the flow's GDS (`make flow-plot`).
+
+## Layout
+
+The drawn core passes the kit's DRC and matches its schematic in LVS.
+
+![The drawn core](core_layout.png)
+
+`core_layout.png` is drawn by `tools/plot_layout.py` from the core's GDS (`make layout-plot`).
