@@ -101,7 +101,7 @@ MC_DIR ?= build/mc
 
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in cell comparator rf pulse; do \
+	@for bench in cell comparator rf pulse model; do \
 	  signoff sim crossings/cuadamp_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j $(CROSSING_JOBS) --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
 	done

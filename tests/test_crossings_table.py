@@ -50,6 +50,8 @@ class Table(unittest.TestCase):
         self.assertEqual(table["ff_hot_low_vdd"]["rf.s21_mid_db"], "10.391")
         self.assertEqual(table["ff_hot_low_vdd"]["cell.gate_tap_pf"], "1.5883")
         self.assertEqual(table["ss_cold_low_rc"]["pulse.pulse_gain_db"], "11.402")
+        self.assertEqual(table["ss_cold_low_rc"]["model.gain_error_db"], "0.17")
+        self.assertEqual(table["ff_hot_low_vdd"]["model.model_code"], "31")
 
     def test_conditions_from_the_configuration(self):
         run(self.folder)

@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ["cell", "comparator", "rf", "pulse"]
+BENCHES = ["cell", "comparator", "rf", "pulse", "model"]
 COLUMNS = [
     ("cell", "gate_tap_pf"),
     ("cell", "drain_tap_pf"),
@@ -24,6 +24,9 @@ COLUMNS = [
     ("pulse", "pulse_gain_db"),
     ("pulse", "settle_ns"),
     ("pulse", "cal_cycles"),
+    ("model", "model_code"),
+    ("model", "model_s21_db"),
+    ("model", "gain_error_db"),
 ]
 FIGURE = re.compile(r"(\w+)=(\S+)")
 

@@ -31,7 +31,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Results
 
-Every figure below was made by `.ci/run` (`make test`) in a fresh clone of commit 2cda871 on 2026-12-22, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as signoff extracts it (capacitance only) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf bench's figures as schematic, because that bench is a command of the project's, but its S-parameter and calibration runs take the core from signoff's netlist, which holds the extracted core. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below was made by `.ci/run` (`make test`) in a fresh clone of commit 2cda871 on 2026-12-22, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as signoff extracts it (capacitance only) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf and model benches' figures as schematic, because those benches are commands of the project's, but their S-parameter, calibration and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The core (four cells, their line MIMs and the replica pair) passes the kit's DRC
 
 ### Mismatch, 100 samples
 
-`make mc` on 2026-12-22 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the extracted core, on the circuit of this release.
+`make mc` on 2026-12-22 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the extracted core, on the design of commit 2cda871. A run before the reset synchroniser gave the same figures to the last digit.
 
 | Figure | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|

@@ -50,7 +50,7 @@ The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cu
 
 ### Calibration
 
-The replica pair is an eighth of a cell. One half gets a gate step of about 55 mV above the cells' bias and the other the same step below it. The step and the comparator's threshold come from the same reference current through the same poly units, so their ratio is fixed at 4.5. The pair's current difference is mirrored onto R_EXT, and the comparator decides at each strobe whether V(rext) is above the threshold, that is whether gm is above target.
+The replica pair is an eighth of a cell. Its two halves get gate voltages about 55 mV apart, centred on the cells' bias. The step and the comparator's threshold come from the same reference current through the same poly units, so their ratio is fixed at 4.5. The pair's current difference is mirrored onto R_EXT, and the comparator decides at each strobe whether V(rext) is above the threshold, that is whether gm is above target.
 
 The calibrator searches the 6-bit DAC code MSB first, twice. The second search swaps the step between the two halves of the pair, and the held code is the mean of the two results, which cancels the pair's own offset. The hold switch closes on the held code, and `cal_done` rises four cycles later, when `vg_line` has settled to within 1 mV. A calibration takes 32 cycles of `clk` from the release of `rst_n`.
 
@@ -99,7 +99,15 @@ CROSSINGS_TEXT
 
 ### Mismatch
 
-MISMATCH_TEXT
+`make mc` on 2026-12-22 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit 2cda871.
+
+| Figure | Source | Mean | Sigma | Lowest | Highest |
+|---|---|---|---|---|---|
+| Mid-band S21 | extracted | 10.436 dB | 0.278 dB | 9.625 dB | 11.122 dB |
+| Held code | extracted | 26.6 | 2.3 | 22 | 33 |
+| Second search less first | extracted | 0.3 | 9.3 | -24 | 22 |
+
+The mean less and plus three sigma lie 0.78 dB below and 0.89 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's own offset, which the mean cancels. The ten samples that CI runs lie from 9.55 to 10.71 dB.
 
 ![Mid-band S21 over the mismatch samples at tt](s21_spread.png)
 
