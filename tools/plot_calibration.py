@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from pulse_measure import NAMES  # noqa: E402
+from pulse_measure import BITS, NAMES  # noqa: E402
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, (bias, logic) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 5), height_ratios=[3, 1])
+    figure, (bias, code, logic) = pyplot.subplots(3, 1, sharex=True, figsize=(7, 6), height_ratios=[3, 1.5, 1])
     for name, label in (("vg_cal", "vg_cal"), ("vg_line", "vg_line")):
         times, values = zip(*data[name])
         bias.plot([t * 1e6 for t in times], values, label=label)
@@ -27,6 +27,17 @@ def main():
     bias.set_ylim(0.4, 1.0)
     bias.legend(loc="lower right")
     bias.grid(True, alpha=0.3)
+    # DAC code at each falling clock edge, half a cycle after the bits move
+    clock = data["clk"]
+    falls = [index for index in range(1, len(clock)) if clock[index - 1][1] > 0.9 >= clock[index][1]]
+    times = [clock[index][0] for index in falls]
+    codes = [sum(2 ** (5 - k) * (data[bit][index][1] > 0.9) for k, bit in enumerate(BITS)) for index in falls]
+    code.step([t * 1e6 for t in times], codes, where="post")
+    code.set_ylabel("code")
+    code.set_ylim(0, 64)
+    code.set_yticks([0, 16, 32, 48, 64])
+    code.grid(True, alpha=0.3)
+
     for offset, name in enumerate(("cal_done", "swap", "rst_n")):
         times, values = zip(*data[name])
         logic.plot([t * 1e6 for t in times], [v / 1.8 + 1.2 * offset for v in values], label=name)

@@ -157,7 +157,7 @@ The calibrator has a self-checking testbench around the model (`benches/logic_tb
 
 The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd at 10 MHz in 130 s: 214 standard cells (fill and tap cells not counted) in a core of 5,172 um2, with a die of 6,023 um2. Both slack figures are hold slack, since setup has more than 19 ns. `doc/calibrator_layout.png` shows the routed block (`make flow-plot`).
 
-`doc/calibration.png` shows `vg_cal` and `vg_line` through one calibration at tt, drawn by `tools/plot_calibration.py` from the pulse bench of the CI run (`make plot` redraws it from a run of its own).
+`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` from the pulse bench that `make plot` ran on 2026-12-22 (design of commit 2cda871).
 
 Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
 

@@ -56,7 +56,7 @@ The calibrator searches the 6-bit DAC code MSB first, twice. The second search s
 
 ![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
 
-`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench (`make plot`).
+`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`make plot` on 2026-12-22, design of commit 2cda871). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 27 and ends at 26, the step swaps near 5.5 us, the second search ends at 26 as well, and `cal_done` rises four cycles after the hold switch closes.
 
 ### Recalibration
 
