@@ -64,8 +64,10 @@ rext rext 0 {R_EXT:g}
 AMMETERS = "\n".join(f"vd{k} vdd d{k} dc 0 ac 0" for k in range(1, 5))
 
 
+# Control lines take no parameter expressions, so the supply goes in as a number.
 def dc_deck(env, folder, temp_alt):
     sweep = "dc vcode 0 63 1"
+    supply = float(env["vdd"])
     return rf_bench.preamble(env, folder, "cuadamp model bench, DAC sweep") + block_circuit(AMMETERS) + f"""
 .control
 set num_threads=1
@@ -78,12 +80,12 @@ alter vprobe dc={PROBE_V}
 let icells = i(vd1) + i(vd2) + i(vd3) + i(vd4)
 wrdata dc_ref_probe.dat icells
 alter vprobe dc=0
-alter vswap dc={{vdd}}
+alter vswap dc={supply}
 alter vswap_b dc=0
 {sweep}
 wrdata dc_swap.dat v(rext)
 alter vswap dc=0
-alter vswap_b dc={{vdd}}
+alter vswap_b dc={supply}
 
 alter vcode dc=32
 alter rext=1e9

@@ -82,18 +82,18 @@ Mean less and plus three sigma lie 0.78 dB below and 0.89 dB above the tt run (1
 
 ### Crossings
 
-`make crossings` on 2026-12-22 ran the shortest bench of each block once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.89 dB below it, at ff, 85 C with high R and C.
+`make crossings` on 2026-12-22 (design of commit 2cda871) ran the cell, comparator, rf, pulse and model benches once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.89 dB below it, at ff, 85 C with high R and C.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Pulse gain | Comparator offset |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, R and C typical | 30 (28, 32) | 10.91 dB | 10.86 dB | -14.7 dB | -19.0 dB | 5.33 | 3.26 dB | 246 mV | 11.70 dB | -1.00 mV |
-| ff, 1.71 V, 85 C, R and C typical | 32 (32, 32) | 10.20 dB | 10.09 dB | -14.3 dB | -19.0 dB | 4.80 | 4.52 dB | 257 mV | 11.28 dB | -1.50 mV |
-| ss, 1.71 V, -40 C, R and C low | 27 (27, 27) | 11.12 dB | 9.83 dB | -15.2 dB | -19.1 dB | 4.26 | 3.34 dB | 203 mV | 10.52 dB | -1.00 mV |
-| ss, 1.71 V, 85 C, R and C low | 35 (35, 35) | 10.87 dB | 9.93 dB | -15.2 dB | -19.3 dB | 4.52 | 4.55 dB | 217 mV | 10.33 dB | -1.25 mV |
-| ff, 1.89 V, -40 C, R and C high | 21 (21, 21) | 9.82 dB | 9.67 dB | -13.5 dB | -16.5 dB | 6.00 | 3.37 dB | 275 mV | 12.08 dB | -1.50 mV |
-| ff, 1.89 V, 85 C, R and C high | 27 (27, 27) | 9.49 dB | 9.31 dB | -13.0 dB | -15.8 dB | 5.89 | 4.53 dB | 294 mV | 11.91 dB | -1.75 mV |
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Pulse gain | Comparator offset | Model S21 mid (less transistors) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, R and C typical | 30 (28, 32) | 10.91 dB | 10.86 dB | -14.7 dB | -19.0 dB | 5.33 | 3.26 dB | 246 mV | 11.70 dB | -1.00 mV | 10.39 dB (0.52 dB) |
+| ff, 1.71 V, 85 C, R and C typical | 32 (32, 32) | 10.20 dB | 10.09 dB | -14.3 dB | -19.0 dB | 4.80 | 4.52 dB | 257 mV | 11.27 dB | -1.50 mV | 10.18 dB (0.02 dB) |
+| ss, 1.71 V, -40 C, R and C low | 27 (27, 27) | 11.12 dB | 9.83 dB | -15.2 dB | -19.1 dB | 4.26 | 3.34 dB | 203 mV | 10.52 dB | -1.00 mV | 10.86 dB (0.26 dB) |
+| ss, 1.71 V, 85 C, R and C low | 35 (35, 35) | 10.87 dB | 9.93 dB | -15.2 dB | -19.3 dB | 4.52 | 4.55 dB | 217 mV | 10.33 dB | -1.25 mV | 10.66 dB (0.21 dB) |
+| ff, 1.89 V, -40 C, R and C high | 21 (21, 21) | 9.82 dB | 9.67 dB | -13.5 dB | -16.5 dB | 6.00 | 3.37 dB | 275 mV | 12.08 dB | -1.50 mV | 10.02 dB (0.20 dB) |
+| ff, 1.89 V, 85 C, R and C high | 27 (27, 27) | 9.49 dB | 9.31 dB | -13.0 dB | -15.8 dB | 5.89 | 4.53 dB | 294 mV | 11.91 dB | -1.75 mV | 9.80 dB (0.30 dB) |
 
-Every crossing takes 31 cycles with `cal_fault` low, and `vg_line` lies within 0.77 mV of its held value at `cal_done` (worst at ss, 85 C with low R and C). Flatness is missed at five crossings (up to 2.79 dB). The comparator is a schematic leaf, and its offset at the crossings is from its own bench.
+Every crossing takes 32 cycles with `cal_fault` low, and `vg_line` lies within 0.77 mV of its held value at `cal_done` (worst at ss, 85 C with low R and C). Flatness is missed at five crossings (up to 2.79 dB). The model misses its 0.5 dB at ss, -40 C with typical R and C (0.52 dB, and 3 codes against the project's 2), where the transistors' second search ends four codes above their first and the model's do not split. The comparator is a schematic leaf, and its offset at the crossings is from its own bench.
 
 ### Real-number model
 

@@ -95,7 +95,20 @@ Mid-band S21 lies within 0.25 dB of tt at the other two corners. The flatness st
 
 ### Crossings
 
-CROSSINGS_TEXT
+`make crossings` on 2026-12-22 (design of commit 2cda871, outside CI) ran the rf, pulse, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
+
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | NF at 1 GHz | Pulse gain | Model S21 mid (less transistors) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, R and C typical | 30 (28, 32) | 10.91 dB | 10.86 dB | -14.7 dB | -19.0 dB | 3.26 dB | 11.70 dB | 10.39 dB (0.52 dB, missed) |
+| ff, 1.71 V, 85 C, R and C typical | 32 (32, 32) | 10.20 dB | 10.09 dB | -14.3 dB | -19.0 dB | 4.52 dB | 11.27 dB | 10.18 dB (0.02 dB) |
+| ss, 1.71 V, -40 C, R and C low | 27 (27, 27) | 11.12 dB | 9.83 dB | -15.2 dB | -19.1 dB | 3.34 dB | 10.52 dB | 10.86 dB (0.26 dB) |
+| ss, 1.71 V, 85 C, R and C low | 35 (35, 35) | 10.87 dB | 9.93 dB | -15.2 dB | -19.3 dB | 4.55 dB | 10.33 dB | 10.66 dB (0.21 dB) |
+| ff, 1.89 V, -40 C, R and C high | 21 (21, 21) | 9.82 dB | 9.67 dB | -13.5 dB | -16.5 dB | 3.37 dB | 12.08 dB | 10.02 dB (0.20 dB) |
+| ff, 1.89 V, 85 C, R and C high | 27 (27, 27) | 9.49 dB | 9.31 dB | -13.0 dB | -15.8 dB | 4.53 dB | 11.91 dB | 9.80 dB (0.30 dB) |
+
+Every binding row holds at every crossing. Each calibration takes 32 cycles with `cal_fault` low, `vg_line` lies within 0.77 mV of its held value at `cal_done`, and the comparator's offset lies from -1.75 to -1.00 mV. Flatness is missed at five crossings (up to 2.79 dB). The largest mid-band departure from tt is 0.89 dB below it, at ff, 85 C with high R and C.
+
+The model misses its 0.5 dB at ss, -40 C with typical R and C, where it holds code 27 against the transistors' 30. There the transistors' second search ends four codes above their first, and the model's searches, which see the sensed current settled at each strobe, do not split. The same split appears at ss_cold (28 and 32). There the model's code is two codes low but its gain only 0.06 dB low, because at that corner the model reads about 0.2 dB more gain than the transistors at the same code (model transfer against the rf testbench).
 
 ### Mismatch
 

@@ -124,6 +124,8 @@ Between the two temperatures each table follows a power of absolute temperature,
 
 The model bench then calibrates the transistors, takes S21 at 0.8 GHz and compares. The model lies within 0.2 dB of the transistors at every corner. Its code is the transistors' code at tt and ff_hot. At ss_cold the model holds 28 where the transistors hold 30, which is the mean of their two searches (28 and 32). The DC sweep finds the same sensed current in both swap states, so the 4-code split at ss_cold comes from the transient, not from the pair's static offset. We state the model's code as within 2 codes of the transistors (project row `model_code`), and ss_cold sits at that bound.
 
+At the six crossings (`make crossings`) the model lies within 0.3 dB of the transistors except at ss, 1.71 V, -40 C with typical R and C, where it holds 27 against 30 and misses by 0.52 dB. The transistors' two searches there end at 28 and 32. The DC sweep finds both swap states alike, so the split is a transient one, and a model of the sense path's transient within each trial would be needed to follow it, and it stays open in `signoff/pending`.
+
 The model's noise figure is 0.08 to 0.25 dB below `.noise`. It takes gamma and the taps at the corner's temperature only, and leaves out the cascode's own noise at the line frequency and the bias network.
 
 ## Comparator offset under mismatch
