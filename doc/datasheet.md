@@ -91,7 +91,7 @@ The figures below are from the CI run of commit 2cda871 on 2026-12-22 (`.ci/run`
 | Mid-band S21, model | at least 8 dB | model | 10.26 dB | 10.07 dB | 10.43 dB |
 | Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.06 dB | 0.19 dB |
 
-Mid-band S21 lies within 0.25 dB of tt at the other two corners. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations, which set S21 at 0.1 GHz, by 14% while mid-band S21 moves by 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations.
+Mid-band S21 lies within 0.25 dB of tt at the other two corners. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations by 14%. The terminations set S21 at 0.1 GHz, while mid-band S21 moves by only 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations.
 
 ### Crossings
 
