@@ -177,7 +177,7 @@ module cuadamp_model (
     endfunction
 
     // SENSE PIN
-    // The mirror's output stage limits the pin below the supply.
+    // The pin tops out where the mirror's output does with no resistor, near the supply.
     function automatic real rext_voltage(input real current, input real resistance);
         real v;
         v = current * resistance;

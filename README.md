@@ -1,6 +1,6 @@
 # cuadamp
 
-cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-of-flight lidar chip. It gives at least 8 dB of flat gain from 0.1 to 1.5 GHz into 50 ohms from a 1.71 to 1.89 V supply, over -40 to 85 C. At start-up it calibrates the transconductance of its four gain cells against an off-chip resistor, so that pulse gain holds across process and temperature.
+cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-of-flight lidar chip. It gives at least 8 dB of gain from 0.1 to 1.5 GHz into 50 ohms from a 1.71 to 1.89 V supply, over -40 to 85 C. At start-up it calibrates the transconductance of its four gain cells against an off-chip resistor, so that pulse gain holds across process and temperature.
 
 Four cascode common-source cells (nfet_01v8, 48 x 3.75 um at L = 0.15 um) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks (470 pF) are lumped models with a stated Q, placed outside the drawn core. The drawn core holds the four cells, their line MIMs and the replica pair, and is drawn in Magic from a Tcl script (`doc/core_layout.png`).
 
@@ -28,6 +28,8 @@ The calibration loop is an eighth-size replica pair beside the cells. A gate ste
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and judges each figure against the specification's limits. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off.
+
+The datasheet, with ports, start-up, calibration and the results at every corner and crossing, is `doc/datasheet.md`.
 
 ## Results
 
