@@ -11,16 +11,16 @@ X3 g3 d3 vcas vss cuadamp_cell
 X4 g4 d4 vcas vss cuadamp_cell
 
 * GATE LINE MIMS
-XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=24.72 L=24.72 MF=1 m=1
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=24.72 L=24.72 MF=1 m=1
-XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 W=24.72 L=24.72 MF=1 m=1
-XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 W=24.72 L=24.72 MF=1 m=1
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCg3 g3 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCg4 g4 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 
 * DRAIN LINE MIMS
-XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=26.32 L=26.32 MF=1 m=1
-XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=26.32 L=26.32 MF=1 m=1
-XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=26.32 L=26.32 MF=1 m=1
-XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 W=26.32 L=26.32 MF=1 m=1
+XCd1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2 MF=1 m=1
+XCd2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2 MF=1 m=1
+XCd3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2 MF=1 m=1
+XCd4 d4 vss sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2 MF=1 m=1
 
 * REPLICA PAIR
 Xreplica drain_a drain_b step_p step_n swap swap_b vcas vdd vss cuadamp_replica

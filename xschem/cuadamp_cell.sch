@@ -5,11 +5,13 @@ K {}
 V {}
 S {}
 E {}
-T {48 x 3.75 um, 16 times the bias diode.
-35 mS at 3.5 mA (diode at 293 uA).} 360 -100 0 0 0.2 0.2 {}
-T {Same 48 x 3.75 um as the CS, so the two share
-diffusion. At ss, 1.71 V, -40 C the CS still has
-0.27 V across it against a vdsat of 0.09 V.} 360 -240 0 0 0.2 0.2 {}
+T {96 x 3.75 um, four times the bias diode.
+35 mS at 2.6 mA, gm/Id near 13, so the cell
+still gains gm at 1.5 times its current at
+ss, 85 C and 1.71 V (headroom for the loop).} 360 -100 0 0 0.2 0.2 {}
+T {Same 96 x 3.75 um as the CS, so the two share
+diffusion. At ss, 1.71 V, 85 C the CS still has
+0.42 V across it at 37 mS.} 360 -240 0 0 0.2 0.2 {}
 T {100 ohm damps the resonance of the
 vcas route with the local MIM.} 20 -340 0 0 0.2 0.2 {}
 T {1 pF, about eight times the
@@ -20,12 +22,12 @@ C {devices/ipin.sym} 40 -450 0 0 {name=p3 lab=vcas}
 C {devices/iopin.sym} 120 -450 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M1
 L=0.15
-W=180
-nf=48
-ad=26.1
-as=27.1875
-pd=193.92
-ps=202
+W=360
+nf=96
+ad=52.2
+as=53.2875
+pd=387.84
+ps=395.92
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
@@ -34,12 +36,12 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M2
 L=0.15
-W=180
-nf=48
-ad=26.1
-as=27.1875
-pd=193.92
-ps=202
+W=360
+nf=96
+ad=52.2
+as=53.2875
+pd=387.84
+ps=395.92
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1

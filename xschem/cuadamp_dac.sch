@@ -16,14 +16,14 @@ C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vss}
 T {FIXED CURRENT AND BIAS DIODE} 0 -80 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MS0F
-W=480
+W=560
 L=1
-nf=240
+nf=280
 mult=1
-ad=69.6
-pd=549.6
-as=70.18
-ps=554.2
+ad=81.2
+pd=641.2
+as=81.78
+ps=645.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=lD_18_x lab=tail_fixed}
 C {devices/lab_pin.sym} -20 0 2 0 {name=lG_19_x lab=vbp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=lS_20_x lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lB_21_x lab=vdd}
-T {I_0 = 240 uA, 240 unit fingers of 2 x 1 um; the range reaches ss at 85 C and 1.71 V} -40 50 0 0 0.2 0.2 {}
+T {I_0 = 280 uA, 280 unit fingers of 2 x 1 um; code 63 gives 1.5 times the current of ss at 85 C and 1.71 V} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MOF
 W=24
 L=0.15
@@ -52,14 +52,14 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=lS_26_x lab=tail_fixed}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lB_27_x lab=vdd}
 T {always on, matches the bit switches} 320 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MDIODE
-W=45
+W=90
 L=0.15
-nf=12
+nf=24
 mult=1
-ad=6.525
-pd=48.48
-as=7.612
-ps=56.56
+ad=13.05
+pd=96.96
+as=14.1375
+ps=105.04
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -68,17 +68,17 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=lD_30_x lab=vg_cal}
 C {devices/lab_pin.sym} 700 0 2 0 {name=lG_31_x lab=vg_cal}
 C {devices/lab_pin.sym} 740 30 0 0 {name=lS_32_x lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=lB_33_x lab=vss}
-T {a quarter of the cell CS, 12 x 3.75 um, so vg_line settles fast after hold} 680 50 0 0 0.2 0.2 {}
+T {a quarter of the cell CS, 24 x 3.75 um, so vg_line settles fast after hold} 680 50 0 0 0.2 0.2 {}
 T {BIT CELLS} 0 380 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 460 0 0 {name=MS0
-W=72
+W=44
 L=1
-nf=36
+nf=22
 mult=1
-ad=10.44
-pd=82.44
-as=11.02
-ps=87.02
+ad=6.38
+pd=50.38
+as=6.96
+ps=54.96
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 20 490 0 0 {name=lD_37_x lab=tail0}
 C {devices/lab_pin.sym} -20 460 2 0 {name=lG_38_x lab=vbp}
 C {devices/lab_pin.sym} 20 430 0 0 {name=lS_39_x lab=vdd}
 C {devices/lab_pin.sym} 20 460 0 0 {name=lB_40_x lab=vdd}
-T {36 uA, 36 unit fingers} -40 510 0 0 0.2 0.2 {}
+T {22 uA, 22 unit fingers} -40 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 460 0 0 {name=MO0
 W=4
 L=0.15
@@ -124,14 +124,14 @@ C {devices/lab_pin.sym} 700 460 2 0 {name=lG_50_x lab=d0}
 C {devices/lab_pin.sym} 740 430 0 0 {name=lS_51_x lab=tail0}
 C {devices/lab_pin.sym} 740 460 0 0 {name=lB_52_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 460 0 0 {name=MS1
-W=144
+W=88
 L=1
-nf=72
+nf=44
 mult=1
-ad=20.88
-pd=164.9
-as=21.46
-ps=169.5
+ad=12.76
+pd=100.76
+as=13.34
+ps=105.34
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1100 490 0 0 {name=lD_54_x lab=tail1}
 C {devices/lab_pin.sym} 1060 460 2 0 {name=lG_55_x lab=vbp}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=lS_56_x lab=vdd}
 C {devices/lab_pin.sym} 1100 460 0 0 {name=lB_57_x lab=vdd}
-T {72 uA, 72 unit fingers} 1040 510 0 0 0.2 0.2 {}
+T {44 uA, 44 unit fingers} 1040 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 460 0 0 {name=MO1
 W=8
 L=0.15
@@ -176,14 +176,14 @@ C {devices/lab_pin.sym} 1780 460 2 0 {name=lG_66_x lab=d1}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=lS_67_x lab=tail1}
 C {devices/lab_pin.sym} 1820 460 0 0 {name=lB_68_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MS2
-W=288
+W=176
 L=1
-nf=144
+nf=88
 mult=1
-ad=41.76
-pd=329.8
-as=42.34
-ps=334.3
+ad=25.52
+pd=201.52
+as=26.1
+ps=206.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=lD_70_x lab=tail2}
 C {devices/lab_pin.sym} -20 720 2 0 {name=lG_71_x lab=vbp}
 C {devices/lab_pin.sym} 20 690 0 0 {name=lS_72_x lab=vdd}
 C {devices/lab_pin.sym} 20 720 0 0 {name=lB_73_x lab=vdd}
-T {144 uA, 144 unit fingers} -40 770 0 0 0.2 0.2 {}
+T {88 uA, 88 unit fingers} -40 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 720 0 0 {name=MO2
 W=16
 L=0.15
@@ -228,14 +228,14 @@ C {devices/lab_pin.sym} 700 720 2 0 {name=lG_82_x lab=d2}
 C {devices/lab_pin.sym} 740 690 0 0 {name=lS_83_x lab=tail2}
 C {devices/lab_pin.sym} 740 720 0 0 {name=lB_84_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 720 0 0 {name=MS3
-W=576
+W=352
 L=1
-nf=288
+nf=176
 mult=1
-ad=83.52
-pd=659.5
-as=84.1
-ps=664.1
+ad=51.04
+pd=403.04
+as=51.62
+ps=407.62
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1100 750 0 0 {name=lD_86_x lab=tail3}
 C {devices/lab_pin.sym} 1060 720 2 0 {name=lG_87_x lab=vbp}
 C {devices/lab_pin.sym} 1100 690 0 0 {name=lS_88_x lab=vdd}
 C {devices/lab_pin.sym} 1100 720 0 0 {name=lB_89_x lab=vdd}
-T {288 uA, 288 unit fingers} 1040 770 0 0 0.2 0.2 {}
+T {176 uA, 176 unit fingers} 1040 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 720 0 0 {name=MO3
 W=32
 L=0.15
@@ -280,14 +280,14 @@ C {devices/lab_pin.sym} 1780 720 2 0 {name=lG_98_x lab=d3}
 C {devices/lab_pin.sym} 1820 690 0 0 {name=lS_99_x lab=tail3}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=lB_100_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 980 0 0 {name=MS4
-W=1152
+W=704
 L=1
-nf=576
+nf=352
 mult=1
-ad=167
-pd=1319
-as=167.6
-ps=1324
+ad=102.08
+pd=806.08
+as=102.66
+ps=810.66
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 20 1010 0 0 {name=lD_102_x lab=tail4}
 C {devices/lab_pin.sym} -20 980 2 0 {name=lG_103_x lab=vbp}
 C {devices/lab_pin.sym} 20 950 0 0 {name=lS_104_x lab=vdd}
 C {devices/lab_pin.sym} 20 980 0 0 {name=lB_105_x lab=vdd}
-T {576 uA, 576 unit fingers} -40 1030 0 0 0.2 0.2 {}
+T {352 uA, 352 unit fingers} -40 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 980 0 0 {name=MO4
 W=64
 L=0.15
@@ -332,14 +332,14 @@ C {devices/lab_pin.sym} 700 980 2 0 {name=lG_114_x lab=d4}
 C {devices/lab_pin.sym} 740 950 0 0 {name=lS_115_x lab=tail4}
 C {devices/lab_pin.sym} 740 980 0 0 {name=lB_116_x lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 980 0 0 {name=MS5
-W=2304
+W=1408
 L=1
-nf=1152
+nf=704
 mult=1
-ad=334.1
-pd=2638
-as=334.7
-ps=2643
+ad=204.16
+pd=1612.16
+as=204.74
+ps=1616.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 1100 1010 0 0 {name=lD_118_x lab=tail5}
 C {devices/lab_pin.sym} 1060 980 2 0 {name=lG_119_x lab=vbp}
 C {devices/lab_pin.sym} 1100 950 0 0 {name=lS_120_x lab=vdd}
 C {devices/lab_pin.sym} 1100 980 0 0 {name=lB_121_x lab=vdd}
-T {1152 uA, 1152 unit fingers} 1040 1030 0 0 0.2 0.2 {}
+T {704 uA, 704 unit fingers} 1040 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 980 0 0 {name=MO5
 W=128
 L=0.15

@@ -15,14 +15,14 @@ C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vss}
 T {REPLICA PAIR} 0 -80 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCA
-W=22.5
+W=45
 L=0.15
-nf=6
+nf=12
 mult=1
-ad=3.2625
-pd=24.24
-as=4.35
-ps=32.32
+ad=6.525
+pd=48.48
+as=7.6125
+ps=56.56
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -31,16 +31,16 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=lD_17_x lab=src_a}
 C {devices/lab_pin.sym} -20 0 2 0 {name=lG_18_x lab=gate_a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=lS_19_x lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lB_20_x lab=vss}
-T {one eighth of the cell CS, 6 x 3.75 um} -40 50 0 0 0.2 0.2 {}
+T {one eighth of the cell CS, 12 x 3.75 um} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MCB
-W=22.5
+W=45
 L=0.15
-nf=6
+nf=12
 mult=1
-ad=3.2625
-pd=24.24
-as=4.35
-ps=32.32
+ad=6.525
+pd=48.48
+as=7.6125
+ps=56.56
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -51,14 +51,14 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=lS_25_x lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lB_26_x lab=vss}
 T {matched to MCA, same fingers} 320 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MKA
-W=22.5
+W=45
 L=0.15
-nf=6
+nf=12
 mult=1
-ad=3.2625
-pd=24.24
-as=4.35
-ps=32.32
+ad=6.525
+pd=48.48
+as=7.6125
+ps=56.56
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -69,14 +69,14 @@ C {devices/lab_pin.sym} 740 30 0 0 {name=lS_31_x lab=src_a}
 C {devices/lab_pin.sym} 740 0 0 0 {name=lB_32_x lab=vss}
 T {one eighth of the cell cascode} 680 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MKB
-W=22.5
+W=45
 L=0.15
-nf=6
+nf=12
 mult=1
-ad=3.2625
-pd=24.24
-as=4.35
-ps=32.32
+ad=6.525
+pd=48.48
+as=7.6125
+ps=56.56
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
