@@ -96,6 +96,8 @@ CROSSING_JOBS ?= 4
 MC_SAMPLES ?= 100
 MC_JOBS ?= 6
 MC_DIR ?= build/mc
+MC_CORNER ?= tt
+MC_CONFIG ?= $(if $(filter tt ss_cold ff_hot,$(MC_CORNER)),signoff/cuadamp.toml,crossings/cuadamp_crossings.toml)
 
 .PHONY: crossings mc
 
@@ -107,9 +109,35 @@ crossings: all
 	done
 	$(PYTHON) tools/crossings_table.py crossings/cuadamp_crossings.toml build/crossings
 
+# At a corner other than tt the typical value comes from a tt run of its own,
+# for example: make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot
 mc: all
-	-signoff sim signoff/cuadamp.toml rf --corner tt --samples $(MC_SAMPLES) --seed 1 -j $(MC_JOBS) --out $(MC_DIR)/rf
+	-signoff sim $(MC_CONFIG) rf --corner $(MC_CORNER) --samples $(MC_SAMPLES) --seed 1 -j $(MC_JOBS) --out $(MC_DIR)/rf
+ifeq ($(MC_CORNER),tt)
 	$(PYTHON) tools/mc_summary.py $(MC_DIR)/rf $(MC_DIR)/summary.md --samples $(MC_SAMPLES)
+else
+	-signoff sim signoff/cuadamp.toml rf --corner tt --samples 0 --out $(MC_DIR)/typical
+	$(PYTHON) tools/mc_summary.py $(MC_DIR)/rf $(MC_DIR)/summary.md --samples $(MC_SAMPLES) \
+	  --corner $(MC_CORNER) --typical-runs $(MC_DIR)/typical
+endif
+
+# R_EXT PIN FAULTS
+# The pulse testbench at tt with the board resistor open and shorted, outside
+# CI. sed must change the resistor's line, or the deck would run the good part.
+PIN_DIR := build/pins
+
+.PHONY: pin-faults
+
+pin-faults: all
+	@mkdir -p $(PIN_DIR)
+	sed 's/^rext rext 0 1k$$/rext rext 0 1g/' benches/pulse.sp > $(PIN_DIR)/pulse_rext_open.sp
+	sed 's/^rext rext 0 1k$$/rext rext 0 0.1/' benches/pulse.sp > $(PIN_DIR)/pulse_rext_short.sp
+	@grep -q '^rext rext 0 1g$$' $(PIN_DIR)/pulse_rext_open.sp && grep -q '^rext rext 0 0.1$$' $(PIN_DIR)/pulse_rext_short.sp \
+	  || { echo "pin-faults: benches/pulse.sp has no line 'rext rext 0 1k'"; exit 1; }
+	@for bench in pulse_rext_open pulse_rext_short; do \
+	  signoff sim crossings/cuadamp_pins.toml $$bench --corner tt --out $(PIN_DIR)/$$bench 2>&1 | tee $(PIN_DIR)/$$bench.log; \
+	done
+	$(PYTHON) tools/pin_faults.py $(PIN_DIR)
 
 # DATASHEET PLOTS
 # The rf bench runs at the three corners without mismatch samples. A missed

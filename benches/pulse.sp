@@ -45,9 +45,9 @@ ccode0 code0 0 50f
 .control
 set num_threads=1
 save clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 xdut.swap xdut.cmp
-+ xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense)
++ xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense) rext xdut.xanalog.vth xdut.strobe
 tran 0.1n 8508n 0 0.5n
 wrdata pulse.dat clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 xdut.swap xdut.cmp
-+ xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense)
++ xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense) rext xdut.xanalog.vth xdut.strobe
 .endc
 .end

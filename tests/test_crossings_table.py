@@ -64,7 +64,9 @@ class Table(unittest.TestCase):
         for row in rows(self.folder).values():
             self.assertEqual(row["rf.code_split"], "-")
             self.assertEqual(row["pulse.settle_ns"], "-")
-        self.assertIn("rf.code_split, pulse.settle_ns", (self.folder / "table.md").read_text())
+            self.assertEqual(row["rf.headroom"], "-")
+        self.assertIn("rf.code_split, rf.headroom, pulse.settle_ns, pulse.code_split, pulse.decision_settle_mv",
+                      (self.folder / "table.md").read_text())
 
     def test_rows_are_recorded(self):
         run(self.folder)

@@ -135,6 +135,70 @@ class Summary(unittest.TestCase):
         with self.assertRaises(SystemExit):
             summarise(self.folder / "nothing")
 
+    def test_farthest_sample_and_no_fault(self):
+        text = summarise(self.folder)
+        self.assertIn("farthest from the typical value is tt_sample_10002, 0.500 dB away", text)
+        self.assertIn("cal_fault was raised in 0 of 4 samples.", text)
+
+
+class Crossing(unittest.TestCase):
+    """Samples at a crossing corner, with the typical value from a separate tt run."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+        good = CASES / "good" / "spec" / "rf"
+        self.samples = self.folder / "samples"
+        self.typical = self.folder / "typical"
+        for run in sorted(good.iterdir()):
+            if run.name == "tt":
+                shutil.copytree(run, self.typical / "spec" / "rf" / "tt")
+            else:
+                shutil.copytree(run, self.samples / "spec" / "rf" / run.name.replace("tt", "hot", 1))
+
+    def raise_fault(self, name):
+        log = self.samples / "spec" / "rf" / name / "command.log"
+        log.write_text(log.read_text().replace("cal_fault = 0", "cal_fault = 1"))
+
+    def test_samples_of_the_corner_against_the_tt_run(self):
+        text = summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.typical), "--samples", "4")
+        self.assertIn("# Mismatch at hot", text)
+        self.assertIn("from the typical 10.400 dB (tt run)", text)
+        self.assertIn("cal_fault was raised in 0 of 4 samples.", text)
+
+    def test_faults_are_counted_and_named(self):
+        self.raise_fault("hot_sample_10003")
+        self.raise_fault("hot_sample_10001")
+        text = summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.typical))
+        self.assertIn("cal_fault was raised in 2 of 4 samples (hot_sample_10001, hot_sample_10003).", text)
+
+    def test_wrong_corner_finds_no_samples(self):
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.samples, "--corner", "tt", "--typical-runs", str(self.typical))
+        self.assertIn("holds 0 samples", str(caught.exception))
+
+    def test_typical_folder_without_tt_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.samples))
+        self.assertIn("holds no tt run", str(caught.exception))
+
+    def test_missing_fault_figure_fails(self):
+        log = self.samples / "spec" / "rf" / "hot_sample_10002" / "command.log"
+        log.write_text(log.read_text().replace("cal_fault = 0\n", ""))
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.typical))
+        self.assertIn("no cal_fault", str(caught.exception))
+
+
+class Departure(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        for values in ((9.2, 10.9), (10.9, 9.2)):
+            samples = {"a": {"s21_mid_db": values[0]}, "b": {"s21_mid_db": values[1]}}
+            departure, sample = mc_summary.worst_departure(samples, 10.0)
+            with self.subTest(values=values):
+                self.assertAlmostEqual(departure, 0.9)
+                self.assertEqual(sample, "b" if values[1] == 10.9 else "a")
+
 
 if __name__ == "__main__":
     unittest.main()

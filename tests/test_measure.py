@@ -161,42 +161,47 @@ class Calibration(unittest.TestCase):
     VDD = 1.8
     BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 
-    def run_of(self, first=37, trial=0b100111, decision=1.8, held_code=38):
-        """Release at 130 ns, edges every 100 ns from 50 ns, swap after edge 15, mean after edge 28, done after edge 31."""
+    def run_of(self, first_trial=0b100101, first_cmp=1.8, trial=0b100111, decision=0.0, held_code=37):
+        """Release at 130 ns, edges every 100 ns from 50 ns, swap after edge 14, held code after edge 27, done after edge 31."""
         stop = 4e-6
-        release, swap = 130e-9, 15 * 100e-9 + 50e-9 + 1e-9
-        mean, done = 28 * 100e-9 + 50e-9 + 1e-9, 31 * 100e-9 + 50e-9 + 1e-9
+        release, swap = 130e-9, 14 * 100e-9 + 50e-9 + 1e-9
+        mean, done = 27 * 100e-9 + 50e-9 + 1e-9, 31 * 100e-9 + 50e-9 + 1e-9
         data = {"clk": square(100e-9, 0, stop, self.VDD, first=50e-9), "rst_n": step(release, self.VDD),
                 "cal_done": step(done, self.VDD), "cal_fault": held(0.0), "swap": step(swap, self.VDD),
-                "cmp": [(0.0, decision), (mean, decision), (mean + 1e-9, self.VDD - decision), (stop, self.VDD - decision)]}
+                "cmp": [(0.0, first_cmp), (swap, first_cmp), (swap + 1e-9, decision), (mean, decision),
+                        (mean + 1e-9, self.VDD - decision), (stop, self.VDD - decision)]}
         for index, name in enumerate(self.BITS):
             weight = 1 << (5 - index)
             bit = lambda code: self.VDD * bool(code & weight)  # noqa: E731
-            data[name] = [(0.0, bit(32)), (swap - 50e-9, bit(first)), (swap, bit(first)),
+            data[name] = [(0.0, bit(32)), (swap - 50e-9, bit(first_trial)), (swap, bit(first_trial)),
                           (swap + 1e-9, bit(trial)), (mean, bit(trial)), (mean + 1e-9, bit(held_code)), (stop, bit(held_code))]
         return data
 
     def test_known_run(self):
-        result = measure.calibration(self.run_of(), self.BITS, self.VDD, 3)
+        result = measure.calibration(self.run_of(), self.BITS, self.VDD, 4)
         self.assertEqual(result["cal_cycles"], 31)
-        self.assertEqual(result["code"], 38)
-        self.assertEqual(result["code_first"], 37)
+        self.assertEqual(result["code"], 37)
+        self.assertEqual(result["code_first"], 0b100100)
         self.assertEqual(result["code_second"], 0b100110)
-        self.assertEqual(result["code_split"], 0b100110 - 37)
+        self.assertEqual(result["code_split"], 2)
         self.assertEqual(result["cal_fault"], 0)
 
-    def test_last_decision_low_keeps_the_bit(self):
-        result = measure.calibration(self.run_of(decision=0.0), self.BITS, self.VDD, 3)
+    def test_first_search_keeps_the_bit_on_cmp_low(self):
+        result = measure.calibration(self.run_of(first_cmp=0.0), self.BITS, self.VDD, 4)
+        self.assertEqual(result["code_first"], 0b100101)
+
+    def test_second_search_keeps_the_bit_on_cmp_high(self):
+        result = measure.calibration(self.run_of(decision=1.8), self.BITS, self.VDD, 4)
         self.assertEqual(result["code_second"], 0b100111)
 
     def test_split_keeps_its_sign(self):
-        result = measure.calibration(self.run_of(first=20), self.BITS, self.VDD, 3)
+        result = measure.calibration(self.run_of(first_trial=21), self.BITS, self.VDD, 4)
         self.assertEqual(result["code_split"], 0b100110 - 20)
-        result = measure.calibration(self.run_of(first=50), self.BITS, self.VDD, 3)
+        result = measure.calibration(self.run_of(first_trial=51), self.BITS, self.VDD, 4)
         self.assertEqual(result["code_split"], 0b100110 - 50)
 
-    def test_wrong_wait_reads_the_mean(self):
-        result = measure.calibration(self.run_of(held_code=41), self.BITS, self.VDD, 3)
+    def test_wrong_wait_reads_the_held_code(self):
+        result = measure.calibration(self.run_of(held_code=41), self.BITS, self.VDD, 4)
         self.assertEqual(result["code_second"], 0b100110)
         result = measure.calibration(self.run_of(held_code=41), self.BITS, self.VDD, 0)
         self.assertEqual(result["code_second"], 41)
@@ -205,7 +210,7 @@ class Calibration(unittest.TestCase):
         data = self.run_of()
         data["cal_done"] = [(t, self.VDD - v) for t, v in data["cal_done"]]
         with self.assertRaises(MeasureError):
-            measure.calibration(data, self.BITS, self.VDD, 3)
+            measure.calibration(data, self.BITS, self.VDD, 4)
 
     def test_bit_order(self):
         self.assertEqual(measure.code_of([1.8, 0, 0, 0, 0, 0], 1.8), 32)
@@ -219,7 +224,65 @@ class Calibration(unittest.TestCase):
         data = self.run_of()
         del data["cmp"]
         with self.assertRaises(MeasureError):
-            measure.calibration(data, self.BITS, self.VDD, 3)
+            measure.calibration(data, self.BITS, self.VDD, 4)
+
+
+class DecisionSettling(unittest.TestCase):
+    VDD = 1.8
+    TAU = 10e-9
+
+    def settling_run(self, sizes, strobes=(150e-9, 350e-9), step_at=(0.0, 200e-9)):
+        """Steps of the given sizes at step_at, each settling with TAU, sampled every 0.5 ns."""
+        points = []
+        for k in range(1201):
+            t = k * 0.5e-9
+            value = sum(size * (1.0 - math.exp(-(t - at) / self.TAU)) for size, at in zip(sizes, step_at) if t >= at)
+            points.append((t, value))
+        strobe = [(0.0, 0.0)]
+        for edge in strobes:
+            strobe += [(edge - 0.1e-9, 0.0), (edge + 0.1e-9, self.VDD), (edge + 40e-9, self.VDD), (edge + 40.2e-9, 0.0)]
+        strobe.append((600e-9, 0.0))
+        return points, strobe
+
+    def expected(self, size, settled):
+        return size * (math.exp(-(settled - 20e-9) / self.TAU) - math.exp(-settled / self.TAU))
+
+    def test_known_exponential(self):
+        points, strobe = self.settling_run((0.1, 0.0))
+        movement, at = measure.decision_settling(points, strobe, self.VDD, 0.0, 600e-9, 20e-9)
+        self.assertAlmostEqual(movement, self.expected(0.1, 150e-9), delta=0.02 * self.expected(0.1, 150e-9))
+        self.assertAlmostEqual(at, 150e-9, delta=0.2e-9)
+
+    def test_worst_strobe_in_both_orders(self):
+        points, strobe = self.settling_run((0.01, 0.2))
+        movement, at = measure.decision_settling(points, strobe, self.VDD, 0.0, 600e-9, 20e-9)
+        self.assertAlmostEqual(at, 350e-9, delta=0.2e-9)
+        self.assertAlmostEqual(movement, self.expected(0.2, 150e-9), delta=0.03 * self.expected(0.2, 150e-9))
+        points, strobe = self.settling_run((0.2, 0.01))
+        movement, at = measure.decision_settling(points, strobe, self.VDD, 0.0, 600e-9, 20e-9)
+        self.assertAlmostEqual(at, 150e-9, delta=0.2e-9)
+
+    def test_falling_step_counts(self):
+        points, strobe = self.settling_run((-0.1, 0.0))
+        movement, _ = measure.decision_settling(points, strobe, self.VDD, 0.0, 600e-9, 20e-9)
+        self.assertAlmostEqual(movement, self.expected(0.1, 150e-9), delta=0.02 * self.expected(0.1, 150e-9))
+
+    def test_strobes_outside_the_window_are_left_out(self):
+        points, strobe = self.settling_run((0.1, 0.0), strobes=(30e-9, 350e-9))
+        movement, at = measure.decision_settling(points, strobe, self.VDD, 100e-9, 600e-9, 20e-9)
+        self.assertAlmostEqual(at, 350e-9, delta=0.2e-9)
+        self.assertLess(movement, 1e-9)
+
+    def test_no_strobe_fails(self):
+        points, _ = self.settling_run((0.1, 0.0))
+        with self.assertRaises(MeasureError):
+            measure.decision_settling(points, [(0.0, 0.0), (600e-9, 0.0)], self.VDD, 0.0, 600e-9, 20e-9)
+
+    def test_nan_fails(self):
+        points, strobe = self.settling_run((0.1, 0.0))
+        points[10] = (points[10][0], math.nan)
+        with self.assertRaises(MeasureError):
+            measure.decision_settling(points, strobe, self.VDD, 0.0, 600e-9, 20e-9)
 
 
 class Settling(unittest.TestCase):

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 SPREAD_DB = 1.0                # mid-band S21 against its typical value
-SAMPLE = re.compile(r"tt_sample_\d+")
 LINE = re.compile(r"(\w+) = (\S+)")
 FORMATS = {"s21_mid_db": ".3f", "code": ".2f", "code_split": ".2f"}
 
@@ -42,12 +41,13 @@ def read_run(folder):
     return result
 
 
-def read_runs(folder):
-    """(typical run or None, samples by name) from signoff sim's --out folder."""
+def read_runs(folder, corner="tt"):
+    """(typical run or None, samples by name) from signoff sim's --out folder, samples at the given corner."""
     runs = Path(folder) / "spec" / "rf"
     if not runs.is_dir():
         raise InputError(f"{runs} is missing; run make mc")
-    samples = {path.name: read_run(path) for path in sorted(runs.iterdir()) if SAMPLE.fullmatch(path.name)}
+    sample = re.compile(rf"{re.escape(corner)}_sample_\d+")
+    samples = {path.name: read_run(path) for path in sorted(runs.iterdir()) if sample.fullmatch(path.name)}
     typical = read_run(runs / "tt") if (runs / "tt").is_dir() else None
     return typical, samples
 
@@ -76,9 +76,21 @@ def spread(mean, sigma, typical):
     return below, above, max(abs(below), abs(above)) <= SPREAD_DB
 
 
-def summary(samples, typical, source, computed_split):
-    lines = ["# Mismatch at tt", "",
-             f"{len(samples)} samples of the rf bench at tt. Sigma is the sample standard deviation.", ""]
+def worst_departure(samples, typical):
+    """Largest |s21_mid_db - typical| over the samples, with its sample."""
+    return max((abs(figures["s21_mid_db"] - typical), sample) for sample, figures in samples.items())
+
+
+def faults(samples):
+    """Samples whose calibration raised cal_fault."""
+    if any("cal_fault" not in figures for figures in samples.values()):
+        raise InputError("a sample printed no cal_fault")
+    return sorted(sample for sample, figures in samples.items() if figures["cal_fault"] != 0)
+
+
+def summary(samples, typical, source, computed_split, corner="tt"):
+    lines = [f"# Mismatch at {corner}", "",
+             f"{len(samples)} samples of the rf bench at {corner}. Sigma is the sample standard deviation.", ""]
     if computed_split:
         lines += ["The bench does not print code_split, so it is computed as code_second - code_first.", ""]
 
@@ -94,6 +106,11 @@ def summary(samples, typical, source, computed_split):
     verdict = "holds" if holds else "does not hold"
     lines += ["", f"Mean - 3 sigma and mean + 3 sigma of s21_mid_db are {below:+.3f} dB and {above:+.3f} dB "
                   f"from the typical {typical:.3f} dB ({source}). The spread {verdict} within {SPREAD_DB:g} dB."]
+    departure, worst = worst_departure(samples, typical)
+    raised = faults(samples)
+    lines += ["", f"The sample farthest from the typical value is {worst}, {departure:.3f} dB away. "
+                  f"cal_fault was raised in {len(raised)} of {len(samples)} samples"
+                  + (f" ({', '.join(raised)})." if raised else ".")]
     return "\n".join(lines) + "\n", verdict
 
 
@@ -103,10 +120,16 @@ def main(arguments):
     parser.add_argument("output", help="summary to write (markdown)")
     parser.add_argument("--samples", type=int, help="samples that must be there")
     parser.add_argument("--typical", type=float, help="typical mid-band S21 in dB, in place of the tt run's")
+    parser.add_argument("--typical-runs", help="signoff sim's --out folder that holds the tt run, if the samples' does not")
+    parser.add_argument("--corner", default="tt", help="corner of the samples")
     options = parser.parse_args(arguments)
 
     try:
-        typical, samples = read_runs(options.runs)
+        typical, samples = read_runs(options.runs, options.corner)
+        if options.typical_runs is not None:
+            typical, _ = read_runs(options.typical_runs)
+            if typical is None:
+                raise InputError(f"{options.typical_runs} holds no tt run")
         if options.samples is not None and len(samples) != options.samples:
             raise InputError(f"{options.runs} holds {len(samples)} samples, not {options.samples}")
         if len(samples) < 2:
@@ -120,7 +143,10 @@ def main(arguments):
     except InputError as error:
         sys.exit(f"mc_summary: {error}")
 
-    text, verdict = summary(samples, reference, source, add_split(samples))
+    try:
+        text, verdict = summary(samples, reference, source, add_split(samples), options.corner)
+    except InputError as error:
+        sys.exit(f"mc_summary: {error}")
     Path(options.output).write_text(text)
     print(f"mc_summary: the mid-band spread {verdict} at three sigma; wrote {options.output}")
 

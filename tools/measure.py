@@ -186,10 +186,13 @@ def value_at(points, time):
 def calibration(data, bits, vdd, settle_cycles):
     """Held code, both searches' codes, fault and cycle count of one calibration.
 
-    The second search's code never shows on the pins, because the finish cycle
-    puts up the mean at once. It is the last trial less the comparator's last
-    decision, read just before the edge that puts up the mean, settle_cycles
-    edges ahead of the one that raises cal_done.
+    Neither search's result shows on the pins, because the edge that takes a
+    search's last decision also puts up the next code: the first trial of the
+    second search (with swap) or the held code. Each result is the last trial
+    read just before that edge, less its last bit where the comparator cleared
+    it. The comparator's inputs are exchanged while swap is high, so the first
+    search clears the bit on cmp high and the second on cmp low. The held code
+    goes up settle_cycles edges ahead of the one that raises cal_done.
     """
     half = vdd / 2
     for name in ("clk", "rst_n", "cal_done", "cal_fault", "swap", "cmp", *bits):
@@ -213,7 +216,7 @@ def calibration(data, bits, vdd, settle_cycles):
         raise MeasureError(f"cal_done rose {len(edges)} clock edges after the release")
     held = edges[-1 - settle_cycles]
     if held < swapped:
-        raise MeasureError("the mean was put up before the second search")
+        raise MeasureError("the held code was put up before the second search")
     end = min(data[name][-1][0] for name in ("clk", "cal_fault", *bits))
     before = 10e-9
 
@@ -223,8 +226,8 @@ def calibration(data, bits, vdd, settle_cycles):
     def level(name, time):
         return code_of([value_at(data[name], time)], vdd)
 
-    first = code(swapped - before)
-    second = code(held - before) - level("cmp", held - before)
+    first = code(swapped - before) - level("cmp", swapped - before)
+    second = code(held - before) - (1 - level("cmp", held - before))
     return {
         "code": code(end),
         "code_first": first,
@@ -234,6 +237,35 @@ def calibration(data, bits, vdd, settle_cycles):
         "cal_cycles": len(edges),
         "done_s": done,
     }
+
+
+def decision_settling(difference, strobe, vdd, start, stop, window):
+    """Largest movement of the comparator's input difference within the window before a strobe.
+
+    Every rising strobe between start and stop counts. The movement is the
+    greatest distance of the difference, inside the window, from its value at
+    the strobe. Returns it with the time of that strobe.
+    """
+    check_finite(difference, "the comparator's input difference")
+    check_finite(strobe, "the strobe")
+    if not start < stop:
+        raise MeasureError("the decision window is empty")
+    if window <= 0.0:
+        raise MeasureError("the settling window must be positive")
+    strobes, after = [], start
+    while (edge := crossing(strobe, vdd / 2, after)) is not None and edge < stop:
+        strobes.append(edge)
+        after = edge
+    if not strobes:
+        raise MeasureError("no strobe rose during the calibration")
+    worst, worst_at = -1.0, None
+    for edge in strobes:
+        final = value_at(difference, edge)
+        inside = [value_at(difference, edge - window)] + [v for t, v in difference if edge - window < t < edge]
+        movement = max(abs(v - final) for v in inside)
+        if movement > worst:
+            worst, worst_at = movement, edge
+    return worst, worst_at
 
 
 def settling(points, done, final, tolerance):

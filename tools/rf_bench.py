@@ -14,6 +14,7 @@ SPICE = ["cuadamp_passives", "cuadamp_lines", "cuadamp", "cuadamp_logic"]
 CORE = "cuadamp_core"
 BITS = [f"code{bit}" for bit in range(5, -1, -1)]
 RESET_CODE = 26               # PRESET of the calibrator
+TOP_CODE = 63
 CLOCK_NS = 100.0
 RELEASE_NS = 130.0
 STOP_NS = 5100.0
@@ -217,6 +218,46 @@ wrdata sparameters.dat s_1_1 s_2_1 s_1_2 s_2_2
 """
 
 
+def headroom_deck(env, folder, swap):
+    return preamble(env, folder, "cuadamp rf bench, sensed difference at the top code") + held_circuit(TOP_CODE, swap) + """
+rsource rf_in 0 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+op
+print v(rext) v(xdut.vth)
+.endc
+.end
+"""
+
+
+def headroom(env, folder):
+    """The loop's reading of gm at the DAC's top code over its target, the lesser of the two swap states.
+
+    V(rext) is the replica pair's chord gm times the step and R_EXT, and the
+    comparator flips where it equals vth, so their ratio at code 63 is the
+    gm that the cells can reach over the gm that the loop asks for.
+    """
+    ratios = []
+    for swap in (0, 1):
+        text = run(folder, f"headroom_swap{swap}", headroom_deck(env, folder, swap))
+        sensed, threshold = number(text, "v(rext)"), number(text, "v(xdut.vth)")
+        if threshold <= 0.0:
+            raise MeasureError(f"vth is {threshold:.4f} V at the top code")
+        ratios.append(sensed / threshold)
+    return min(ratios)
+
+
+def code_step(env, folder, code, sense):
+    """V(rext) one code above the held one less V(rext) at the held code, swap high as in the S-parameter run."""
+    if not 0 <= code < TOP_CODE:
+        raise MeasureError(f"code {code} has no code above it")
+    deck = headroom_deck(env, folder, 1).replace(held_circuit(TOP_CODE, 1), held_circuit(code + 1, 1))
+    text = run(folder, "code_step", deck)
+    return number(text, "v(rext)") - sense
+
+
 def noise_deck(env, folder, code):
     return preamble(env, folder, "cuadamp rf bench, noise at the held code", core="schematic") + held_circuit(code) + """
 * noiseless source and load, so only the amplifier's own noise counts
@@ -269,6 +310,8 @@ def main():
     text = run(folder, "noise", noise_deck(env, folder, codes["code"]))
     figures["nf_1g_db"] = measure.noise_figure_db(number(text, "inoise_spectrum"), 50.0)
     figures["sense_mv"] = 1000.0 * sense
+    figures["headroom"] = headroom(env, folder)
+    figures["code_step_mv"] = 1000.0 * code_step(env, folder, codes["code"], sense)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
