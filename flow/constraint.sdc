@@ -25,8 +25,9 @@ set_output_delay {*}$outside -max 20.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS RESET
-# rst_n clears the synchroniser at any time and its release is resampled
-# there, so its paths keep a bound and lose the removal check.
+# rst_n clears armed and the sequencer at any time. The sequencer holds its
+# reset values until armed is seen, so only armed's edge can move with the
+# release, and rst_n's paths keep a bound and lose the removal check.
 set_input_delay {*}$outside 0.0 [get_ports rst_n]
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -7,8 +7,8 @@
 // holds its decision until the next strobe.
 module cuadamp_comparator_model (
     input  logic   strobe,
-    input  real    v_plus,           // rext pin
-    input  real    v_minus,          // vth
+    input  real    v_plus,           // rext pin, vth while swapped
+    input  real    v_minus,          // vth, rext pin while swapped
     input  real    offset,           // V, referred to v_plus
     input  real    noise_sigma,      // V rms, each decision
     input  integer seed,
@@ -268,10 +268,19 @@ module cuadamp_model (
         vth    = threshold(temp_c);
     end
 
+    // the crossbar ahead of the comparator exchanges its inputs while swap
+    // is high, so its offset changes sign against V(rext) - vth
+    real comparator_plus, comparator_minus;
+
+    always @(v_rext or vth or swap) begin
+        comparator_plus  = swap ? vth : v_rext;
+        comparator_minus = swap ? v_rext : vth;
+    end
+
     cuadamp_comparator_model comparator (
         .strobe      (strobe),
-        .v_plus      (v_rext),
-        .v_minus     (vth),
+        .v_plus      (comparator_plus),
+        .v_minus     (comparator_minus),
         .offset      (comparator_offset + offset_draw),
         .noise_sigma (noise_sigma),
         .seed        (seed),

@@ -1,13 +1,13 @@
-// Successive-approximation gm calibrator with a swapped second search.
+// Successive-approximation gm calibrator with a swapped, chopped second search.
 
 `timescale 1ns / 1ps
 
 module cuadamp_cal (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       cmp,        // high when replica gm is above target
+    input  logic       cmp,        // gm above target, inverted while swap is high
     output logic [5:0] code,
-    output logic       swap,
+    output logic       swap,       // also exchanges the comparator's inputs
     output logic       hold,       // high closes vg_cal onto vg_line
     output logic       strobe,
     output logic       cal_done,
@@ -21,47 +21,53 @@ module cuadamp_cal (
 
     typedef enum logic [2:0] {
         IDLE,
+        SWAPPING,
         TRIAL,
-        STROBE,
-        REPORT,
+        DECIDE,
         SETTLING,
         DONE
     } state_t;
 
     state_t     state;
-    logic [1:0] reset_sync;    // rst_n, released on clk
+    logic       armed;         // rst_n's release, taken on clk
     logic [5:0] trial_bit;     // one-hot bit under test
     logic [5:0] first_code;    // result of the search with swap low
     logic [2:0] wait_count;
     logic       fault_seen;
 
     // DECISION ON THE STROBED BIT
+    // The comparator's inputs are exchanged while swap is high, which cancels
+    // its offset in the mean, so cmp is read inverted in the second search.
+    logic       above;
     logic [5:0] decided;
     logic [6:0] code_sum;
     logic       first_at_rail;
     logic       second_at_rail;
 
-    assign decided        = cmp ? (code & ~trial_bit) : code;
+    assign above          = swap ? !cmp : cmp;
+    assign decided        = above ? (code & ~trial_bit) : code;
     assign code_sum       = {1'b0, first_code} + {1'b0, decided} + 7'd1;
     assign first_at_rail  = (first_code == 6'd0) || (first_code == 6'd63);
     assign second_at_rail = (decided == 6'd0) || (decided == 6'd63);
 
-    // RESET SYNCHRONISER
-    // rst_n asserts at once and releases two clock edges later, so the
-    // sequencer never sees a release near its own clock edge.
+    // RESET RELEASE
+    // armed is the only flop that can miss rst_n's release. The sequencer's
+    // flops share its reset, but IDLE holds their reset values until armed is
+    // seen, so a release inside their recovery window changes nothing.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            reset_sync <= 2'b00;
+            armed <= 1'b0;
         else
-            reset_sync <= {reset_sync[0], 1'b1};
+            armed <= 1'b1;
     end
 
-    logic run_n;
-    assign run_n = reset_sync[1];
-
     // SEQUENCER
-    always_ff @(posedge clk or negedge run_n) begin
-        if (!run_n) begin
+    // From the release, armed takes edge 1 and code 32 goes up at edge 2. The
+    // first search decides at edges 4 to 14, the last of them putting up swap
+    // and code 32, the second at 17 to 27, the last closing hold, and cal_done
+    // rises at edge 31 (32 if armed misses edge 1).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             state      <= IDLE;
             trial_bit  <= TOP_BIT;
             first_code <= MIDSCALE;
@@ -70,37 +76,38 @@ module cuadamp_cal (
             code       <= PRESET;
             swap       <= 1'b0;
             hold       <= 1'b1;
-            strobe     <= 1'b0;
             cal_done   <= 1'b0;
             cal_fault  <= 1'b0;
         end else begin
             case (state)
-                IDLE: begin
-                    hold      <= 1'b0;
-                    code      <= MIDSCALE;
-                    trial_bit <= TOP_BIT;
-                    state     <= TRIAL;
-                end
+                IDLE:
+                    if (armed) begin
+                        hold      <= 1'b0;
+                        code      <= MIDSCALE;
+                        trial_bit <= TOP_BIT;
+                        state     <= TRIAL;
+                    end
 
-                TRIAL: begin
-                    strobe <= 1'b1;
-                    state  <= STROBE;
-                end
+                // an extra cycle for the sense path after the swap
+                SWAPPING: state <= TRIAL;
 
-                // cmp comes from the comparator latch set at the strobe's
-                // rising edge, so it is stable a full cycle before this edge
-                STROBE: begin
-                    strobe <= 1'b0;
+                TRIAL: state <= DECIDE;
+
+                // strobe rises halfway through this state, 1.5 cycles after
+                // the trial code, and cmp is read 50 ns later
+                DECIDE: begin
                     if (!trial_bit[0]) begin
                         code      <= decided | (trial_bit >> 1);
                         trial_bit <= trial_bit >> 1;
                         state     <= TRIAL;
                     end else if (!swap) begin
-                        code       <= decided;
                         first_code <= decided;
-                        state      <= REPORT;
+                        swap       <= 1'b1;
+                        code       <= MIDSCALE;
+                        trial_bit  <= TOP_BIT;
+                        state      <= SWAPPING;
                     end else begin
-                        code       <= code_sum[6:1];
+                        code       <= (first_at_rail || second_at_rail) ? PRESET : code_sum[6:1];
                         hold       <= 1'b1;
                         fault_seen <= first_at_rail || second_at_rail;
                         wait_count <= 3'd0;
@@ -119,18 +126,20 @@ module cuadamp_cal (
                     end
                 end
 
-                REPORT: begin
-                    swap      <= 1'b1;
-                    code      <= MIDSCALE;
-                    trial_bit <= TOP_BIT;
-                    state     <= TRIAL;
-                end
-
                 DONE: state <= DONE;
 
                 default: state <= IDLE;
             endcase
         end
+    end
+
+    // STROBE
+    // Taken on the falling edge, so it is a half-cycle path from state.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe <= 1'b0;
+        else
+            strobe <= (state == DECIDE);
     end
 
 endmodule
