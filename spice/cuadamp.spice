@@ -14,7 +14,7 @@ xrf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b 
 
 * sense and decision
 xsense drain_a drain_b swap swap_b rext vdd vss cuadamp_sense
-xcomparator rext vth strobe cmp vdd vss cuadamp_comparator
+xcomparator rext vth swap swap_b strobe cmp vdd vss cuadamp_comparator
 
 * cascode gate divider, 0.7 vdd, about 25 uA
 * At ss, 85 C and 1.71 V a 2/3 divider left the common-source devices so little

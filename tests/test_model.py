@@ -75,18 +75,18 @@ class ModelOutput(unittest.TestCase):
 
 
 class ComparatorSpread(unittest.TestCase):
-    def test_sigma_of_resolved_runs(self):
-        sigma, total, beyond = model_records.comparator_sigma_mv(CASES / "resolved")
-        self.assertAlmostEqual(sigma, 1.36515, places=4)
-        self.assertEqual((total, beyond), (12, 0))
+    def test_sigmas_of_resolved_runs(self):
+        raw, chopped, total = model_records.comparator_sigma_mv(CASES / "resolved")
+        self.assertAlmostEqual(raw, 1.36515, places=4)
+        self.assertAlmostEqual(chopped, 0.22508, places=4)
+        self.assertEqual(total, 12)
 
-    def test_runs_beyond_the_ramp_widen_sigma(self):
-        # half of the runs beyond 6 mV puts 6 mV at the 75th percentile
-        sigma, total, beyond = model_records.comparator_sigma_mv(CASES / "censored")
-        self.assertAlmostEqual(sigma, 8.8956, places=3)
-        self.assertEqual((total, beyond), (10, 5))
+    def test_voided_run_fails(self):
+        # a sample beyond the ramp voids its run, and is never counted or skipped
+        with self.assertRaisesRegex(MeasureError, "no crossing"):
+            model_records.comparator_sigma_mv(CASES / "voided")
 
-    def test_run_with_no_value_and_no_reason_fails(self):
+    def test_run_with_no_value_fails(self):
         with self.assertRaises(MeasureError):
             model_records.comparator_sigma_mv(CASES / "garbled")
 

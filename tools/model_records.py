@@ -19,7 +19,7 @@ TEMPERATURES = [-40, -20, 0, 27, 50, 70, 85]
 CALIBRATIONS = 1000
 NOISE_MV = 0.5                 # comparator noise each decision, an estimate
 GAIN_FLOOR_DB = 8.0
-RAMP_MV = 6.0                  # the comparator testbench's input range
+RAMP_MV = 20.0                 # the comparator testbench's input range
 
 
 def corner_params(runs, corner):
@@ -30,37 +30,29 @@ def corner_params(runs, corner):
 
 
 def comparator_sigma_mv(folder):
-    """Sigma of the comparator testbench's offset over its mismatch runs.
+    """Sigmas of the comparator testbench's offset, with the swap low and chopped.
 
-    The testbench ramps the input over +-6 mV, so a larger offset gives no
-    value. Such runs are counted, and sigma is then also estimated from the
-    share of runs beyond the range; the larger estimate is used.
+    Its ramp covers every mismatch sample, so a run without both figures is a
+    failed run, never a sample beyond the range.
     """
     runs = sorted((Path(folder) / "spec" / "comparator").glob("tt_sample_*"))
-    offsets, beyond = [], 0
+    figures = {"offset_mv": [], "offset_chopped_mv": []}
     for run in runs:
         log = run / "run.log"
         try:
             text = log.read_text()
         except OSError as error:
             raise BenchError(f"can't read {log}: {error.strerror}") from None
-        found = re.findall(r"(?m)^offset_mv = ?(\S*)$", text)
-        if len(found) != 1:
-            raise MeasureError(f"{log} prints offset_mv {len(found)} times")
-        if found[0]:
-            offsets.append(float(found[0]))
-        elif "out of interval" in text:
-            beyond += 1
-        else:
-            raise MeasureError(f"{log} gives no offset and no reason")
-    total = len(offsets) + beyond
-    if total < 10 or len(offsets) < 2:
-        raise MeasureError(f"{folder} holds {total} mismatch runs of the comparator testbench, too few")
-    sigma = statistics.stdev(offsets)
-    if beyond:
-        share = beyond / total
-        sigma = max(sigma, RAMP_MV / statistics.NormalDist().inv_cdf(1.0 - share / 2.0))
-    return sigma, total, beyond
+        for name, values in figures.items():
+            found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+            if len(found) != 1:
+                errors = re.findall(r"(?m)^Error: .*$", text)
+                reason = f" ({errors[-1]})" if errors else ""
+                raise MeasureError(f"{log} prints {name} {len(found)} times{reason}")
+            values.append(float(found[0]))
+    if len(runs) < 10:
+        raise MeasureError(f"{folder} holds {len(runs)} mismatch runs of the comparator testbench, too few")
+    return statistics.stdev(figures["offset_mv"]), statistics.stdev(figures["offset_chopped_mv"]), len(runs)
 
 
 def scalar(params, name):
@@ -146,13 +138,14 @@ def main():
             lines.append(f"| {code} | " + " | ".join(f"{table[c][code]['s21_db']:.2f}" for c in CORNERS) + " |")
 
     # SEEDED CALIBRATIONS
-    sigma, samples, beyond = comparator_sigma_mv(arguments.comparator)
+    raw_sigma, sigma, samples = comparator_sigma_mv(arguments.comparator)
     lines += ["", "## Seeded calibrations", "",
               f"{CALIBRATIONS} calibrations at each corner, seed 1, with a comparator offset drawn from a normal "
-              f"distribution of sigma {sigma:.2f} mV about the corner's own offset. The sigma is from {samples} mismatch "
-              f"samples of the comparator testbench at tt, {beyond} of which lay beyond its {RAMP_MV:g} mV range and "
-              f"were counted as such. Comparator noise is {NOISE_MV} mV rms at each decision, an estimate, because "
-              f"ngspice's devices are silent in transient.", "",
+              f"distribution of sigma {sigma:.2f} mV about the corner's own offset. The sigma is that of the offset "
+              f"left after the two searches (the mean of the offsets with the swap low and high) over {samples} "
+              f"mismatch samples of the comparator testbench at tt, whose +/-{RAMP_MV:g} mV ramp found every "
+              f"sample's crossing. With the swap low alone the sigma is {raw_sigma:.2f} mV. Comparator noise is "
+              f"{NOISE_MV} mV rms at each decision, an estimate, because ngspice's devices are silent in transient.", "",
               "| Corner | Codes | S21 mean (dB) | S21 sigma (dB) | S21 lowest (dB) | S21 highest (dB) | cal_fault | Below 8 dB |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:

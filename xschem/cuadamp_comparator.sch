@@ -6,10 +6,12 @@ S {}
 E {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=inn}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=strobe}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=out}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=swap}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=swap_b}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=strobe}
+C {devices/opin.sym} -300 200 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vss}
 T {STROBE} 0 -80 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSN
 W=2
@@ -79,7 +81,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 490 0 0 {name=lD_32_x lab=node_p}
-C {devices/lab_pin.sym} 340 460 2 0 {name=lG_33_x lab=inp}
+C {devices/lab_pin.sym} 340 460 2 0 {name=lG_33_x lab=gate_p}
 C {devices/lab_pin.sym} 380 430 0 0 {name=lS_34_x lab=tail}
 C {devices/lab_pin.sym} 380 460 0 0 {name=lB_35_x lab=vdd}
 T {48 x 0.15 um for about 2.5 mV offset sigma} 320 510 0 0 0.2 0.2 {}
@@ -97,7 +99,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 740 490 0 0 {name=lD_38_x lab=node_q}
-C {devices/lab_pin.sym} 700 460 2 0 {name=lG_39_x lab=inn}
+C {devices/lab_pin.sym} 700 460 2 0 {name=lG_39_x lab=gate_n}
 C {devices/lab_pin.sym} 740 430 0 0 {name=lS_40_x lab=tail}
 C {devices/lab_pin.sym} 740 460 0 0 {name=lB_41_x lab=vdd}
 T {matched to M1} 680 510 0 0 0.2 0.2 {}
@@ -498,3 +500,161 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=lp_170_x lab=out}
 C {devices/lab_pin.sym} 0 2190 0 0 {name=lm_171_x lab=vss}
+T {SWAP CROSSBAR} 0 -880 0 0 0.5 0.5 {}
+T {The NMOS passes the 260 mV inputs at 185 to 230 ohm (4 um, 1.71 V -40 C to 1.89 V 85 C), so} 0 -840 0 0 0.2 0.2 {}
+T {the input gates (about 0.1 pF) follow within tens of ps and the kick still lands on the 10 pF.} 0 -825 0 0 0.2 0.2 {}
+T {The PMOS is off at 260 mV. It passes an input near vdd (open rext pin) and its overlap} 0 -810 0 0 0.2 0.2 {}
+T {charge offsets the NMOS's at the swap edge.} 0 -795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MNPR
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -730 0 0 {name=lD_MNPR lab=gate_p}
+C {devices/lab_pin.sym} -20 -700 2 0 {name=lG_MNPR lab=swap_b}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=lS_MNPR lab=inp}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=lB_MNPR lab=vss}
+T {straight while swap is low} -40 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -700 0 0 {name=MPPR
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 380 -670 0 0 {name=lD_MPPR lab=gate_p}
+C {devices/lab_pin.sym} 340 -700 2 0 {name=lG_MPPR lab=swap}
+C {devices/lab_pin.sym} 380 -730 0 0 {name=lS_MPPR lab=inp}
+C {devices/lab_pin.sym} 380 -700 0 0 {name=lB_MPPR lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -700 0 0 {name=MNNT
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 740 -730 0 0 {name=lD_MNNT lab=gate_n}
+C {devices/lab_pin.sym} 700 -700 2 0 {name=lG_MNNT lab=swap_b}
+C {devices/lab_pin.sym} 740 -670 0 0 {name=lS_MNNT lab=inn}
+C {devices/lab_pin.sym} 740 -700 0 0 {name=lB_MNNT lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -700 0 0 {name=MPNT
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -670 0 0 {name=lD_MPNT lab=gate_n}
+C {devices/lab_pin.sym} 1060 -700 2 0 {name=lG_MPNT lab=swap}
+C {devices/lab_pin.sym} 1100 -730 0 0 {name=lS_MPNT lab=inn}
+C {devices/lab_pin.sym} 1100 -700 0 0 {name=lB_MPNT lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MNPT
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -530 0 0 {name=lD_MNPT lab=gate_p}
+C {devices/lab_pin.sym} -20 -500 2 0 {name=lG_MNPT lab=swap}
+C {devices/lab_pin.sym} 20 -470 0 0 {name=lS_MNPT lab=inn}
+C {devices/lab_pin.sym} 20 -500 0 0 {name=lB_MNPT lab=vss}
+T {crossed while swap is high} -40 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -500 0 0 {name=MPPT
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 380 -470 0 0 {name=lD_MPPT lab=gate_p}
+C {devices/lab_pin.sym} 340 -500 2 0 {name=lG_MPPT lab=swap_b}
+C {devices/lab_pin.sym} 380 -530 0 0 {name=lS_MPPT lab=inn}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=lB_MPPT lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -500 0 0 {name=MNNR
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 740 -530 0 0 {name=lD_MNNR lab=gate_n}
+C {devices/lab_pin.sym} 700 -500 2 0 {name=lG_MNNR lab=swap}
+C {devices/lab_pin.sym} 740 -470 0 0 {name=lS_MNNR lab=inp}
+C {devices/lab_pin.sym} 740 -500 0 0 {name=lB_MNNR lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -500 0 0 {name=MPNR
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -470 0 0 {name=lD_MPNR lab=gate_n}
+C {devices/lab_pin.sym} 1060 -500 2 0 {name=lG_MPNR lab=swap_b}
+C {devices/lab_pin.sym} 1100 -530 0 0 {name=lS_MPNR lab=inp}
+C {devices/lab_pin.sym} 1100 -500 0 0 {name=lB_MPNR lab=vdd}
+T {every gate node and every input carries two NMOS and two PMOS drains} 0 -390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 360 2160 0 0 {name=C8
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 360 2130 0 0 {name=lp_173_x lab=gate_p}
+C {devices/lab_pin.sym} 360 2190 0 0 {name=lm_174_x lab=vss}
+C {devices/capa.sym} 720 2160 0 0 {name=C9
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 720 2130 0 0 {name=lp_176_x lab=gate_n}
+C {devices/lab_pin.sym} 720 2190 0 0 {name=lm_177_x lab=vss}
