@@ -78,7 +78,7 @@ module logic_tb;
     logic [5:0] trial, result, first_result, held;
     logic       swapped, expected_cmp, keep;
     integer     bit_index;
-    real        offset;
+    real        offset, sensed;
 
     always @(negedge rst_n) decisions = 0;
 
@@ -91,7 +91,8 @@ module logic_tb;
               $sformatf("cmp read %.1f ns after the strobe", $realtime - strobe_time));
         check(!dut.hold, "hold closed during a search");
 
-        expected_cmp = swapped ? (dut.vth - v_rext - offset > 0.0) : (v_rext - dut.vth - offset > 0.0);
+        sensed       = v_rext - dut.comparator_shift;
+        expected_cmp = swapped ? (dut.vth - sensed - offset > 0.0) : (sensed - dut.vth - offset > 0.0);
         check(dut.cmp === expected_cmp,
               $sformatf("code %0d swap %b: cmp %b, expected %b", trial, swapped, dut.cmp, expected_cmp));
         keep   = swapped ? dut.cmp : !dut.cmp;

@@ -76,7 +76,8 @@ module cuadamp_model (
     real temp_ref, temp_alt;             // C
     real vth_ref, vth_alt;               // V
     real v_compliance;                   // V, rext pin with no resistor
-    real comparator_offset;              // V
+    real comparator_offset;              // V, the devices' own, which the swap reverses
+    real comparator_shift;               // V on V(rext) - vth, from the sources' kickback, which it does not
     real inductor_l, inductor_r;         // section inductor at the gain frequency
     real end_l, end_r;                   // end arm inductor
     real wire_c;                         // F, line wire at each tap
@@ -122,6 +123,7 @@ module cuadamp_model (
             else if (name == "vth_alt") vth_alt = value;
             else if (name == "v_compliance") v_compliance = value;
             else if (name == "comparator_offset") comparator_offset = value;
+            else if (name == "comparator_shift") comparator_shift = value;
             else if (name == "inductor_l") inductor_l = value;
             else if (name == "inductor_r") inductor_r = value;
             else if (name == "end_l") end_l = value;
@@ -132,8 +134,8 @@ module cuadamp_model (
             else $fatal(1, "cuadamp_model: unknown parameter %s", name);
         end
         $fclose(file);
-        if (loaded != 12 * CODES + 13)
-            $fatal(1, "cuadamp_model: %s holds %0d values, not %0d", file_name, loaded, 12 * CODES + 13);
+        if (loaded != 12 * CODES + 14)
+            $fatal(1, "cuadamp_model: %s holds %0d values, not %0d", file_name, loaded, 12 * CODES + 14);
         ready = 1'b1;
     end
 
@@ -269,12 +271,13 @@ module cuadamp_model (
     end
 
     // the crossbar ahead of the comparator exchanges its inputs while swap
-    // is high, so its offset changes sign against V(rext) - vth
+    // is high, so its own offset changes sign against V(rext) - vth, while
+    // the shift that the two sources' kickback leaves on V(rext) - vth stays
     real comparator_plus, comparator_minus;
 
     always @(v_rext or vth or swap) begin
-        comparator_plus  = swap ? vth : v_rext;
-        comparator_minus = swap ? v_rext : vth;
+        comparator_plus  = swap ? vth : v_rext - comparator_shift;
+        comparator_minus = swap ? v_rext - comparator_shift : vth;
     end
 
     cuadamp_comparator_model comparator (

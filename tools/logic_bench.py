@@ -25,7 +25,7 @@ def logic_params(path):
     figures are typical values and are not judged here."""
     scalars = {
         "temp_ref": 27.0, "temp_alt": 85.0, "vth_ref": 0.25, "vth_alt": 0.25, "v_compliance": 1.75,
-        "comparator_offset": 0.0, "inductor_l": 3.98e-9, "inductor_r": 2.5, "end_l": 3.18e-9, "end_r": 2.0,
+        "comparator_offset": 0.0, "comparator_shift": 0.0, "inductor_l": 3.98e-9, "inductor_r": 2.5, "end_l": 3.18e-9, "end_r": 2.0,
         "wire_c": 10e-15, "gain_frequency": 0.8e9, "noise_frequency": 1.0e9,
     }
     tables = {

@@ -263,12 +263,17 @@ def characterise(env, folder):
         gammas.append(density ** 2 / (4 * measure.BOLTZMANN * kelvin * params["gm"][code]))
     params["gamma"] = [interpolate(TAP_CODES, gammas, code) for code in range(CODES)]
 
-    params["comparator_offset"] = [comparator_offset(env, folder) / 1000.0]
+    # The testbench gives V(rext) - vth at the flip in both swap states. The
+    # devices' own offset reverses with the swap and the sources' kickback
+    # does not, so half the difference is the first and the mean the second.
+    low, high = comparator_offsets(env, folder)
+    params["comparator_offset"] = [(low - high) / 2000.0]
+    params["comparator_shift"] = [(low + high) / 2000.0]
     return params
 
 
-def comparator_offset(env, folder):
-    """The comparator testbench, run here at this corner with this netlist."""
+def comparator_offsets(env, folder):
+    """The comparator testbench, run here at this corner with this netlist: offsets with swap low and high, in mV."""
     deck = ROOT / "benches" / "comparator.sp"
     try:
         lines = deck.read_text().splitlines()
@@ -276,7 +281,7 @@ def comparator_offset(env, folder):
         raise BenchError(f"can't read {deck}: {error.strerror}") from None
     body = [lines[0], f".include {env['header']}", f".include {env['netlist']}", *lines[1:]]
     text = rf_bench.run(folder, "model_comparator", "\n".join(body) + "\n")
-    return numbers(text, "offset_mv", 1)[0]
+    return numbers(text, "offset_mv", 1)[0], numbers(text, "offset_swapped_mv", 1)[0]
 
 
 def write_params(path, params):
@@ -358,6 +363,7 @@ def main():
         "nf_1g_db": nf,
         "model_gm_ms": run["gm_ms"],
         "comparator_offset_mv": 1000.0 * params["comparator_offset"][0],
+        "comparator_shift_mv": 1000.0 * params["comparator_shift"][0],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

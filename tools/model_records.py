@@ -141,17 +141,19 @@ def main():
     raw_sigma, sigma, samples = comparator_sigma_mv(arguments.comparator)
     lines += ["", "## Seeded calibrations", "",
               f"{CALIBRATIONS} calibrations at each corner, seed 1, with a comparator offset drawn from a normal "
-              f"distribution of sigma {sigma:.2f} mV about the corner's own offset. The sigma is that of the offset "
-              f"left after the two searches (the mean of the offsets with the swap low and high) over {samples} "
-              f"mismatch samples of the comparator testbench at tt, whose +/-{RAMP_MV:g} mV ramp found every "
-              f"sample's crossing. With the swap low alone the sigma is {raw_sigma:.2f} mV. Comparator noise is "
-              f"{NOISE_MV} mV rms at each decision, an estimate, because ngspice's devices are silent in transient.", "",
+              f"distribution of sigma {raw_sigma:.2f} mV about the corner's own offset, which reverses with the "
+              f"swap as the devices' offset does, so the two searches cancel it. The sigma is that of the offset "
+              f"with the swap low over {samples} mismatch samples of the comparator testbench at tt, whose "
+              f"+/-{RAMP_MV:g} mV ramp found every sample's crossing. The offset left after the two searches (the "
+              f"mean of the offsets with the swap low and high) has a sigma of {sigma:.2f} mV over the same samples, "
+              f"which is not drawn. Comparator noise is {NOISE_MV} mV rms at each decision, an estimate, because "
+              f"ngspice's devices are silent in transient.", "",
               "| Corner | Codes | S21 mean (dB) | S21 sigma (dB) | S21 lowest (dB) | S21 highest (dB) | cal_fault | Below 8 dB |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         temp = scalar(params[corner], "temp_ref")
         runs = model_bench.model_runs(simulate(folder, params[corner], r_ext=1000, temp_c=temp, seed=1,
-                                               calibrations=CALIBRATIONS, offset_sigma=sigma / 1000.0,
+                                               calibrations=CALIBRATIONS, offset_sigma=raw_sigma / 1000.0,
                                                noise_sigma=NOISE_MV / 1000.0))
         if len(runs) != CALIBRATIONS:
             raise MeasureError(f"{corner}: the model printed {len(runs)} calibrations")
