@@ -132,6 +132,43 @@ The model's noise figure is 0.08 to 0.25 dB below `.noise`. It takes gamma and t
 
 The comparator testbench ramps its input over 6 mV each way. In 30 mismatch samples at tt, 8 offsets lay beyond that range, so the spread is wider than the 2.5 mV of the project's row on the nominal device. A normal distribution that puts 8 of 30 beyond 6 mV has a sigma of 5.4 mV, about 1.4 codes at `rext`, and `make model-records` uses it for its seeded calibrations. The spread moves mid-band S21 by about 0.2 dB (one sigma), and it is already part of the mismatch rows, which run the comparator with the rest of the circuit.
 
+## CI on a new machine
+
+`.ci/run` installed Debian's python3-matplotlib when `python3 -c 'import matplotlib'` failed, but the `python3` on PATH is not Debian's interpreter, so on a machine without the package the two plot tests still errored (2 of 126, reproduced here with `python3 -m unittest discover -s tests`). CI now runs `python3 -m pip install matplotlib` for the interpreter on PATH and checks the import again, and it stops with a message naming that interpreter if the import still fails. The install step was run with an empty HOME on this machine while matplotlib was missing, and it installed matplotlib 3.11.2.
+
+## Calibration headroom at ss, 85 C and 1.71 V
+
+Eight fixed-seed mismatch samples of the rf testbench at ss, 1.71 V, 85 C with low R and C, on the design of the previous release, raised `cal_fault` twice (one search at code 63 each time), and mid-band S21 reached 11.50 dB. The cells (48 x 3.75 um at 3.5 mA, gm/Id near 10) ran into triode at the top of the DAC's range there, so more current bought little gm. The new headroom figure of the rf testbench read 1.05 on one of those samples.
+
+- The common-source device and the cascode are now 96 x 3.75 um each, so 35 mS takes about 2.6 mA at tt (gm/Id near 13) and the common-source device keeps 0.42 V across it at ss, 85 C.
+- The replica halves (12 x 3.75 um) stay an eighth of a cell, and the bias diode (24 x 3.75 um) a quarter.
+- The DAC is I_0 = 280 uA with a 22 uA LSB, so code 63 gives about 1.5 times the current that ss, 85 C needs.
+
+The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser swap state, which is the gm that the cells reach at the DAC's top current over the loop's target. On the schematic core it reads 1.64 at tt, 1.65 at ss_cold, 1.60 at ff_hot and 1.41 to 1.54 over ten samples at ss, 85 C with low R and C, against the project row `headroom` at 1.25. The held codes lie from 17 (ff, -40 C, high R and C) to 26, and power at tt fell from 31.7 to 22.5 mW (pulse testbench, schematic core).
+
+## Decisions before the sense path settled
+
+The pulse testbench at ss_cold with V(rext) and vth saved showed the first trial after the swap decided while V(rext) - vth was still moving by 24.9 mV in its last 20 ns. It read -2.5 mV where the settled value was positive, so the second search ended at 32 against 28 for the first. Other trials still moved by 2 to 6 mV in their last 20 ns. Each trial had one clock period (100 ns) from its code to its strobe, and the sense path settles with a time constant near 20 ns after a large step.
+
+- The strobe now comes from a flop on the falling clock edge, so a trial's code is up for 150 ns before its strobe, and the decision is read 50 ns later at the rising edge.
+- The swap goes up with code 32 at the first search's last decision and gets one more cycle, 250 ns in all before its first strobe.
+
+The pulse testbench prints `decision_settle_mv`, the largest movement of V(rext) - vth in the 20 ns before any strobe. One code moves V(rext) by 4.1 to 5.9 mV at the held code (rf testbench, `code_step_mv`), so the project row `decision_settled` holds the movement to 1 mV, a quarter of a code. On the schematic core it is 0.29, 0.21 and 0.45 mV at tt, ss_cold and ff_hot, and both searches end on the same code at all three corners (row `search_split`, at most one code apart).
+
+## Comparator offset not cancelled by the swap
+
+The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV.
+
+A shift of -1.25 to -1.9 mV on the nominal devices does not reverse with the swap. It is the comparator's kickback settling differently on the two sources (13.1 kohm with 10 pF against 1 kohm with 12 pF), which exchanging the inputs at the comparator cannot move. It is about a third of a code, and the model carries it apart from the devices' own offset.
+
+## No cycle to spare
+
+A calibration took 2 + 1 + 12 + 1 + 12 + 4 = 32 cycles against a bound of 32, so a release of `rst_n` inside the first flop's recovery window, which drops that edge, gave 33. The reset synchroniser is now one flop (`armed`) in front of a sequencer that shares its reset and holds its reset values until `armed` is seen, which still puts two flops between `rst_n` and any change of state. The report cycle is folded into the first search's last decision. A calibration takes 31 cycles at every corner (pulse testbench), and 32 when the release falls in the first flop's window. The calibrator testbench releases `rst_n` 99, 75, 50, 25, 5 and 0.5 ns before a rising edge and checks the bound each time, counting the edge that the last of these may lose.
+
+## A failed board resistor
+
+With R_EXT shorted the part held code 63 and drew 60.3 mW, above the 52 mW limit, with 13.7 dB of pulse gain. Open, it held code 0 and gave 2.7 dB (pulse testbench at tt, on the design of the previous release). A search that ends at code 0 or 63 now makes the calibrator hold the reset code (26) with `cal_fault` high, so the part still amplifies near its typical gain at typical power. `make pin-faults` runs the pulse testbench at tt with the pin open and shorted.
+
 ## Open hazards
 
 - While `rst_n` is low the hold switch is closed at the reset code (26), so a recalibration moves the gain until the new code is held.
