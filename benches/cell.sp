@@ -21,7 +21,7 @@ Rsrc1 src1 s1 25
 Xblock1 s1 g1 cuadamp_dcblock
 Vin1 g1 in1 0
 X1 in1 out1 vcas 0 cuadamp_cell
-XCg1 in1 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCg1 in1 0 sky130_fd_pr__cap_mim_m3_1 W=21.42 L=21.42 MF=1 m=1
 Cwg1 in1 0 10f
 Vid d1 out1 0
 Xchoke1 vdd d1 cuadamp_choke
@@ -33,7 +33,7 @@ Rload1 l1r 0 25
 Rterm2 g2 t2 25
 Cterm2 t2 0 1n
 X2 g2 out2 vcas 0 cuadamp_cell
-XCd2 out2 0 sky130_fd_pr__cap_mim_m3_1 W=25.2 L=25.2 MF=1 m=1
+XCd2 out2 0 sky130_fd_pr__cap_mim_m3_1 W=24.61 L=24.61 MF=1 m=1
 Cwd2 out2 0 10f
 Vout2 d2 out2 0
 Xchoke2 vdd d2 cuadamp_choke

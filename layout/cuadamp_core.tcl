@@ -111,24 +111,33 @@ proc dummy_block {x y1 y2 nf} {
 }
 
 # GAIN CELL
-# One cell sits in a 62 um slot: the common-source device under the
-# cascode between the gate-line MIM (below) and the drain-line MIM (above),
-# with first- and second-metal vss rails on both sides. The cascode gate's
-# damping resistor and MIM sit to the right.
-proc gain_cell {index x} {
-    set gate_mim cg$index
-    set drain_mim cd$index
+# One cell sits in a 66 um slot: the common-source device under the
+# cascode, both 96 fingers wide, between the gate-line MIM (below) and the
+# drain-line MIM and cascode gate MIM (above), with first- and second-metal
+# vss rails on both sides. The cascode gate's damping resistor sits to the
+# right. The sources rise straight through a via stack to the fifth-metal
+# ground plane.
+set gate_mim 21.42
+set drain_mim 24.61
 
-    # line MIMs
-    device $gate_mim cap_mim_m3_1 $x 11.88 w 24.72 l 24.72
-    device $drain_mim cap_mim_m3_1 $x 52.55 w 26.32 l 26.32
-    rect m3 [expr {$x - 17}] -1.0 [expr {$x + 17}] 24.76
-    rect m3 [expr {$x - 17}] 38.9 [expr {$x + 17}] 66.2
+proc gain_cell {index x} {
+    global gate_mim drain_mim
+    set half [expr {96 * 0.24}]
+
+    # line MIMs and the cascode gate MIM
+    set gate_y [expr {24.24 - $gate_mim / 2}]
+    set drain_x [expr {$x - 12.5}]
+    set drain_y [expr {39.39 + $drain_mim / 2}]
+    device cg$index cap_mim_m3_1 $x $gate_y w $gate_mim l $gate_mim
+    device cd$index cap_mim_m3_1 $drain_x $drain_y w $drain_mim l $drain_mim
+    device c$index cap_mim_m3_1 [expr {$x + 22}] 51.0 w 22 l 22
+    rect m3 [expr {$x - 28}] -1.0 [expr {$x + 28}] 24.76
+    rect m3 [expr {$x - 28}] 38.9 [expr {$x + 36}] 66.2
 
     # vss rails
     foreach side {-1 1} {
-        set r1 [expr {$x + $side * 15}]
-        set r2 [expr {$x + $side * 17}]
+        set r1 [expr {$x + $side * 26}]
+        set r2 [expr {$x + $side * 28}]
         set left [expr {min($r1, $r2)}]
         set right [expr {max($r1, $r2)}]
         rect m1 $left -3 $right 66.2
@@ -136,71 +145,84 @@ proc gain_cell {index x} {
         via 1 [expr {$left + 0.1}] -2.9 [expr {$right - 0.1}] 66.1
         via 2 [expr {$left + 0.1}] -0.8 [expr {$right - 0.1}] 24.5
         via 2 [expr {$left + 0.1}] 28.45 [expr {$right - 0.1}] 29.75
-        via 2 [expr {$left + 0.1}] 39.1 [expr {$right - 0.1}] 66.0
+        # clear of the cascode gate MIM on the right (capm.8)
+        if {$side < 0} {
+            via 2 [expr {$left + 0.1}] 39.1 [expr {$right - 0.1}] 66.0
+        } else {
+            via 2 [expr {$left + 0.1}] 62.6 [expr {$right - 0.1}] 66.0
+        }
     }
 
     # common-source device
     set y 30.0
-    nfet_unit m${index}cs $x $y 48
-    gate_ring $x $y 48
-    column_vias $x 48 0 [expr {$y + 0.25}] [expr {$y + 1.55}]
-    column_vias $x 48 1 [expr {$y - 1.55}] [expr {$y - 0.25}]
-    rect m2 [expr {$x - 11.7}] [expr {$y + 0.2}] [expr {$x + 11.7}] [expr {$y + 1.6}]
-    rect m2 [expr {$x - 17}] [expr {$y - 1.6}] [expr {$x + 17}] [expr {$y - 0.2}]
+    nfet_unit m${index}cs $x $y 96
+    gate_ring $x $y 96
+    column_vias $x 96 0 [expr {$y + 0.25}] [expr {$y + 1.55}]
+    column_vias $x 96 1 [expr {$y - 1.55}] [expr {$y - 0.25}]
+    rect m2 [expr {$x - $half}] [expr {$y + 0.2}] [expr {$x + $half}] [expr {$y + 1.6}]
+    rect m2 [expr {$x - 28}] [expr {$y - 1.6}] [expr {$x + 28}] [expr {$y - 0.2}]
 
-    # source to vss, also on third metal
-    rect m3 [expr {$x - 17}] 28.35 [expr {$x + 17}] 29.8
-    via 2 [expr {$x - 11.3}] 28.5 [expr {$x + 11.3}] 29.7
+    # source up to the ground plane
+    rect m3 [expr {$x - 28}] 28.35 [expr {$x + 28}] 29.8
+    rect m4 [expr {$x - 24}] 28.35 [expr {$x + 24}] 29.8
+    # Short via blocks rather than one long one: the resistance extraction
+    # joins each block at one point, so a single 47 um block sends the
+    # current along the bars.
+    for {set k 0} {$k < 30} {incr k} {
+        set sx [expr {$x - 23.5 + 1.6 * $k}]
+        via {2 3} $sx 28.5 [expr {$sx + 1.3}] 29.7
+        via 4 $sx 28.45 [expr {$sx + 1.3}] 29.7
+    }
 
     # gate tap from the gate-line MIM
-    rect m1 [expr {$x - 11.05}] 27.72 [expr {$x + 11.05}] 27.98
-    via 1 [expr {$x - 11.0}] 27.72 [expr {$x + 11.0}] 27.98
-    rect m2 [expr {$x - 11.5}] 26.3 [expr {$x + 11.5}] 28.03
-    rect m3 [expr {$x - 11.5}] 26.3 [expr {$x + 11.5}] 27.7
-    via {2 3} [expr {$x - 11.3}] 26.45 [expr {$x + 11.3}] 27.55
-    rect m4 [expr {$x - 11.5}] 24.0 [expr {$x + 11.5}] 27.7
+    rect m1 [expr {$x - 22.9}] 27.72 [expr {$x + 22.9}] 27.98
+    via 1 [expr {$x - 22.85}] 27.72 [expr {$x + 22.85}] 27.98
+    rect m2 [expr {$x - 23.2}] 26.3 [expr {$x + 23.2}] 28.03
+    rect m3 [expr {$x - 23.2}] 26.3 [expr {$x + 23.2}] 27.7
+    via {2 3} [expr {$x - 23.0}] 26.45 [expr {$x + 23.0}] 27.55
+    rect m4 [expr {$x - 23.2}] 26.3 [expr {$x + 23.2}] 27.7
+    rect m4 [expr {$x - 10.5}] 24.0 [expr {$x + 10.5}] 27.7
 
     # substrate tap between the devices
-    ptap [expr {$x - 14.5}] [expr {$x + 14.5}] 33.0
-    rect m1 [expr {$x - 17}] 32.855 [expr {$x + 17}] 33.145
+    ptap [expr {$x - 25.5}] [expr {$x + 25.5}] 33.0
+    rect m1 [expr {$x - 28}] 32.855 [expr {$x + 28}] 33.145
 
     # cascode
     set y 36.0
-    nfet_unit m${index}cas $x $y 48
-    gate_ring $x $y 48
-    column_vias $x 48 0 [expr {$y + 0.25}] [expr {$y + 1.55}]
-    column_vias $x 48 1 [expr {$y - 1.55}] [expr {$y - 0.25}]
-    rect m2 [expr {$x - 11.7}] [expr {$y + 0.2}] [expr {$x + 11.7}] [expr {$y + 1.6}]
-    rect m2 [expr {$x - 11.7}] [expr {$y - 1.6}] [expr {$x + 11.7}] [expr {$y - 0.2}]
+    nfet_unit m${index}cas $x $y 96
+    gate_ring $x $y 96
+    column_vias $x 96 0 [expr {$y + 0.25}] [expr {$y + 1.55}]
+    column_vias $x 96 1 [expr {$y - 1.55}] [expr {$y - 0.25}]
+    rect m2 [expr {$x - $half}] [expr {$y + 0.2}] [expr {$x + $half}] [expr {$y + 1.6}]
+    rect m2 [expr {$x - $half}] [expr {$y - 1.6}] [expr {$x + $half}] [expr {$y - 0.2}]
 
     # mid node between the devices
-    rect m3 [expr {$x - 11.5}] 30.25 [expr {$x + 8.8}] 35.7
-    via 2 [expr {$x - 11.3}] 30.35 [expr {$x + 8.6}] 31.5
-    via 2 [expr {$x - 11.3}] 34.5 [expr {$x + 8.6}] 35.65
+    rect m3 [expr {$x - 23.2}] 30.25 [expr {$x + 20.4}] 35.7
+    via 2 [expr {$x - 23.0}] 30.35 [expr {$x + 20.2}] 31.5
+    via 2 [expr {$x - 23.0}] 34.5 [expr {$x + 20.2}] 35.65
 
     # drain tap to the drain-line MIM
-    rect m3 [expr {$x - 11.5}] 36.15 [expr {$x + 11.5}] 37.65
-    via {2 3} [expr {$x - 11.3}] 36.3 [expr {$x + 11.3}] 37.5
-    rect m4 [expr {$x - 11.5}] 36.15 [expr {$x + 11.5}] 39.6
+    rect m3 [expr {$x - 23.2}] 36.15 [expr {$x + 23.2}] 37.65
+    via {2 3} [expr {$x - 23.0}] 36.3 [expr {$x + 23.0}] 37.5
+    rect m4 [expr {$x - 23.2}] 36.15 [expr {$x + 23.2}] 37.65
+    rect m4 [expr {$x - 22.0}] 36.15 [expr {$x - 2.0}] 39.6
 
     # cascode gate out at the lower right corner
-    rect m1 [expr {$x + 9.45}] 33.72 [expr {$x + 11.35}] 33.98
-    via 1 [expr {$x + 9.5}] 33.72 [expr {$x + 11.3}] 33.98
-    rect m2 [expr {$x + 9.45}] 32.7 [expr {$x + 11.35}] 34.03
-    rect m3 [expr {$x + 9.45}] 32.7 [expr {$x + 11.35}] 33.7
-    via {2 3} [expr {$x + 9.55}] 32.8 [expr {$x + 11.25}] 33.6
+    rect m1 [expr {$x + 21.0}] 33.72 [expr {$x + 22.9}] 33.98
+    via 1 [expr {$x + 21.05}] 33.72 [expr {$x + 22.85}] 33.98
+    rect m2 [expr {$x + 21.0}] 32.7 [expr {$x + 22.9}] 34.03
+    rect m3 [expr {$x + 21.0}] 32.7 [expr {$x + 22.9}] 33.7
+    via {2 3} [expr {$x + 21.1}] 32.8 [expr {$x + 22.8}] 33.6
 
-    # damping resistor and cascode gate MIM
-    set rx [expr {$x + 30}]
+    # damping resistor
+    set rx [expr {$x + 32}]
     # 0.52 um rather than the kit's 0.5 um minimum: at 0.5 um Magic reads the
     # written GDS back with a 10 nm sliver of resistor body (P+poly.1a).
     device r$index res_high_po_5p73 $rx 36.0 l 0.52
-    device c$index cap_mim_m3_1 [expr {$x + 32}] 51.0 w 22 l 22
-    rect m3 [expr {$x + 16}] 39.8 [expr {$x + 20.1}] 62.2
 
-    # cascode gate net
-    rect m4 [expr {$x + 9.45}] 32.6 [expr {$rx + 2.5}] 35.7
-    rect m4 [expr {$x + 20.5}] 32.6 [expr {$x + 24.0}] 41.0
+    # cascode gate net, up into the cascode gate MIM
+    rect m4 [expr {$x + 21.0}] 32.6 [expr {$rx + 2.5}] 35.7
+    rect m4 [expr {$x + 24.0}] 32.6 [expr {$x + 27.0}] 41.0
     rect m1 [expr {$rx - 2.5}] 33.9 [expr {$rx + 2.5}] 35.6
     rect m2 [expr {$rx - 2.5}] 33.9 [expr {$rx + 2.5}] 35.6
     rect m3 [expr {$rx - 2.5}] 33.9 [expr {$rx + 2.5}] 35.6
@@ -213,108 +235,121 @@ proc gain_cell {index x} {
     rect m4 [expr {$rx - 2.5}] 36.5 [expr {$rx + 2.5}] 38.0
     via {1 2 3} [expr {$rx - 2.4}] 36.6 [expr {$rx + 2.4}] 37.9
     via 4 [expr {$rx - 2.0}] 36.6 [expr {$rx + 2.0}] 37.9
-    rect m5 [expr {$rx - 2.7}] 28.5 [expr {$rx + 2.7}] 38.2
 
     # resistor guard ring to vss
     rect mcon [expr {$rx - 3.515}] 33.5 [expr {$rx - 3.345}] 38.5
     rect m1 [expr {$rx - 3.575}] 33.44 [expr {$rx - 3.285}] 38.56
-    rect m1 [expr {$x + 17}] 35.5 [expr {$rx - 3.285}] 36.5
+    rect m1 [expr {$x + 28}] 35.5 [expr {$rx - 3.285}] 36.5
 
-    # taps
-    pin g$index m4 [expr {$x - 2}] 10.0 [expr {$x + 2}] 14.0
-    pin d$index m4 [expr {$x - 2}] 50.0 [expr {$x + 2}] 54.0
+    # taps, reached through windows in the fifth-metal planes
+    pin g$index m4 [expr {$x - 2}] [expr {$gate_y - 2}] [expr {$x + 2}] [expr {$gate_y + 2}]
+    pin d$index m4 [expr {$drain_x - 2}] [expr {$drain_y - 2}] [expr {$drain_x + 2}] [expr {$drain_y + 2}]
+    return [list $x $gate_y $drain_x $drain_y]
 }
 
 # REPLICA PAIR
-# Halves A and B are split into two three-finger units each and placed
+# Halves A and B are split into two six-finger units each and placed
 # A B B A in both rows, with a dummy at each end, so the pair shares one
-# centroid. The swap switches sit below as four transmission gates.
+# centroid. The rows sit at the cells' heights under the same ground plane.
+# The swap switches sit below as four transmission gates.
 proc replica {xr} {
-    set y_cs 20.7
-    set y_cas 26.7
-    set pitch 3.0
+    set y_cs 30.0
+    set y_cas 36.0
+    set pitch 4.2
+    set nf 6
     set roles_cs  {dummy a b b a dummy}
     set roles_cas {dummy a b b a dummy}
+    set units [llength $roles_cs]
+    set last [expr {$xr + ($units - 2) * $pitch}]
+    set edge [expr {$xr + ($units - 1) * $pitch + 2.3}]
 
     # common-source row
-    for {set u 0} {$u < 6} {incr u} {
+    for {set u 0} {$u < $units} {incr u} {
         set ux [expr {$xr + $u * $pitch}]
         set role [lindex $roles_cs $u]
-        nfet_unit rcs$u $ux $y_cs 3
+        nfet_unit rcs$u $ux $y_cs $nf
         if {$role eq "dummy"} {
-            dummy_block $ux [expr {$y_cs - 2.265}] [expr {$y_cs + 3.145}] 3
+            dummy_block $ux [expr {$y_cs - 2.265}] [expr {$y_cs + 3.145}] $nf
             continue
         }
-        gate_ring $ux $y_cs 3
+        gate_ring $ux $y_cs $nf
         if {$role eq "a"} {
-            column_vias $ux 3 0 [expr {$y_cs + 0.3}] [expr {$y_cs + 0.75}]
+            column_vias $ux $nf 0 [expr {$y_cs + 0.3}] [expr {$y_cs + 0.75}]
             set gate_track [expr {$y_cs - 2.8}]
         } else {
-            column_vias $ux 3 0 [expr {$y_cs + 1.25}] [expr {$y_cs + 1.65}]
+            column_vias $ux $nf 0 [expr {$y_cs + 1.25}] [expr {$y_cs + 1.65}]
             set gate_track [expr {$y_cs - 3.5}]
         }
-        column_vias $ux 3 1 [expr {$y_cs - 1.65}] [expr {$y_cs - 0.3}]
+        column_vias $ux $nf 1 [expr {$y_cs - 1.65}] [expr {$y_cs - 0.3}]
         rect m1 [expr {$ux - 0.2}] [expr {$gate_track - 0.18}] [expr {$ux + 0.2}] [expr {$y_cs - 2.035}]
         rect via1 [expr {$ux - 0.13}] [expr {$gate_track - 0.13}] [expr {$ux + 0.13}] [expr {$gate_track + 0.13}]
     }
 
     # common-source row tracks
-    rect m2 [expr {$xr - 3.3}] [expr {$y_cs + 0.2}] [expr {$xr + 16.3}] [expr {$y_cs + 0.85}]
-    rect m2 [expr {$xr - 1.0}] [expr {$y_cs + 1.15}] [expr {$xr + 19.3}] [expr {$y_cs + 1.75}]
-    rect m2 [expr {$xr - 1.2}] [expr {$y_cs - 1.75}] [expr {$xr + 26.0}] [expr {$y_cs - 0.2}]
-    rect m2 [expr {$xr - 4.5}] [expr {$y_cs - 3.0}] [expr {$xr + 16.2}] [expr {$y_cs - 2.6}]
-    rect m2 [expr {$xr - 5.7}] [expr {$y_cs - 3.7}] [expr {$xr + 16.2}] [expr {$y_cs - 3.3}]
+    rect m2 [expr {$xr - 3.3}] [expr {$y_cs + 0.2}] [expr {$last + 1.9}] [expr {$y_cs + 0.85}]
+    rect m2 [expr {$xr - 1.0}] [expr {$y_cs + 1.15}] [expr {$edge + 1.9}] [expr {$y_cs + 1.75}]
+    rect m2 [expr {$xr - 4.5}] [expr {$y_cs - 3.0}] [expr {$last + 0.4}] [expr {$y_cs - 2.6}]
+    rect m2 [expr {$xr - 5.7}] [expr {$y_cs - 3.7}] [expr {$last + 0.4}] [expr {$y_cs - 3.3}]
+
+    # source track up to the ground plane
+    rect m2 [expr {$xr - 1.2}] [expr {$y_cs - 2.4}] [expr {$last + 1.9}] [expr {$y_cs - 0.2}]
+    rect m3 [expr {$xr - 1.2}] [expr {$y_cs - 2.4}] [expr {$last + 1.9}] [expr {$y_cs - 0.2}]
+    rect m4 [expr {$xr - 1.2}] [expr {$y_cs - 2.4}] [expr {$last + 1.9}] [expr {$y_cs - 0.2}]
+    for {set sx [expr {$xr - 1.1}]} {$sx < $last} {set sx [expr {$sx + 1.6}]} {
+        via {2 3 4} $sx [expr {$y_cs - 2.3}] [expr {$sx + 1.3}] [expr {$y_cs - 0.3}]
+    }
 
     # substrate tap between the rows
-    ptap [expr {$xr - 1.8}] [expr {$xr + 24.0}] [expr {$y_cs + 3.0}]
-    rect m1 [expr {$xr - 2.0}] [expr {$y_cs + 2.855}] [expr {$xr + 26.0}] [expr {$y_cs + 3.145}]
+    ptap [expr {$xr - 1.8}] [expr {$edge + 3.2}] [expr {$y_cs + 3.0}]
+    rect m1 [expr {$xr - 2.0}] [expr {$y_cs + 2.855}] [expr {$edge + 6.3}] [expr {$y_cs + 3.145}]
 
     # cascode row
-    for {set u 0} {$u < 6} {incr u} {
+    for {set u 0} {$u < $units} {incr u} {
         set ux [expr {$xr + $u * $pitch}]
         set role [lindex $roles_cas $u]
-        nfet_unit rcas$u $ux $y_cas 3
+        nfet_unit rcas$u $ux $y_cas $nf
         if {$role eq "dummy"} {
-            dummy_block $ux [expr {$y_cs + 2.855}] [expr {$y_cas + 2.265}] 3
+            dummy_block $ux [expr {$y_cs + 2.855}] [expr {$y_cas + 2.265}] $nf
             continue
         }
-        gate_ring $ux $y_cas 3
+        gate_ring $ux $y_cas $nf
         if {$role eq "a"} {
-            column_vias $ux 3 0 [expr {$y_cas + 0.3}] [expr {$y_cas + 0.75}]
-            column_vias $ux 3 1 [expr {$y_cas - 0.75}] [expr {$y_cas - 0.3}]
+            column_vias $ux $nf 0 [expr {$y_cas + 0.3}] [expr {$y_cas + 0.75}]
+            column_vias $ux $nf 1 [expr {$y_cas - 0.75}] [expr {$y_cas - 0.3}]
         } else {
-            column_vias $ux 3 0 [expr {$y_cas + 1.25}] [expr {$y_cas + 1.65}]
-            column_vias $ux 3 1 [expr {$y_cas - 1.65}] [expr {$y_cas - 1.25}]
+            column_vias $ux $nf 0 [expr {$y_cas + 1.25}] [expr {$y_cas + 1.65}]
+            column_vias $ux $nf 1 [expr {$y_cas - 1.65}] [expr {$y_cas - 1.25}]
         }
         rect m1 [expr {$ux - 0.2}] [expr {$y_cas + 2.035}] [expr {$ux + 0.2}] [expr {$y_cas + 2.98}]
         rect via1 [expr {$ux - 0.13}] [expr {$y_cas + 2.67}] [expr {$ux + 0.13}] [expr {$y_cas + 2.93}]
     }
 
     # cascode row tracks
-    rect m2 [expr {$xr - 1.0}] [expr {$y_cas + 0.2}] [expr {$xr + 23.5}] [expr {$y_cas + 0.85}]
-    rect m2 [expr {$xr - 1.0}] [expr {$y_cas + 1.15}] [expr {$xr + 23.5}] [expr {$y_cas + 1.75}]
-    rect m2 [expr {$xr - 3.3}] [expr {$y_cas - 0.85}] [expr {$xr + 16.3}] [expr {$y_cas - 0.2}]
-    rect m2 [expr {$xr - 1.0}] [expr {$y_cas - 1.75}] [expr {$xr + 19.3}] [expr {$y_cas - 1.15}]
+    rect m2 [expr {$xr - 1.0}] [expr {$y_cas + 0.2}] [expr {$edge + 2.6}] [expr {$y_cas + 0.85}]
+    rect m2 [expr {$xr - 1.0}] [expr {$y_cas + 1.15}] [expr {$edge + 2.6}] [expr {$y_cas + 1.75}]
+    rect m2 [expr {$xr - 3.3}] [expr {$y_cas - 0.85}] [expr {$last + 1.9}] [expr {$y_cas - 0.2}]
+    rect m2 [expr {$xr - 1.0}] [expr {$y_cas - 1.75}] [expr {$edge + 1.9}] [expr {$y_cas - 1.15}]
 
     # vcas track up to the fifth-metal bus
-    rect m2 [expr {$xr - 5.0}] [expr {$y_cas + 2.6}] [expr {$xr + 16.2}] [expr {$y_cas + 3.0}]
-    rect m2 [expr {$xr - 5.0}] 28.9 [expr {$xr - 3.4}] 30.1
-    rect m3 [expr {$xr - 5.0}] 28.9 [expr {$xr - 3.4}] 30.1
-    rect m4 [expr {$xr - 5.0}] 28.9 [expr {$xr - 3.4}] 30.1
-    via {2 3} [expr {$xr - 4.9}] 29.0 [expr {$xr - 3.5}] 30.0
-    via 4 [expr {$xr - 4.8}] 28.91 [expr {$xr - 3.6}] 30.09
+    rect m2 [expr {$xr - 5.0}] [expr {$y_cas + 2.6}] [expr {$last + 0.4}] [expr {$y_cas + 3.0}]
+    rect m2 [expr {$xr - 5.0}] 36.6 [expr {$xr - 3.4}] [expr {$y_cas + 3.0}]
+    rect m3 [expr {$xr - 5.0}] 36.6 [expr {$xr - 3.4}] 38.0
+    rect m4 [expr {$xr - 5.0}] 36.6 [expr {$xr - 3.4}] 38.0
+    via {2 3 4} [expr {$xr - 4.9}] 36.7 [expr {$xr - 3.5}] 37.9
 
     # src_a on the left, src_b on the right
     rect m3 [expr {$xr - 3.2}] [expr {$y_cs + 0.2}] [expr {$xr - 2.4}] [expr {$y_cas - 0.2}]
     via 2 [expr {$xr - 3.1}] [expr {$y_cs + 0.3}] [expr {$xr - 2.5}] [expr {$y_cs + 0.75}]
     via 2 [expr {$xr - 3.1}] [expr {$y_cas - 0.75}] [expr {$xr - 2.5}] [expr {$y_cas - 0.3}]
-    rect m3 [expr {$xr + 18.4}] [expr {$y_cs + 1.15}] [expr {$xr + 19.2}] [expr {$y_cas - 1.15}]
-    via 2 [expr {$xr + 18.5}] [expr {$y_cs + 1.25}] [expr {$xr + 19.1}] [expr {$y_cs + 1.65}]
-    via 2 [expr {$xr + 18.5}] [expr {$y_cas - 1.65}] [expr {$xr + 19.1}] [expr {$y_cas - 1.25}]
+    rect m3 [expr {$edge + 1.0}] [expr {$y_cs + 1.15}] [expr {$edge + 1.8}] [expr {$y_cas - 1.15}]
+    via 2 [expr {$edge + 1.1}] [expr {$y_cs + 1.25}] [expr {$edge + 1.7}] [expr {$y_cs + 1.65}]
+    via 2 [expr {$edge + 1.1}] [expr {$y_cas - 1.65}] [expr {$edge + 1.7}] [expr {$y_cas - 1.25}]
 
     # swap switches
+    set spitch 3.0
     set y_n [expr {$y_cs - 8.0}]
     set y_p [expr {$y_n - 5.0}]
+    set yo [expr {$y_cs - 20.7}]
     # pass side, gate side, nfet gate, pfet gate
     set gates {
         {step_p gate_a swap_b swap}
@@ -322,12 +357,12 @@ proc replica {xr} {
         {step_n gate_b swap_b swap}
         {step_p gate_b swap swap_b}
     }
-    set middle [dict create step_p 9.2 step_n 9.9 gate_a 10.6 gate_b 11.3]
-    set upper [dict create swap 14.2 swap_b 14.9]
-    set lower [dict create swap 5.8 swap_b 5.1]
-    rect nwell [expr {$xr - 1.5}] 3.0 [expr {$xr + 12.5}] 10.4
+    set middle [dict create step_p [expr {$yo + 9.2}] step_n [expr {$yo + 9.9}] gate_a [expr {$yo + 10.6}] gate_b [expr {$yo + 11.3}]]
+    set upper [dict create swap [expr {$yo + 14.2}] swap_b [expr {$yo + 14.9}]]
+    set lower [dict create swap [expr {$yo + 5.8}] swap_b [expr {$yo + 5.1}]]
+    rect nwell [expr {$xr - 1.5}] [expr {$yo + 3.0}] [expr {$xr + 12.5}] [expr {$yo + 10.4}]
     for {set t 0} {$t < 4} {incr t} {
-        set tx [expr {$xr + 1.0 + $t * $pitch}]
+        set tx [expr {$xr + 1.0 + $t * $spitch}]
         lassign [lindex $gates $t] pass side ngate pgate
         device sn$t nfet_01v8 $tx $y_n w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
         device sp$t pfet_01v8 $tx $y_p w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
@@ -348,65 +383,99 @@ proc replica {xr} {
     }
 
     # switch tracks
-    rect m2 [expr {$xr}] 9.0 [expr {$xr + 23.5}] 9.4
-    rect m2 [expr {$xr}] 9.7 [expr {$xr + 23.5}] 10.1
-    rect m2 [expr {$xr - 4.5}] 10.4 [expr {$xr + 11.0}] 10.8
-    rect m2 [expr {$xr - 5.7}] 11.1 [expr {$xr + 11.0}] 11.5
+    rect m2 [expr {$xr}] [expr {$yo + 9.0}] [expr {$xr + 23.5}] [expr {$yo + 9.4}]
+    rect m2 [expr {$xr}] [expr {$yo + 9.7}] [expr {$xr + 23.5}] [expr {$yo + 10.1}]
+    rect m2 [expr {$xr - 4.5}] [expr {$yo + 10.4}] [expr {$xr + 11.0}] [expr {$yo + 10.8}]
+    rect m2 [expr {$xr - 5.7}] [expr {$yo + 11.1}] [expr {$xr + 11.0}] [expr {$yo + 11.5}]
     foreach yg {14.2 14.9 5.8 5.1} {
-        rect m2 [expr {$xr}] [expr {$yg - 0.2}] [expr {$xr + 21.8}] [expr {$yg + 0.2}]
+        rect m2 [expr {$xr}] [expr {$yo + $yg - 0.2}] [expr {$xr + 21.8}] [expr {$yo + $yg + 0.2}]
     }
 
     # gate_a and gate_b down to the switches
-    rect m3 [expr {$xr - 4.4}] 10.3 [expr {$xr - 3.6}] [expr {$y_cs - 2.5}]
-    via 2 [expr {$xr - 4.3}] 10.46 [expr {$xr - 3.7}] 10.74
+    rect m3 [expr {$xr - 4.4}] [expr {$yo + 10.3}] [expr {$xr - 3.6}] [expr {$y_cs - 2.5}]
+    via 2 [expr {$xr - 4.3}] [expr {$yo + 10.46}] [expr {$xr - 3.7}] [expr {$yo + 10.74}]
     via 2 [expr {$xr - 4.3}] [expr {$y_cs - 2.94}] [expr {$xr - 3.7}] [expr {$y_cs - 2.66}]
-    rect m3 [expr {$xr - 5.6}] 11.0 [expr {$xr - 4.8}] [expr {$y_cs - 3.2}]
-    via 2 [expr {$xr - 5.5}] 11.16 [expr {$xr - 4.9}] 11.44
+    rect m3 [expr {$xr - 5.6}] [expr {$yo + 11.0}] [expr {$xr - 4.8}] [expr {$y_cs - 3.2}]
+    via 2 [expr {$xr - 5.5}] [expr {$yo + 11.16}] [expr {$xr - 4.9}] [expr {$yo + 11.44}]
     via 2 [expr {$xr - 5.5}] [expr {$y_cs - 3.64}] [expr {$xr - 4.9}] [expr {$y_cs - 3.36}]
 
     # swap and swap_b joined at the right
-    rect m3 [expr {$xr + 19.6}] 5.5 [expr {$xr + 20.4}] 14.5
-    via 2 [expr {$xr + 19.7}] 5.66 [expr {$xr + 20.3}] 5.94
-    via 2 [expr {$xr + 19.7}] 14.06 [expr {$xr + 20.3}] 14.34
-    rect m3 [expr {$xr + 20.8}] 4.8 [expr {$xr + 21.6}] 15.2
-    via 2 [expr {$xr + 20.9}] 4.96 [expr {$xr + 21.5}] 5.24
-    via 2 [expr {$xr + 20.9}] 14.76 [expr {$xr + 21.5}] 15.04
+    rect m3 [expr {$xr + 19.6}] [expr {$yo + 5.5}] [expr {$xr + 20.4}] [expr {$yo + 14.5}]
+    via 2 [expr {$xr + 19.7}] [expr {$yo + 5.66}] [expr {$xr + 20.3}] [expr {$yo + 5.94}]
+    via 2 [expr {$xr + 19.7}] [expr {$yo + 14.06}] [expr {$xr + 20.3}] [expr {$yo + 14.34}]
+    rect m3 [expr {$xr + 20.8}] [expr {$yo + 4.8}] [expr {$xr + 21.6}] [expr {$yo + 15.2}]
+    via 2 [expr {$xr + 20.9}] [expr {$yo + 4.96}] [expr {$xr + 21.5}] [expr {$yo + 5.24}]
+    via 2 [expr {$xr + 20.9}] [expr {$yo + 14.76}] [expr {$xr + 21.5}] [expr {$yo + 15.04}]
 
     # substrate and well taps
-    ptap [expr {$xr - 1.5}] [expr {$xr + 24.0}] 15.9
-    rect m1 [expr {$xr - 1.7}] 15.755 [expr {$xr + 26.0}] 16.045
-    ntap [expr {$xr - 1.0}] [expr {$xr + 12.0}] 3.9
-    rect m1 [expr {$xr - 1.2}] 3.755 [expr {$xr + 12.2}] 4.045
+    ptap [expr {$xr - 1.5}] [expr {$edge + 3.2}] [expr {$yo + 15.9}]
+    rect m1 [expr {$xr - 1.7}] [expr {$yo + 15.755}] [expr {$edge + 6.3}] [expr {$yo + 16.045}]
+    ntap [expr {$xr - 1.0}] [expr {$xr + 12.0}] [expr {$yo + 3.9}]
+    rect m1 [expr {$xr - 8.0}] [expr {$yo + 3.755}] [expr {$xr + 12.2}] [expr {$yo + 4.045}]
 
-    # vss rail
-    rect m1 [expr {$xr + 24.0}] -3 [expr {$xr + 26.0}] [expr {$y_cs + 3.145}]
-    via 1 [expr {$xr + 24.1}] [expr {$y_cs - 1.65}] [expr {$xr + 25.9}] [expr {$y_cs - 0.3}]
+    # vdd up to its plane on the far side of the ground plane
+    set yv [expr {$yo + 3.9}]
+    rect m1 [expr {$xr - 8.0}] [expr {$yv - 0.6}] [expr {$xr - 6.4}] [expr {$yv + 0.6}]
+    rect m2 [expr {$xr - 8.0}] [expr {$yv - 0.6}] [expr {$xr - 6.4}] [expr {$yv + 0.6}]
+    rect m3 [expr {$xr - 8.0}] [expr {$yv - 0.6}] [expr {$xr - 6.4}] [expr {$yv + 0.6}]
+    via {1 2 3} [expr {$xr - 7.9}] [expr {$yv - 0.5}] [expr {$xr - 6.5}] [expr {$yv + 0.5}]
+    rect m4 [expr {$xr - 8.0}] [expr {$yv - 0.6}] [expr {$xr - 6.4}] 41.5
+    via 4 [expr {$xr - 7.9}] 40.1 [expr {$xr - 6.5}] 41.4
+
+    # vss rail for the taps and dummies, with its own way up to the plane
+    set rail [expr {$edge + 4.3}]
+    rect m1 $rail [expr {$yo + 15.755}] [expr {$rail + 2.0}] [expr {$y_cs + 3.145}]
+    rect m2 $rail 26.0 [expr {$rail + 2.0}] 27.4
+    rect m3 $rail 26.0 [expr {$rail + 2.0}] 27.4
+    rect m4 $rail 26.0 [expr {$rail + 2.0}] 27.4
+    via {1 2 3 4} [expr {$rail + 0.1}] 26.1 [expr {$rail + 1.9}] 27.3
 
     # taps
-    pin drain_a m2 [expr {$xr + 22.5}] [expr {$y_cas + 0.3}] [expr {$xr + 23.4}] [expr {$y_cas + 0.75}]
-    pin drain_b m2 [expr {$xr + 22.5}] [expr {$y_cas + 1.25}] [expr {$xr + 23.4}] [expr {$y_cas + 1.65}]
-    pin step_p m2 [expr {$xr + 22.5}] 9.1 [expr {$xr + 23.4}] 9.3
-    pin step_n m2 [expr {$xr + 22.5}] 9.8 [expr {$xr + 23.4}] 10.0
-    pin swap m2 [expr {$xr + 0.1}] 14.1 [expr {$xr + 0.6}] 14.3
-    pin swap_b m2 [expr {$xr + 0.1}] 14.8 [expr {$xr + 0.6}] 15.0
-    pin vdd m1 [expr {$xr - 1.1}] 3.8 [expr {$xr - 0.5}] 4.0
+    pin drain_a m2 [expr {$edge + 1.6}] [expr {$y_cas + 0.3}] [expr {$edge + 2.5}] [expr {$y_cas + 0.75}]
+    pin drain_b m2 [expr {$edge + 1.6}] [expr {$y_cas + 1.25}] [expr {$edge + 2.5}] [expr {$y_cas + 1.65}]
+    pin step_p m2 [expr {$xr + 22.5}] [expr {$yo + 9.1}] [expr {$xr + 23.4}] [expr {$yo + 9.3}]
+    pin step_n m2 [expr {$xr + 22.5}] [expr {$yo + 9.8}] [expr {$xr + 23.4}] [expr {$yo + 10.0}]
+    pin swap m2 [expr {$xr + 0.1}] [expr {$yo + 14.1}] [expr {$xr + 0.6}] [expr {$yo + 14.3}]
+    pin swap_b m2 [expr {$xr + 0.1}] [expr {$yo + 14.8}] [expr {$xr + 0.6}] [expr {$yo + 15.0}]
 }
 
 # CORE
-set slot 62.0
+# Cells 1 and 2, the replica, then cells 3 and 4, so the replica sits at the
+# middle of the ground plane with the cells' rows and taps around it.
+set places {28.0 94.0 200.0 266.0}
+set replica_x 140.0
+set core_right 302.0
+
+set taps {}
 for {set i 1} {$i <= 4} {incr i} {
-    gain_cell $i [expr {17 + ($i - 1) * $slot}]
+    lappend taps [gain_cell $i [lindex $places [expr {$i - 1}]]]
 }
-set replica_x 256.0
 replica $replica_x
 
-# vss bus along the bottom, vcas bus on fifth metal
-rect m1 0 -3 [expr {$replica_x + 26.0}] -1
-rect m2 0 -3 [expr {$replica_x + 26.0}] -1
-via 1 4.0 -2.9 [expr {$replica_x + 25.9}] -1.1
-rect m5 0 28.5 [expr {$replica_x - 3.0}] 30.5
-pin vss m1 0.5 -2.8 2.5 -1.2
-pin vcas m5 1.0 28.7 3.0 30.3
+# GROUND, SUPPLY AND VCAS PLANES
+# Fifth metal: the vss plane over the gate MIMs and the device rows, the
+# vcas bus, and the vdd plane over the drain MIMs. Each line tap's pin is
+# left open from above.
+rect m5 0 -1.0 $core_right 34.9
+rect m5 0 36.5 $core_right 38.1
+rect m5 0 39.7 $core_right 66.2
+foreach tap $taps {
+    lassign $tap gate_x gate_y drain_x drain_y
+    box values [um [expr {$gate_x - 4}]] [um [expr {$gate_y - 4}]] [um [expr {$gate_x + 4}]] [um [expr {$gate_y + 4}]]
+    erase m5
+    box values [um [expr {$drain_x - 4}]] [um [expr {$drain_y - 4}]] [um [expr {$drain_x + 4}]] [um [expr {$drain_y + 4}]]
+    erase m5
+}
+foreach x $places {
+    pin vss m5 [expr {$x + 12}] 30.0 [expr {$x + 16}] 33.0
+    pin vdd m5 [expr {$x + 14}] 60.0 [expr {$x + 18}] 63.0
+}
+pin vcas m5 1.0 36.7 3.0 37.9
+
+# The resistance extraction takes one label of a connected net as its port,
+# and for vss that is the label placed last, so it goes at the middle of the
+# plane, over the replica.
+pin vss m5 [expr {$replica_x + 8.0}] 30.5 [expr {$replica_x + 12.0}] 33.5
 
 # OUTPUT
 select top cell
