@@ -15,7 +15,7 @@ Rgate2 bias g2 100k
 * DRIVEN GATE: gm AND GATE TAP
 * The gate and drain each see half the line impedance (25 ohm), as at a line tap.
 * Each tap carries its line MIM and 10 fF of line wiring. The drawn wiring adds about
-* 90 fF more, so the taps of the drawn core are judged by the core testbench instead.
+* 140 fF more, so the taps of the drawn core are judged by the core testbench instead.
 Vsrc1 src1 0 dc 0 ac 1
 Rsrc1 src1 s1 25
 Xblock1 s1 g1 cuadamp_dcblock

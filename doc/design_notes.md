@@ -101,7 +101,17 @@ The flatness stretch row is missed at ss_cold and ff_hot. The S-parameter deck o
 
 ## Line taps on the drawn core
 
-The extracted core put both taps at 1.66 pF against 1.59 pF, about 90 fF of drawn wiring more than the 10 fF that the schematic budgeted. Part of it is Magic's extraction of each MIM, which adds metal4 over metal3 under the top plate (57 fF on a bare 25 um MIM) although the top plate should shield that overlap. We centred the taps on the extraction as it stands, with a gate MIM of 24.72 um and a drain MIM of 26.32 um, which gives 1.59 pF at tt (core testbench). If the overlap is not real, the taps on silicon are near 1.53 pF and Z0 is about 2% high. The tap rows moved from the cell testbench, which sees only the schematic, to the core testbench on the extracted core, where they keep the same limits.
+The extracted core put both taps at 1.66 pF against 1.59 pF in the first draw, about 90 fF of drawn wiring more than the 10 fF that the schematic budgeted. Part of it is Magic's extraction of each MIM, which adds metal4 over metal3 under the top plate (57 fF on a bare 25 um MIM) although the top plate should shield that overlap. We centred the taps on the extraction as it stands. With the 96-finger cells and the fifth-metal ground plane over the MIMs the wiring is about 150 fF on a gate tap and 160 fF on a drain tap, and the gate MIM is 21.42 um and the drain MIM 24.61 um square, which gives 1.591 pF on both taps at tt (core testbench). If the overlap is not real, the taps on silicon are near 1.53 pF and Z0 is about 2% high. The tap rows moved from the cell testbench, which sees only the schematic, to the core testbench on the extracted core, where they keep the same limits.
+
+## Ground drop in the drawn core
+
+An operating point of the core extracted with resistance, on the design of the previous release, with 0.836 V on all four gates gave drain currents of 2.90, 2.54, 2.32 and 2.20 mA against 3.49 mA each with capacitance only. The cells' sources sat 15 to 38 mV above the vss pin, because every cell returned through one 2 um first- and second-metal bus to a single pin at the left end, and the replica's ground was the end of that bus. The loop fixes the replica's degenerated gm, so the cells' gm tapered along the line.
+
+- vss is now a fifth-metal plane over the gate MIMs and the device rows, and vdd a fifth-metal plane over the drain MIMs, with a vss pin at each cell and at the middle and a vdd pin at each cell.
+- The sources reach the plane through via stacks split into 1.3 um pieces every 1.6 um. Magic joins a long via block at one point, and a single 47 um block sent each cell's current along thin bars (3.7 mV of rise in the first draw).
+- The replica sits between cells 2 and 3, at the cells' row heights and under the same plane.
+
+The core's own configuration extracts it with resistance, and its testbench (`tools/core_bench.py`) prints the largest rise above the vss pin of any cell or replica source at the calibrated bias. It is 1.83 mV at tt (row `source_rise`, at most 2 mV), with the four cells at 1.54 to 1.69 mV, and the cell currents at 0.836 V now lie within 0.5% of each other. About 1.2 mV of a cell's rise and 1.75 mV of the replica's is each finger's own source contact and diffusion (185 ohm a contact in Magic's extraction rules), which is the same per finger in the cells and the replica, and the shared metal adds at most 0.53 mV. At ff_hot the rise is 2.05 mV, because the cells draw about 19% more current there. The row is held at tt, where the aim was set.
 
 ## Cascode gate resistor at its least length
 
