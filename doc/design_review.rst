@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The figures that close each row are in the README's results table, with the run that made them.
+The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The figures that close each row are in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -87,4 +87,38 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - serious
      - A two-flop synchroniser releases the sequencer two clock edges after ``rst_n`` rises, and asserts reset at once. The cycle between the first code and the first strobe (state ARM) is removed to stay within 32 cycles, since the reset code (26) leaves ``vg_cal`` six codes from the first trial (32).
      - The ``logic`` bench (every flip code, a reset in mid-search, both rails) and the reset test in Icarus, the ``pulse`` bench's ``cal_cycles`` row at every corner (32), and the OpenROAD flow's recovery and removal checks at slow and fast corners.
-
+   * - 16
+     - ``.ci/run`` on a new machine installed Debian's python3-matplotlib, but the ``python3`` on PATH is another interpreter, so the two plot tests errored and CI was red.
+     - serious
+     - ``.ci/run`` installs matplotlib with ``python3 -m pip`` for the interpreter on PATH and checks the import again after the install, failing with a message if it still can't import it.
+     - ``.ci/run`` in a fresh clone with an empty HOME. The install step was also run here alone while matplotlib was missing.
+   * - 17
+     - At ss, 1.71 V, 85 C with low R and C, 2 of 8 mismatch samples of the rf bench raised ``cal_fault`` with one search at code 63, and mid-band S21 reached 11.50 dB. The cells' gm peaked near the loop's target there.
+     - serious
+     - Cells of 96 x 3.75 um at gm/Id near 13 (2.6 mA for 35 mS at tt), the replica and the bias diode rescaled as exact fractions, and a DAC of 280 uA plus 22 uA a code. Power at tt falls from 31.7 to about 23 mW.
+     - Row ``headroom`` (V(rext) over vth at code 63, the lesser swap state, at least 1.25) at every corner, ``make crossings``, and ``make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24``, which counts ``cal_fault``.
+   * - 18
+     - At ss_cold the first trial after the swap was decided while V(rext) - vth still moved by 24.9 mV in its last 20 ns, so the second search ended at 32 against 28. Other trials moved by 2 to 6 mV there.
+     - serious
+     - The strobe comes from a falling-edge flop, so each trial settles for 150 ns, and the swap gets its own cycle, 250 ns before its first strobe.
+     - Row ``decision_settled`` (at most 1 mV, a quarter of the 4 to 6 mV that one code moves V(rext)) and row ``search_split`` (at most one code) on the ``pulse`` bench at every corner.
+   * - 19
+     - With the core extracted with resistance the cells' sources sat 15 to 38 mV above the vss pin at 0.836 V on the gates, their currents tapered from 2.90 to 2.20 mA along the line, and the replica's ground was the end of the bus.
+     - serious
+     - A fifth-metal vss plane over the gate MIMs and devices with a pin at each cell, a vdd plane over the drain MIMs, via stacks split so the current spreads, and the replica between cells 2 and 3 under the same plane.
+     - The core's configuration extracts with resistance, and row ``source_rise`` (at most 2 mV at tt) holds the largest rise of any cell or replica source at the calibrated bias.
+   * - 20
+     - The swap cancelled the replica pair's offset but not the comparator's (sigma near 5 mV, about a code), and the comparator bench's 6 mV ramp missed 2 of 10 mismatch samples.
+     - moderate
+     - A crossbar of kit transmission gates exchanges the comparator's inputs while ``swap`` is high, and the calibrator reads ``cmp`` inverted in the second search. The comparator bench ramps over 20 mV each way in both swap states.
+     - The ``comparator`` bench prints the offset in both swap states and their mean (sigma 4.54 mV with the swap low and 0.29 mV chopped over 30 samples at tt), and ``make mc``.
+   * - 21
+     - A calibration took exactly 32 cycles, so a release of ``rst_n`` in the first flop's recovery window gave 33.
+     - moderate
+     - One flop takes the release and the sequencer holds its reset values until that flop is seen. The report cycle is folded into the first search's last decision. A calibration takes 31 cycles, 32 in the worst release.
+     - The ``logic`` bench releases ``rst_n`` at six phases of ``clk``, one 0.5 ns before an edge, and counts the edge that release may lose. Row ``cal_cycles`` on the ``pulse`` bench.
+   * - 22
+     - With R_EXT shorted the part held code 63 and drew 60.3 mW (limit 52 mW). Open, it held code 0 and gave 2.7 dB.
+     - moderate
+     - A search that ends at code 0 or 63 makes the calibrator hold the reset code (26) with ``cal_fault`` high.
+     - The ``logic`` bench (open and shorted R_EXT hold 26 with ``cal_fault``), and ``make pin-faults``, whose figures the datasheet gives.

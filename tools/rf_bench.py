@@ -17,7 +17,7 @@ RESET_CODE = 26               # PRESET of the calibrator
 TOP_CODE = 63
 CLOCK_NS = 100.0
 RELEASE_NS = 130.0
-STOP_NS = 5100.0
+STOP_NS = 3700.0
 
 
 class BenchError(Exception):
@@ -61,7 +61,7 @@ def run(folder, name, body):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(body)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {deck}") from None
     (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)

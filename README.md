@@ -2,9 +2,9 @@
 
 cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-of-flight lidar chip. It gives at least 8 dB of gain from 0.1 to 1.5 GHz into 50 ohms from a 1.71 to 1.89 V supply, over -40 to 85 C. At start-up it calibrates the transconductance of its four gain cells against an off-chip resistor, so that pulse gain holds across process and temperature.
 
-Four cascode common-source cells (nfet_01v8, 48 x 3.75 um at L = 0.15 um) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks (470 pF) are lumped models with a stated Q, placed outside the drawn core. The drawn core holds the four cells, their line MIMs and the replica pair, and is drawn in Magic from a Tcl script (`doc/core_layout.png`).
+Four cascode common-source cells (nfet_01v8, 96 x 3.75 um at L = 0.15 um, about 2.5 mA each) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks (470 pF) are lumped models with a stated Q, placed outside the drawn core. The drawn core holds the four cells, their line MIMs and the replica pair, and is drawn in Magic from a Tcl script (`doc/core_layout.png`).
 
-The calibration loop is an eighth-size replica pair beside the cells. A gate step of about 55 mV, centred on the cells' bias, is set by the reference current through poly resistors, and the threshold by the same current through nine units of the same poly, so the ratio of the two is 4.5 at every corner. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with the threshold. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step swapped between the halves of the pair for the second search, and holds the mean code, which cancels the pair's own offset. The swap steers the two drain currents through a crossbar into fixed mirror diodes, so no switch sits in a diode loop. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch. The switch closes when the code is held, and `cal_done` rises four cycles later, when `vg_line` has settled.
+The calibration loop is an eighth-size replica pair beside the cells. A gate step of about 55 mV, centred on the cells' bias, is set by the reference current through poly resistors, and the threshold by the same current through nine units of the same poly, so the ratio of the two is 4.5 at every corner. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with the threshold. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step swapped between the halves of the pair for the second search, and holds the mean code, which cancels the pair's own offset. The swap also exchanges the comparator's inputs, and the calibrator reads its decision inverted in the second search, so the comparator's own offset cancels in the mean as well. The swap steers the two drain currents through a crossbar into fixed mirror diodes, so no switch sits in a diode loop. Each trial's code is up for 150 ns before its strobe, and the first trial after the swap for 250 ns. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch. The switch closes when the code is held, and `cal_done` rises four cycles later, when `vg_line` has settled.
 
 ```
                  IREF                                   R_EXT (1 kohm, off chip)
@@ -175,12 +175,12 @@ Open items are listed in `signoff/pending`, which CI prints. The flatness stretc
 | clk | in | calibration clock, 10 MHz |
 | rst_n | in | active-low reset; starts a calibration on release |
 | cal_done | out | high when the code is held |
-| cal_fault | out | high with cal_done when either search ended at code 0 or 63 |
+| cal_fault | out | high with cal_done when either search ended at code 0 or 63; the reset code (26) is then held |
 | code5 to code0 | out | held DAC code, for test |
 
 ## Operation
 
-`rst_n` must be held low for at least 4 us after the supply is within range. While it is low the hold switch is closed at the reset code (26), and the DAC pre-charges the gate line's node, which carries 570 pF (the line's decoupling and the input DC block). At ss_cold it is within 0.2 mV of its final value 2.5 us after the supply ramp starts (pulse testbench in CI). `rst_n` asserts reset at once and is released through a two-flop synchroniser on `clk`, so it may be released at any time. After release the calibration takes 32 clock cycles, and `cal_done` rises when `vg_line` is within 1 mV of its held value. Every release of `rst_n` starts a new calibration, and while `rst_n` is low the gain moves to that of the reset code until the new code is held. `doc/datasheet.md` describes start-up, calibration and `cal_fault` in full.
+`rst_n` must be held low for at least 4 us after the supply is within range. While it is low the hold switch is closed at the reset code (26), and the DAC pre-charges the gate line's node, which carries 570 pF (the line's decoupling and the input DC block). At ss_cold it is within 0.2 mV of its final value 2.5 us after the supply ramp starts (pulse testbench in CI). `rst_n` asserts reset at once, and its release is taken by one flop on `clk` that the sequencer waits for, so it may be released at any time. After release the calibration takes 31 clock cycles (32 when the release falls in that flop's recovery window), and `cal_done` rises when `vg_line` is within 1 mV of its held value. Every release of `rst_n` starts a new calibration, and while `rst_n` is low the gain moves to that of the reset code until the new code is held. `doc/datasheet.md` describes start-up, calibration and `cal_fault` in full.
 
 ## Building and testing
 
@@ -194,6 +194,8 @@ On a fresh machine with the tools below:
     make layout         # the drawn core, under build/layout
     make crossings      # the shortest bench of each block at the six crossings, build/crossings/table.md
     make mc             # 100 fixed-seed samples of the rf bench at tt, build/mc/summary.md
+                        # (MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot for a crossing)
+    make pin-faults     # the pulse bench at tt with R_EXT open and shorted, build/pins/table.md
     make model-records  # the model's sweeps and 1,000 seeded calibrations, build/model/records.md
     make logic          # the calibrator's testbench and reset test in Icarus
     make flow           # the calibrator through the OpenROAD flow, under build/flow
@@ -203,7 +205,7 @@ On a fresh machine with the tools below:
     make layout-plot    # doc/core_layout.png, needs Python with the klayout module ($PYTHON_EXE)
     make flow-plot      # doc/calibrator_layout.png, from the flow's GDS
 
-The plots need matplotlib, which `.ci/run` installs from Debian (python3-matplotlib) because the plot generators' tests draw with it.
+The plots need matplotlib. The plot generators' tests draw with it, so `.ci/run` installs it with `python3 -m pip` for the `python3` on PATH, which is not Debian's interpreter, and checks the import after the install.
 
 The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS in the CI run above. The stretch row that is missed gates nothing and is listed in `signoff/pending`.
 
@@ -246,7 +248,7 @@ The planted faults rerun their rows on top of these (502 s of wall time in that 
 | `model/` | the real-number model |
 | `flow/` | the calibrator's OpenROAD flow script, configuration and constraints |
 | `layout/` | the drawn core, a Magic Tcl script |
-| `crossings/` | the crossing corners, kept out of CI |
+| `crossings/` | configurations kept out of CI: the crossing corners and the R_EXT pin faults |
 | `benches/` | plain ngspice decks (cell, core, comparator, pulse) and the SystemVerilog testbenches of the model and the calibrator |
 | `tools/` | the rf, model, logic benches, measurements, the crossing, mismatch and model summaries, plots |
 | `signoff/` | the two configurations, the locked limits and the pending list |

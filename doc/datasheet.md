@@ -1,6 +1,6 @@
 # cuadamp datasheet
 
-cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 32 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature.
+cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 23 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature.
 
 ## Block diagram
 
@@ -39,20 +39,20 @@ The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cu
 | clk | in | calibration clock, 10 MHz |
 | rst_n | in | active-low reset; its release starts a calibration |
 | cal_done | out | high when the code is held |
-| cal_fault | out | high with `cal_done` when either search ended at code 0 or 63 |
+| cal_fault | out | high with `cal_done` when either search ended at code 0 or 63; the reset code (26) is then held |
 | code5 to code0 | out | held DAC code, for test |
 
 ## Operation
 
 ### Start-up
 
-`rst_n` must be held low for at least 4 us after the supply is within range. While it is low the hold switch is closed at the reset code (26) and the DAC pre-charges `vg_line`, which carries the line's decoupling and the input DC block. `rst_n` is asserted asynchronously and released through a two-flop synchroniser on `clk`, so it may be released at any time.
+`rst_n` must be held low for at least 4 us after the supply is within range. While it is low the hold switch is closed at the reset code (26) and the DAC pre-charges `vg_line`, which carries the line's decoupling and the input DC block. `rst_n` is asserted asynchronously. Its release is taken by one flop on `clk`, and the sequencer holds its reset state until that flop is set, so `rst_n` may be released at any time.
 
 ### Calibration
 
 The replica pair is an eighth of a cell. Its two halves get gate voltages about 55 mV apart, centred on the cells' bias. The step and the comparator's threshold come from the same reference current through the same poly units, so their ratio is fixed at 4.5. The pair's current difference is mirrored onto R_EXT, and the comparator decides at each strobe whether V(rext) is above the threshold, that is whether gm is above target.
 
-The calibrator searches the 6-bit DAC code MSB first, twice. The second search swaps the step between the two halves of the pair, and the held code is the mean of the two results, which cancels the pair's own offset. The hold switch closes on the held code, and `cal_done` rises four cycles later, when `vg_line` has settled to within 1 mV. A calibration takes 32 cycles of `clk` from the release of `rst_n`.
+The calibrator searches the 6-bit DAC code MSB first, twice. The second search swaps the step between the two halves of the pair and exchanges the comparator's two inputs, and the calibrator reads the comparator's decision inverted there. The held code is the mean of the two results, which cancels both the pair's own offset and the comparator's. Each trial's code is up for 1.5 clock periods before its strobe, which comes from the falling clock edge, and the swap gets one more period before the second search's first strobe. The hold switch closes on the held code, and `cal_done` rises four cycles later, when `vg_line` has settled to within 1 mV. A calibration takes 31 cycles of `clk` from the release of `rst_n`, or 32 when the release falls in the first flop's recovery window.
 
 ![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
 
@@ -64,7 +64,7 @@ Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain
 
 ### cal_fault
 
-`cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63 (calibrator testbench around the model). The amplifier still runs at the held code, but its gain is not calibrated.
+`cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63. The calibrator then holds the reset code (26), so the part still amplifies near its typical gain at typical power, but its gain is not calibrated.
 
 ## Results
 
