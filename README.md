@@ -33,42 +33,47 @@ The datasheet, with ports, start-up, calibration and the results at every corner
 
 ## Results
 
-Every figure below was made by `.ci/run` (`make test`) in a fresh clone of commit 2cda871 on 2026-12-22, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as signoff extracts it (capacitance only) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf and model benches' figures as schematic, because those benches are commands of the project's, but their S-parameter, calibration and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below was made on 2026-12-23 on the design of commit c9bb24e by `signoff sim` of each bench at the three corners, with the configuration that CI runs (rf at tt in the `make mc` run, rf at ss_cold and ff_hot, pulse, model, comparator, logic and flow each in a run of its own), and the core's rows by `signoff run signoff/cuadamp_core.toml`, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as signoff extracts it (capacitance only in the whole circuit, resistance and capacitance in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf and model benches' figures as schematic, because those benches are commands of the project's, but their S-parameter, calibration and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.30 dB | 9.98 dB | 9.73 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 10.13 dB | 10.63 dB |
-| S11, greatest in band | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.4 dB |
-| S22, greatest in band | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.7 dB |
-| Noise figure at 1 GHz | at most 6 dB | schematic | 4.01 dB | 3.30 dB | 4.52 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 5.09 | 6.93 | 3.75 |
-| \|delta\|, greatest from 10 MHz to 10 GHz | below 1 | extracted | 0.78 | 0.81 | 0.75 |
-| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 247 mV | 279 mV | 219 mV |
-| Pulse gain (1 ns pulse, plateau) | at least 8 dB | extracted | 11.35 dB | 12.24 dB | 10.31 dB |
-| Supply power after calibration | at most 52 mW at tt | extracted | 31.7 mW | 29.8 mW | 35.6 mW |
-| Clock cycles from reset release to `cal_done` | at most 32 | extracted | 32 | 32 | 32 |
-| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.002 mV | 0.61 mV | 0.03 mV |
-| Held code (first search, second search) | inside 1 to 62 | extracted | 26 (26, 26) | 30 (28, 32) | 25 (25, 25) |
-| Comparator input offset, from 13.1 kohm and 1 kohm sources | within 2.5 mV (project row) | schematic | -1.25 mV | -1.00 mV | -1.75 mV |
-| Model's mid-band S21 less the transistors' | at most 0.5 dB | model, extracted | 0.12 dB | 0.06 dB | 0.19 dB |
-| Model's held code less the transistors' | at most 2 codes (project row) | model, extracted | 0 | 2 | 0 |
-| Model's mid-band S21 | at least 8 dB (project row) | model | 10.26 dB | 10.07 dB | 10.43 dB |
-| Calibrator testbench, failed checks | none | model | 0 of 553 | | |
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 9.83 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.67 dB |
+| S11, greatest in band | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.3 dB |
+| S22, greatest in band | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.8 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.24 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.87 |
+| \|delta\|, greatest from 10 MHz to 10 GHz | below 1 | extracted | 0.78 | 0.80 | 0.75 |
+| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 248 mV | 270 mV | 219 mV |
+| Headroom, V(rext) over vth at code 63, lesser swap state | at least 1.25 (project row) | extracted | 1.60 | 1.57 | 1.60 |
+| Pulse gain (1 ns pulse, plateau) | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.72 dB |
+| Supply power after calibration | at most 52 mW at tt | extracted | 22.9 mW | 19.2 mW | 27.0 mW |
+| Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
+| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.04 mV | 0.0001 mV | 0.10 mV |
+| Movement of V(rext) - vth in the 20 ns before any strobe | at most 1 mV (project row) | extracted | 0.29 mV | 0.21 mV | 0.45 mV |
+| Held code (first search, second search) | searches at most one code apart (project row) | extracted | 24 (24, 24) | 26 (26, 26) | 22 (22, 22) |
+| One code's step of V(rext) at the held code | printed | extracted | 4.71 mV | 5.11 mV | 4.13 mV |
+| Comparator input offset, swap low, from 13.1 kohm and 1 kohm sources | within 2.5 mV (project row) | schematic | -1.75 mV | -1.25 mV | -2.00 mV |
+| Comparator offset left after the two searches | printed | schematic | -1.63 mV | -1.25 mV | -1.88 mV |
+| Largest source rise of a cell or replica device above the vss pin | at most 2 mV at tt (project row) | extracted with R | 1.83 mV | | |
+| Model's mid-band S21 less the transistors' | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.19 dB |
+| Model's held code less the transistors' | at most 2 codes (project row) | model, extracted | 0 | 0 | 0 |
+| Model's mid-band S21 | at least 8 dB (project row) | model | 10.26 dB | 9.95 dB | 10.48 dB |
+| Calibrator testbench, failed checks | none | model | 0 of 5,329 | | |
 | Calibrator outputs unknown after reset, Icarus | none | RTL | 0 of 55 samples | | |
 | Calibrator layout, routing and DRC violations | none | flow | 0 | | |
-| Calibrator, worst slack at the slow corner, 5% derate | at least 0 ns | flow | 0.83 ns | | |
-| Calibrator, worst slack at the fast corner, 5% derate | at least 0 ns | flow | 0.25 ns | | |
-| Flatness, S21 peak to peak in band (stretch) | at most 1 dB | extracted | 0.87 dB | 2.34 dB (missed) | 1.16 dB (missed) |
-| Noise figure at 1 GHz, tt (stretch) | at most 5 dB | schematic | 4.01 dB | | |
+| Calibrator, worst slack at the slow corner, 5% derate | at least 0 ns | flow | 0.77 ns | | |
+| Calibrator, worst slack at the fast corner, 5% derate | at least 0 ns | flow | 0.21 ns | | |
+| Flatness, S21 peak to peak in band (stretch) | at most 1 dB | extracted | 0.90 dB | 2.32 dB (missed) | 1.03 dB (missed) |
+| Noise figure at 1 GHz, tt (stretch) | at most 5 dB | schematic | 3.77 dB | | |
 
-The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty.
+The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty. The source rise is held at tt only, where its aim was set, and reads 1.65 mV at ss_cold and 2.05 mV at ff_hot, where the cells draw about 19% more current (core testbench at those corners).
 
-Across the corners mid-band S21 lies 0.25 dB below and 0.25 dB above tt. Over the ten fixed-seed mismatch samples at tt, comparator offset included, it lies from 9.55 to 10.71 dB (0.83 dB below and 0.34 dB above tt). The held codes of the samples lie from 20 to 28, while the two searches alone range from 19 to 30 and from 16 to 33, which is the replica pair's offset that the mean cancels.
+Across the corners mid-band S21 lies 0.56 dB below and 0.30 dB above tt, most of it the MIM corner on the lines' Z0, which the loop can't see (design notes). The ten mismatch samples of the rows are drawn and judged by CI. The power at tt fell from 31.7 mW with the previous cells to 22.9 mW, inside the aim of 25 mW.
 
 ### Drawn core
 
-The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (36 devices and 17 ports), and covers 19,514 um2. Its own testbench biases cell 1 of the extracted core for 35 mS (3.29 mA at 0.830 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, with 1.41 pF of extracted wiring over the whole core. `doc/core_layout.png` shows it (`make layout-plot`).
+The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (53 devices after parallel fingers are merged, and 17 ports), and covers 20,898 um2. Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (2.57 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.50 mA at 0.755 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, and the source-rise testbench reads 1.83 mV as the largest rise above the vss pin (a replica finger at +30 mV), against 15 to 38 mV on the previous layout (`signoff run signoff/cuadamp_core.toml`, 2026-12-23, design of commit c9bb24e). `doc/core_layout.png` shows it (`make layout-plot`).
 
 ### Mismatch, 100 samples
 
@@ -99,67 +104,67 @@ Every crossing takes 32 cycles with `cal_fault` low, and `vg_line` lies within 0
 
 ### Real-number model
 
-`model/cuadamp_model.sv` calibrates through the RTL calibrator and gives the gain and noise at the held code from block figures that the model bench simulates at the same corner (the design notes list them). In the CI run above its mid-band S21 lies within 0.2 dB of the transistors at every corner, and its noise figure at 1 GHz is 3.84, 3.22 and 4.27 dB against 4.01, 3.30 and 4.52 dB from `.noise` at tt, ss_cold and ff_hot. The bench takes 251 s at its longest, most of it the transistors' calibration.
+`model/cuadamp_model.sv` calibrates through the RTL calibrator and gives the gain and noise at the held code from block figures that the model bench simulates at the same corner (the design notes list them). The comparator's own offset reverses with the swap in the model as in the circuit, and the shift that the two sources' kickback leaves on V(rext) - vth does not. In the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` on 2026-12-23, design of commit c9bb24e) its held code equals the transistors' at every corner, its mid-band S21 lies within 0.2 dB of theirs, and its noise figure at 1 GHz is 3.61, 3.07 and 3.94 dB against 3.77, 3.13 and 4.24 dB from `.noise` at tt, ss_cold and ff_hot.
 
-`make model-records` on 2026-12-22, on the design of commit 2cda871, ran the model at each corner's own block figures. A figure below 8 dB or a raised `cal_fault` would be marked in the last column of each corner. None was. The temperature sweep keeps each process corner's supply and R and C corner, and the model's tables are fitted between the corner's temperature and the other end of -40 to 85 C, so tt below 27 C is extrapolated.
+`make model-records` on 2026-12-23, on the design of commit c9bb24e, ran the model at each corner's own block figures from that model bench run. A figure below 8 dB or a raised `cal_fault` would be marked in the last column of each corner. None was. The temperature sweep keeps each process corner's supply and R and C corner, and the model's tables are fitted between the corner's temperature and the other end of -40 to 85 C, so tt below 27 C is extrapolated.
 
 #### Gain against R_EXT
 
 | R_EXT (ohm) | tt code | tt S21 (dB) | tt | ss_cold code | ss_cold S21 (dB) | ss_cold | ff_hot code | ff_hot S21 (dB) | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 900 | 33 | 11.13 | met | 37 | 11.04 | met | 32 | 11.35 | met |
-| 925 | 31 | 10.91 | met | 34 | 10.76 | met | 30 | 11.11 | met |
-| 950 | 29 | 10.67 | met | 32 | 10.55 | met | 28 | 10.86 | met |
-| 975 | 27 | 10.40 | met | 29 | 10.20 | met | 27 | 10.72 | met |
-| 1000 | 26 | 10.26 | met | 28 | 10.07 | met | 25 | 10.43 | met |
-| 1025 | 24 | 9.96 | met | 26 | 9.79 | met | 24 | 10.28 | met |
-| 1050 | 23 | 9.80 | met | 25 | 9.64 | met | 22 | 9.95 | met |
-| 1075 | 22 | 9.63 | met | 23 | 9.32 | met | 21 | 9.78 | met |
-| 1100 | 21 | 9.45 | met | 22 | 9.15 | met | 20 | 9.60 | met |
+| 900 | 30 | 11.20 | met | 32 | 10.89 | met | 28 | 11.40 | met |
+| 925 | 28 | 10.90 | met | 30 | 10.60 | met | 26 | 11.11 | met |
+| 950 | 26 | 10.59 | met | 29 | 10.44 | met | 25 | 10.96 | met |
+| 975 | 25 | 10.43 | met | 27 | 10.12 | met | 23 | 10.65 | met |
+| 1000 | 24 | 10.26 | met | 26 | 9.95 | met | 22 | 10.48 | met |
+| 1025 | 22 | 9.91 | met | 24 | 9.60 | met | 21 | 10.31 | met |
+| 1050 | 21 | 9.72 | met | 23 | 9.42 | met | 20 | 10.13 | met |
+| 1075 | 20 | 9.53 | met | 22 | 9.23 | met | 18 | 9.76 | met |
+| 1100 | 19 | 9.33 | met | 21 | 9.03 | met | 17 | 9.57 | met |
 
 #### Gain against temperature
 
 | Temperature (C) | tt code | tt S21 (dB) | tt | ss_cold code | ss_cold S21 (dB) | ss_cold | ff_hot code | ff_hot S21 (dB) | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 | 23 | 10.37 | met | 28 | 10.07 | met | 20 | 10.78 | met |
-| -20 | 24 | 10.34 | met | 29 | 10.00 | met | 21 | 10.73 | met |
-| 0 | 25 | 10.32 | met | 30 | 9.93 | met | 22 | 10.69 | met |
-| 27 | 26 | 10.26 | met | 33 | 10.01 | met | 23 | 10.60 | met |
-| 50 | 27 | 10.24 | met | 35 | 10.00 | met | 24 | 10.56 | met |
-| 70 | 27 | 10.11 | met | 37 | 9.99 | met | 24 | 10.39 | met |
-| 85 | 28 | 10.15 | met | 39 | 10.00 | met | 25 | 10.43 | met |
+| -40 | 21 | 10.45 | met | 26 | 9.95 | met | 15 | 10.67 | met |
+| -20 | 22 | 10.39 | met | 26 | 9.82 | met | 16 | 10.58 | met |
+| 0 | 22 | 10.17 | met | 27 | 9.86 | met | 17 | 10.51 | met |
+| 27 | 24 | 10.26 | met | 28 | 9.87 | met | 19 | 10.56 | met |
+| 50 | 25 | 10.22 | met | 29 | 9.90 | met | 20 | 10.49 | met |
+| 70 | 26 | 10.22 | met | 29 | 9.80 | met | 21 | 10.46 | met |
+| 85 | 26 | 10.10 | met | 30 | 9.88 | met | 22 | 10.48 | met |
 
 #### Transfer
 
 | Code | tt S21 (dB) | ss_cold S21 (dB) | ff_hot S21 (dB) |
 |---|---|---|---|
-| 0 | 0.86 | -0.06 | 1.76 |
-| 8 | 5.90 | 5.27 | 6.41 |
-| 16 | 8.40 | 7.89 | 8.77 |
-| 24 | 9.96 | 9.49 | 10.28 |
-| 32 | 11.02 | 10.55 | 11.35 |
-| 40 | 11.79 | 11.29 | 12.14 |
-| 48 | 12.35 | 11.80 | 12.74 |
-| 56 | 12.77 | 12.15 | 13.21 |
-| 63 | 13.05 | 12.35 | 13.54 |
+| 0 | 3.24 | 2.16 | 4.34 |
+| 8 | 6.55 | 5.66 | 7.39 |
+| 16 | 8.69 | 7.94 | 9.37 |
+| 24 | 10.26 | 9.60 | 10.80 |
+| 32 | 11.48 | 10.89 | 11.93 |
+| 40 | 12.46 | 11.93 | 12.84 |
+| 48 | 13.28 | 12.79 | 13.60 |
+| 56 | 13.97 | 13.51 | 14.25 |
+| 63 | 14.49 | 14.06 | 14.75 |
 
 #### Seeded calibrations
 
-1000 calibrations at each corner, seed 1, with a comparator offset drawn from a normal distribution of sigma 5.40 mV about the corner's own offset. The sigma is from 30 mismatch samples of the comparator testbench at tt, 8 of which lay beyond its 6 mV range and were counted as such. Comparator noise is 0.5 mV rms at each decision, an estimate, because ngspice's devices are silent in transient.
+1000 calibrations at each corner, seed 1, with a comparator offset drawn from a normal distribution of sigma 4.54 mV about the corner's own offset, which reverses with the swap as the devices' offset does, so the two searches cancel it. The sigma is that of the offset with the swap low over 30 mismatch samples of the comparator testbench at tt, whose +/-20 mV ramp found every sample's crossing. The offset left after the two searches (the mean of the offsets with the swap low and high) has a sigma of 0.29 mV over the same samples, which is not drawn. Comparator noise is 0.5 mV rms at each decision, an estimate, because ngspice's devices are silent in transient.
 
 | Corner | Codes | S21 mean (dB) | S21 sigma (dB) | S21 lowest (dB) | S21 highest (dB) | cal_fault | Below 8 dB |
 |---|---|---|---|---|---|---|---|
-| tt | 21 to 30 | 10.246 | 0.194 | 9.45 | 10.79 | 0 | 0 |
-| ss_cold | 23 to 33 | 10.026 | 0.186 | 9.32 | 10.66 | 0 | 0 |
-| ff_hot | 20 to 30 | 10.444 | 0.210 | 9.60 | 11.11 | 0 | 0 |
+| tt | 23 to 24 | 10.258 | 0.005 | 10.09 | 10.26 | 0 | 0 |
+| ss_cold | 26 to 26 | 9.953 | 0.000 | 9.95 | 9.95 | 0 | 0 |
+| ff_hot | 22 to 23 | 10.492 | 0.042 | 10.48 | 10.65 | 0 | 0 |
 
 ### Calibrator
 
-The calibrator has a self-checking testbench around the model (`benches/logic_tb.sv`). It puts the comparator's flip at every code from 0 to 63 in turn by the choice of R_EXT, and checks the held code, `cal_fault` at both rails, the 32-cycle bound, the hold switch, a recalibration, a reset in the middle of a search, and an open and a shorted R_EXT. A reset test (`benches/reset_tb.sv`) samples every output of the RTL in reset before any clock edge, through a calibration with random comparator levels, and in a second reset. The calibrator's own planted fault, which keeps a bit on the wrong comparator level, fails 203 of the 553 checks.
+The calibrator has a self-checking testbench around the model (`benches/logic_tb.sv`). It puts the comparator's flip at every code from 0 to 63 in turn by the choice of R_EXT, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound with `rst_n` released at six phases of `clk` (one 0.5 ns before an edge, where the first flop may lose that edge), the decision at every strobe in both swap states, each trial's settling time before its strobe, the hold switch, a comparator offset of 8 mV each way cancelled by the chop, a recalibration, a reset in the middle of a search, and an open and a shorted R_EXT. A reset test (`benches/reset_tb.sv`) samples every output of the RTL in reset before any clock edge, through a calibration with random comparator levels, and in a second reset. The calibrator's own planted fault, which keeps a bit on the wrong comparator level, fails 1,067 of the 5,329 checks (logic testbench on a patched copy, 2026-12-23).
 
-The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd at 10 MHz in 130 s: 214 standard cells (fill and tap cells not counted) in a core of 5,172 um2, with a die of 6,023 um2. Both slack figures are hold slack, since setup has more than 19 ns. `doc/calibrator_layout.png` shows the routed block (`make flow-plot`).
+The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd at 10 MHz in 170 s: 223 standard cells (fill and tap cells not counted) in a core of 5,507 um2, with a die of 6,335 um2 (`signoff sim signoff/cuadamp.toml flow` on 2026-12-23, design of commit c9bb24e). Both slack figures are hold slack, since setup has more than 18 ns. The strobe comes from a falling-edge flop, and its half-cycle paths are timed like the rest. `doc/calibrator_layout.png` shows the routed block, drawn from that run's GDS.
 
-`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` from the pulse bench that `make plot` ran on 2026-12-22 (design of commit 2cda871).
+`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of 2026-12-23 (design of commit c9bb24e).
 
 Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
 

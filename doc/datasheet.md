@@ -56,7 +56,7 @@ The calibrator searches the 6-bit DAC code MSB first, twice. The second search s
 
 ![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
 
-`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`make plot` on 2026-12-22, design of commit 2cda871). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 27 and ends at 26, the step swaps near 5.5 us, the second search ends at 26 as well, and `cal_done` rises four cycles after the hold switch closes.
+`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`signoff sim signoff/cuadamp.toml pulse` on 2026-12-23, design of commit c9bb24e). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 25 and ends at 24, the step and the comparator's inputs swap near 5.35 us, the second search ends at 24 as well, and `cal_done` rises four cycles after the hold switch closes.
 
 ### Recalibration
 
@@ -66,32 +66,42 @@ Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain
 
 `cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63. The calibrator then holds the reset code (26), so the part still amplifies near its typical gain at typical power, but its gain is not calibrated.
 
+| R_EXT pin | Held code | `cal_fault` | Power | Pulse gain | Source |
+|---|---|---|---|---|---|
+| open (1 Gohm left on the pin) | 26 | 1 | 23.4 mW | 12.10 dB | extracted |
+| shorted (0.1 ohm) | 26 | 1 | 23.9 mW | 12.11 dB | extracted |
+
+These come from `make pin-faults` on 2026-12-23 (design of commit c9bb24e), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), and the calibration still takes 31 cycles.
+
 ## Results
 
 Every figure is taken after calibration, at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). The source column says what was simulated. "Extracted" is the drawn core as extracted (capacitance only) with every other block from its schematic, "schematic" is the schematic throughout, and "model" is the real-number model with its parameters from block testbenches at the same corner. The noise figure comes from `.noise` on the schematic core at the held code. ngspice has no periodic noise analysis and its devices are silent in transient, so with the clocked parts present the noise figure is an estimate.
 
-The figures below are from the CI run of commit 2cda871 on 2026-12-22 (`.ci/run` in a fresh clone, which runs `signoff run` on every configuration).
+The figures below come from `signoff sim` of each testbench at the three corners on 2026-12-23, design of commit c9bb24e, with the configuration that CI runs.
 
 | Parameter | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.30 dB | 9.98 dB | 9.73 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 10.13 dB | 10.63 dB |
-| S11, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.4 dB |
-| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.7 dB |
-| Noise figure at 1 GHz | at most 6 dB | schematic | 4.01 dB | 3.30 dB | 4.52 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 5.09 | 6.93 | 3.75 |
-| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 247 mV | 279 mV | 219 mV |
-| Pulse gain, 1 ns pulse | at least 8 dB | extracted | 11.35 dB | 12.24 dB | 10.31 dB |
-| Supply power after calibration | at most 52 mW at tt | extracted | 31.7 mW | 29.8 mW | 35.6 mW |
-| Clock cycles from reset release to `cal_done` | at most 32 | extracted | 32 | 32 | 32 |
-| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.002 mV | 0.61 mV | 0.03 mV |
-| Held code (first search, second search) | inside 1 to 62 | extracted | 26 (26, 26) | 30 (28, 32) | 25 (25, 25) |
-| Comparator input offset | within 2.5 mV | schematic | -1.25 mV | -1.00 mV | -1.75 mV |
-| Flatness, S21 peak to peak from 0.1 to 1.5 GHz (stretch) | at most 1 dB | extracted | 0.87 dB | 2.34 dB (missed) | 1.16 dB (missed) |
-| Mid-band S21, model | at least 8 dB | model | 10.26 dB | 10.07 dB | 10.43 dB |
-| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.06 dB | 0.19 dB |
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 9.83 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.67 dB |
+| S11, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.3 dB |
+| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.8 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.24 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.87 |
+| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 248 mV | 270 mV | 219 mV |
+| Calibration headroom (gm at code 63 over target) | at least 1.25 | extracted | 1.60 | 1.57 | 1.60 |
+| Pulse gain, 1 ns pulse | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.72 dB |
+| Supply power after calibration | at most 52 mW at tt | extracted | 22.9 mW | 19.2 mW | 27.0 mW |
+| Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
+| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.04 mV | 0.0001 mV | 0.10 mV |
+| Movement of V(rext) - vth in the 20 ns before a strobe | at most 1 mV | extracted | 0.29 mV | 0.21 mV | 0.45 mV |
+| Held code (first search, second search) | searches within one code | extracted | 24 (24, 24) | 26 (26, 26) | 22 (22, 22) |
+| Comparator input offset, swap low | within 2.5 mV | schematic | -1.75 mV | -1.25 mV | -2.00 mV |
+| Comparator offset left after the two searches | | schematic | -1.63 mV | -1.25 mV | -1.88 mV |
+| Flatness, S21 peak to peak from 0.1 to 1.5 GHz (stretch) | at most 1 dB | extracted | 0.90 dB | 2.32 dB (missed) | 1.03 dB (missed) |
+| Mid-band S21, model | at least 8 dB | model | 10.26 dB | 9.95 dB | 10.48 dB |
+| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.19 dB |
 
-Mid-band S21 lies within 0.25 dB of tt at the other two corners. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations by 14%. The terminations set S21 at 0.1 GHz, while mid-band S21 moves by only 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations.
+Mid-band S21 lies 0.56 dB below tt at ss_cold and 0.30 dB above it at ff_hot. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations by 14%. The terminations set S21 at 0.1 GHz, while mid-band S21 moves by only 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations. The comparator's offset that is left after the two searches is the kickback settling differently on its two sources, which the input exchange does not reverse. It is about a third of a code.
 
 ### Crossings
 
@@ -132,7 +142,7 @@ The mean less and plus three sigma lie 0.78 dB below and 0.89 dB above the tt ru
 
 ![Noise figure at the three corners, from .noise](noise_figure.png)
 
-Both are drawn by `tools/plot_rf.py` from the rf testbench at each corner (`make rf-plots`). The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
+Both are drawn by `tools/plot_rf.py` (as `make rf-plots` does) from the rf testbench runs at the three corners of 2026-12-23 (design of commit c9bb24e). The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
 
 ## Model
 
@@ -140,38 +150,38 @@ The real-number model (`model/cuadamp_model.sv`) runs the RTL calibrator against
 
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Held code, model (transistors) | model, extracted | 26 (26) | 28 (30) | 25 (25) |
-| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.38) dB | 10.07 (10.13) dB | 10.43 (10.63) dB |
-| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.84 (4.01) dB | 3.22 (3.30) dB | 4.27 (4.52) dB |
-| Cell gm at the held code | model | 36.0 mS | 37.1 mS | 34.9 mS |
+| Held code, model (transistors) | model, extracted | 24 (24) | 26 (26) | 22 (22) |
+| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.38) dB | 9.95 (9.82) dB | 10.48 (10.67) dB |
+| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.61 (3.77) dB | 3.07 (3.13) dB | 3.94 (4.24) dB |
+| Cell gm at the held code | model | 35.9 mS | 36.2 mS | 35.2 mS |
 
-These come from the CI run of commit 2cda871. At ss_cold the transistors' two searches end at 28 and 32, and the model's at 28. The model's code is stated to lie within 2 codes of the transistors'.
+These come from the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` on 2026-12-23, design of commit c9bb24e). The model takes the comparator's offset in both swap states from the comparator testbench at the same corner. Half their difference is the devices' own offset, which the model reverses with the swap, and their mean is the shift from the sources' kickback (-1.25 to -1.9 mV), which it does not.
 
-Records too long for CI use the model (`make model-records` on 2026-12-22, design of commit 2cda871):
+Records too long for CI use the model (`make model-records` on 2026-12-23, design of commit c9bb24e, from the block figures of that model bench run):
 
-- Between 0.9 and 1.1 kohm of R_EXT, mid-band S21 goes from 11.13 to 9.45 dB at tt, from 11.04 to 9.15 dB at ss_cold and from 11.35 to 9.60 dB at ff_hot. The loop sets gm to the inverse of R_EXT, so a 1% resistor holds the gain to about 0.1 dB.
-- From -40 to 85 C, with each process corner's own supply and R and C corner, mid-band S21 stays within 10.11 to 10.37 dB at tt, 9.93 to 10.07 dB at ss_cold and 10.39 to 10.78 dB at ff_hot, with the held code moving from 23 to 28, 28 to 39 and 20 to 25.
-- The calibration's transfer runs from 0.86 dB at code 0 to 13.05 dB at code 63 at tt, about 0.14 dB a code near the held code.
-- In 1,000 seeded calibrations at each corner, with a comparator offset of 5.4 mV sigma and 0.5 mV rms of noise at each decision, mid-band S21 has a sigma of 0.19 to 0.21 dB and lies from 9.32 to 11.11 dB over all three corners. No calibration raised `cal_fault`, and none fell below 8 dB.
+- Between 0.9 and 1.1 kohm of R_EXT, mid-band S21 goes from 11.20 to 9.33 dB at tt, from 10.89 to 9.03 dB at ss_cold and from 11.40 to 9.57 dB at ff_hot. The loop sets gm to the inverse of R_EXT, so a 1% resistor holds the gain to about 0.1 dB.
+- From -40 to 85 C, with each process corner's own supply and R and C corner, mid-band S21 stays within 10.10 to 10.45 dB at tt, 9.80 to 9.95 dB at ss_cold and 10.46 to 10.67 dB at ff_hot, with the held code moving from 21 to 26, 26 to 30 and 15 to 22.
+- The calibration's transfer runs from 3.24 dB at code 0 to 14.49 dB at code 63 at tt, about 0.18 dB a code near the held code.
+- In 1,000 seeded calibrations at each corner, with a comparator offset of 4.54 mV sigma that reverses with the swap and 0.5 mV rms of noise at each decision, the held code stays within one code of the nominal one, and mid-band S21 has a sigma of at most 0.04 dB and lies from 9.95 to 10.65 dB over all three corners. No calibration raised `cal_fault`, and none fell below 8 dB.
 
-The offset sigma is estimated from 30 mismatch samples of the comparator testbench, 8 of which lay beyond its 6 mV range. The noise is an estimate, because ngspice's devices are silent in transient.
+The offset sigma is that of the comparator testbench with the swap low over 30 mismatch samples at tt, all inside its 20 mV ramp. What the two searches leave of it has a sigma of 0.29 mV over the same samples. The noise is an estimate, because ngspice's devices are silent in transient.
 
 ## Calibrator
 
-`cuadamp_cal` is a successive-approximation sequencer with a two-flop reset synchroniser. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, `cal_fault` at both rails, the 32-cycle bound, a recalibration, a reset in mid-search and an open and a shorted R_EXT (553 checks, none failed). A reset test in Icarus finds no unknown output in reset, before the first clock edge or after it.
+`cuadamp_cal` is a successive-approximation sequencer. One flop takes the release of `rst_n`, and the sequencer holds its reset state until that flop is set. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound at six release phases, the decision and the settling time of every trial in both swap states, a recalibration, a reset in mid-search and an open and a shorted R_EXT (5,329 checks, none failed). A reset test in Icarus finds no unknown output in 55 samples, in reset, before the first clock edge or after it.
 
 The stock OpenROAD flow places and routes it on sky130_fd_sc_hd at 10 MHz, with slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners and a 5% derate.
 
 | Figure | Value |
 |---|---|
-| Standard cells, without fill and tap cells | 214 |
-| Core area | 5,172 um2 |
-| Die area | 6,023 um2 |
+| Standard cells, without fill and tap cells | 223 |
+| Core area | 5,507 um2 |
+| Die area | 6,335 um2 |
 | Routing and DRC violations | 0 |
-| Worst slack, slow corner | 0.83 ns (hold) |
-| Worst slack, fast corner | 0.25 ns (hold) |
+| Worst slack, slow corner | 0.77 ns (hold) |
+| Worst slack, fast corner | 0.21 ns (hold) |
 
-These come from the CI run of commit 2cda871.
+These come from `signoff sim signoff/cuadamp.toml flow` and `logic` on 2026-12-23 (design of commit c9bb24e).
 
 ![The routed calibrator](calibrator_layout.png)
 

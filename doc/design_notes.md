@@ -154,7 +154,7 @@ Eight fixed-seed mismatch samples of the rf testbench at ss, 1.71 V, 85 C with l
 - The replica halves (12 x 3.75 um) stay an eighth of a cell, and the bias diode (24 x 3.75 um) a quarter.
 - The DAC is I_0 = 280 uA with a 22 uA LSB, so code 63 gives about 1.5 times the current that ss, 85 C needs.
 
-The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser swap state, which is the gm that the cells reach at the DAC's top current over the loop's target. On the schematic core it reads 1.64 at tt, 1.65 at ss_cold, 1.60 at ff_hot and 1.41 to 1.54 over ten samples at ss, 85 C with low R and C, against the project row `headroom` at 1.25. The held codes lie from 17 (ff, -40 C, high R and C) to 26, and power at tt fell from 31.7 to 22.5 mW (pulse testbench, schematic core).
+The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser swap state, which is the gm that the cells reach at the DAC's top current over the loop's target. On the extracted core it reads 1.60 at tt, 1.57 at ss_cold, 1.60 at ff_hot and 1.43 to 1.76 at the six crossings, against the project row `headroom` at 1.25. The held codes lie from 15 (ff, -40 C, high R and C) to 30 (ff, 85 C, 1.71 V), and power at tt fell from 31.7 to 22.9 mW (pulse testbench).
 
 ## Decisions before the sense path settled
 
@@ -163,7 +163,7 @@ The pulse testbench at ss_cold with V(rext) and vth saved showed the first trial
 - The strobe now comes from a flop on the falling clock edge, so a trial's code is up for 150 ns before its strobe, and the decision is read 50 ns later at the rising edge.
 - The swap goes up with code 32 at the first search's last decision and gets one more cycle, 250 ns in all before its first strobe.
 
-The pulse testbench prints `decision_settle_mv`, the largest movement of V(rext) - vth in the 20 ns before any strobe. One code moves V(rext) by 4.1 to 5.9 mV at the held code (rf testbench, `code_step_mv`), so the project row `decision_settled` holds the movement to 1 mV, a quarter of a code. On the schematic core it is 0.29, 0.21 and 0.45 mV at tt, ss_cold and ff_hot, and both searches end on the same code at all three corners (row `search_split`, at most one code apart).
+The pulse testbench prints `decision_settle_mv`, the largest movement of V(rext) - vth in the 20 ns before any strobe. One code moves V(rext) by 3.7 to 6.0 mV at the held code over the corners and crossings (rf testbench, `code_step_mv`), so the project row `decision_settled` holds the movement to 1 mV, a quarter of a code. On the extracted core it is 0.29, 0.21 and 0.45 mV at tt, ss_cold and ff_hot, and both searches end on the same code at all three corners (row `search_split`, at most one code apart) and at all six crossings (`signoff sim` runs and `make crossings` of 2026-12-23).
 
 ## Comparator offset not cancelled by the swap
 
@@ -178,6 +178,10 @@ A calibration took 2 + 1 + 12 + 1 + 12 + 4 = 32 cycles against a bound of 32, so
 ## A failed board resistor
 
 With R_EXT shorted the part held code 63 and drew 60.3 mW, above the 52 mW limit, with 13.7 dB of pulse gain. Open, it held code 0 and gave 2.7 dB (pulse testbench at tt, on the design of the previous release). A search that ends at code 0 or 63 now makes the calibrator hold the reset code (26) with `cal_fault` high, so the part still amplifies near its typical gain at typical power. `make pin-faults` runs the pulse testbench at tt with the pin open and shorted.
+
+## Run time on the redrawn core
+
+In the first CI run of the redrawn core every rf run ended at signoff's 10-minute time-out with no figures. The extracted core holds 864 devices (each of the 768 cell fingers is a device of its own, against 444 devices before), and one calibration transient on it takes about 7 minutes of one core (rf testbench at tt, 458 s with four runs sharing eight cores). With reltol at 1e-3 instead of 1e-4 the same run took 242 s and gave the same rf figures, but the comparator testbench at that tolerance showed up to 3.5 mV of hysteresis that it does not show at 1e-4, so the tolerance stays. A TMAX of 2 ns instead of 0.5 ns saved nothing. The calibration transient of the rf testbench now stops at 3.7 us (`cal_done` rises near 3.3 us), and the time-outs are 20 minutes for the rf testbench, 30 for the pulse testbench and 25 for the model testbench. Cells drawn with 7.5 um fingers would halve the device count, and were not tried.
 
 ## Open hazards
 
