@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - At ss, 1.71 V, 85 C with low R and C, 2 of 8 mismatch samples of the rf bench raised ``cal_fault`` with one search at code 63, and mid-band S21 reached 11.50 dB. The cells' gm peaked near the loop's target there.
      - serious
      - Cells of 96 x 3.75 um at gm/Id near 13 (2.6 mA for 35 mS at tt), the replica and the bias diode rescaled as exact fractions, and a DAC of 280 uA plus 22 uA a code. Power at tt falls from 31.7 to about 23 mW.
-     - Row ``headroom`` (V(rext) over vth at code 63, the lesser swap state, at least 1.25) at every corner, ``make crossings``, and ``make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24``, which counts ``cal_fault``.
+     - Row ``headroom`` (V(rext) over vth at code 63, the lesser swap state, at least 1.25) at every corner, ``make crossings``, and ``make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24``, which counts ``cal_fault`` (none of 24 on 2026-12-23; one sample lay 1.02 dB above tt, which stays open in ``signoff/pending``).
    * - 18
      - At ss_cold the first trial after the swap was decided while V(rext) - vth still moved by 24.9 mV in its last 20 ns, so the second search ended at 32 against 28. Other trials moved by 2 to 6 mV there.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - The swap cancelled the replica pair's offset but not the comparator's (sigma near 5 mV, about a code), and the comparator bench's 6 mV ramp missed 2 of 10 mismatch samples.
      - moderate
      - A crossbar of kit transmission gates exchanges the comparator's inputs while ``swap`` is high, and the calibrator reads ``cmp`` inverted in the second search. The comparator bench ramps over 20 mV each way in both swap states.
-     - The ``comparator`` bench prints the offset in both swap states and their mean (sigma 4.54 mV with the swap low and 0.29 mV chopped over 30 samples at tt), and ``make mc``.
+     - The ``comparator`` bench prints the offset in both swap states and their mean (sigma 4.54 mV with the swap low and 0.29 mV chopped over 30 samples at tt), and ``make mc`` (100 samples on 2026-12-23: mean less and plus three sigma 0.74 and 0.79 dB from tt, against an aim of 0.6 dB that stays open).
    * - 21
      - A calibration took exactly 32 cycles, so a release of ``rst_n`` in the first flop's recovery window gave 33.
      - moderate

@@ -77,30 +77,32 @@ The core (four cells, their line MIMs and the replica pair) passes the kit's DRC
 
 ### Mismatch, 100 samples
 
-`make mc` on 2026-12-22 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the extracted core, on the design of commit 2cda871. A run before the reset synchroniser gave the same figures to the last digit.
+`make mc` on 2026-12-23 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the extracted core, on the design of commit c9bb24e. No sample raised `cal_fault`.
 
 | Figure | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|
-| Mid-band S21 | 10.436 dB | 0.278 dB | 9.625 dB | 11.122 dB |
-| Held code | 26.6 | 2.3 | 22 | 33 |
-| Second search less first | 0.3 | 9.3 | -24 | 22 |
+| Mid-band S21 | 10.405 dB | 0.255 dB | 9.747 dB | 11.054 dB |
+| Held code | 24.2 | 1.7 | 20 | 28 |
+| Second search less first | -0.3 | 7.0 | -19 | 18 |
 
-Mean less and plus three sigma lie 0.78 dB below and 0.89 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.75 dB of tt.
+Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.68 dB of tt. The issue's aim of 0.6 dB is missed and stands in `signoff/pending`: exchanging the comparator's inputs with the swap took sigma only from 0.278 dB (previous design) to 0.255 dB, and what is left follows the held code at 0.13 dB a code (correlation 0.87 over the 100 samples), which is the sense path's own mismatch rather than the comparator's.
+
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (same design, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C, the crossing where the previous cells raised `cal_fault`. None raised it, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lies 1.018 dB above the tt run and the next 0.945 dB, so the 1 dB of spread is missed there by one sample of 24, with the crossing's own run 0.41 dB above tt (MIM corner on Z0, design notes). It stands in `signoff/pending`.
 
 ### Crossings
 
-`make crossings` on 2026-12-22 (design of commit 2cda871) ran the cell, comparator, rf, pulse and model benches once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.89 dB below it, at ff, 85 C with high R and C.
+`make crossings` on 2026-12-23 (design of commit c9bb24e) ran the cell, comparator, rf, pulse and model benches once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.79 dB below it, at ff, 85 C with high R and C.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Pulse gain | Comparator offset | Model S21 mid (less transistors) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, R and C typical | 30 (28, 32) | 10.91 dB | 10.86 dB | -14.7 dB | -19.0 dB | 5.33 | 3.26 dB | 246 mV | 11.70 dB | -1.00 mV | 10.39 dB (0.52 dB) |
-| ff, 1.71 V, 85 C, R and C typical | 32 (32, 32) | 10.20 dB | 10.09 dB | -14.3 dB | -19.0 dB | 4.80 | 4.52 dB | 257 mV | 11.27 dB | -1.50 mV | 10.18 dB (0.02 dB) |
-| ss, 1.71 V, -40 C, R and C low | 27 (27, 27) | 11.12 dB | 9.83 dB | -15.2 dB | -19.1 dB | 4.26 | 3.34 dB | 203 mV | 10.52 dB | -1.00 mV | 10.86 dB (0.26 dB) |
-| ss, 1.71 V, 85 C, R and C low | 35 (35, 35) | 10.87 dB | 9.93 dB | -15.2 dB | -19.3 dB | 4.52 | 4.55 dB | 217 mV | 10.33 dB | -1.25 mV | 10.66 dB (0.21 dB) |
-| ff, 1.89 V, -40 C, R and C high | 21 (21, 21) | 9.82 dB | 9.67 dB | -13.5 dB | -16.5 dB | 6.00 | 3.37 dB | 275 mV | 12.08 dB | -1.50 mV | 10.02 dB (0.20 dB) |
-| ff, 1.89 V, 85 C, R and C high | 27 (27, 27) | 9.49 dB | 9.31 dB | -13.0 dB | -15.8 dB | 5.89 | 4.53 dB | 294 mV | 11.91 dB | -1.75 mV | 9.80 dB (0.30 dB) |
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Headroom | Pulse gain | Comparator offset | Model S21 mid (less transistors) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 2.67 | 3.13 dB | 238 mV | 1.57 | 11.92 dB | -1.25 mV | 10.33 dB (0.17 dB) |
+| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 2.31 | 4.22 dB | 258 mV | 1.43 | 11.74 dB | -1.75 mV | 10.31 dB (0.01 dB) |
+| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 2.15 | 3.17 dB | 203 mV | 1.58 | 11.03 dB | -1.25 mV | 10.73 dB (0.31 dB) |
+| ss, 1.71 V, 85 C, R and C low | 29 (29, 29) | 10.79 dB | 9.93 dB | -15.2 dB | -19.2 dB | 2.30 | 4.42 dB | 216 mV | 1.46 | 10.87 dB | -1.75 mV | 10.52 dB (0.27 dB) |
+| ff, 1.89 V, -40 C, R and C high | 15 (15, 15) | 9.74 dB | 9.57 dB | -13.6 dB | -16.4 dB | 2.59 | 3.02 dB | 271 mV | 1.76 | 12.42 dB | -1.75 mV | 9.90 dB (0.15 dB) |
+| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 2.70 | 4.18 dB | 293 mV | 1.56 | 12.30 dB | -2.00 mV | 9.87 dB (0.29 dB) |
 
-Every crossing takes 32 cycles with `cal_fault` low, and `vg_line` lies within 0.77 mV of its held value at `cal_done` (worst at ss, 85 C with low R and C). Flatness is missed at five crossings (up to 2.79 dB). The model misses its 0.5 dB at ss, -40 C with typical R and C (0.52 dB, and 3 codes against the project's 2), where the transistors' second search ends four codes above their first and the model's do not split. The comparator is a schematic leaf, and its offset at the crossings is from its own bench.
+Every crossing takes 31 cycles with `cal_fault` low, both searches end on the same code, V(rext) - vth moves by at most 0.34 mV in the 20 ns before any strobe, and `vg_line` lies within 0.20 mV of its held value at `cal_done`. Headroom is least at ff, 1.71 V, 85 C (1.43, project row 1.25). Flatness is missed at five crossings (up to 2.72 dB). The model holds the transistors' code at every crossing and lies within 0.31 dB of their mid-band S21, so the model's crossing row is met. The comparator is a schematic leaf, and its offset at the crossings (swap low) is from its own bench.
 
 ### Real-number model
 
@@ -166,7 +168,7 @@ The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd 
 
 `doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of 2026-12-23 (design of commit c9bb24e).
 
-Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
+Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. Two spread figures are open: at ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples lies 1.02 dB above tt, and at tt mean plus and minus three sigma lie 0.74 and 0.79 dB from tt against the issue's aim of 0.6 dB. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
 
 ## Ports
 

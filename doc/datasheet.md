@@ -105,32 +105,32 @@ Mid-band S21 lies 0.56 dB below tt at ss_cold and 0.30 dB above it at ff_hot. Th
 
 ### Crossings
 
-`make crossings` on 2026-12-22 (design of commit 2cda871, outside CI) ran the rf, pulse, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
+`make crossings` on 2026-12-23 (design of commit c9bb24e, outside CI) ran the cell, rf, pulse, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | NF at 1 GHz | Pulse gain | Model S21 mid (less transistors) |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, R and C typical | 30 (28, 32) | 10.91 dB | 10.86 dB | -14.7 dB | -19.0 dB | 3.26 dB | 11.70 dB | 10.39 dB (0.52 dB, missed) |
-| ff, 1.71 V, 85 C, R and C typical | 32 (32, 32) | 10.20 dB | 10.09 dB | -14.3 dB | -19.0 dB | 4.52 dB | 11.27 dB | 10.18 dB (0.02 dB) |
-| ss, 1.71 V, -40 C, R and C low | 27 (27, 27) | 11.12 dB | 9.83 dB | -15.2 dB | -19.1 dB | 3.34 dB | 10.52 dB | 10.86 dB (0.26 dB) |
-| ss, 1.71 V, 85 C, R and C low | 35 (35, 35) | 10.87 dB | 9.93 dB | -15.2 dB | -19.3 dB | 4.55 dB | 10.33 dB | 10.66 dB (0.21 dB) |
-| ff, 1.89 V, -40 C, R and C high | 21 (21, 21) | 9.82 dB | 9.67 dB | -13.5 dB | -16.5 dB | 3.37 dB | 12.08 dB | 10.02 dB (0.20 dB) |
-| ff, 1.89 V, 85 C, R and C high | 27 (27, 27) | 9.49 dB | 9.31 dB | -13.0 dB | -15.8 dB | 4.53 dB | 11.91 dB | 9.80 dB (0.30 dB) |
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | NF | Headroom | Pulse gain | Model S21 mid (less transistors) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 3.13 dB | 1.57 | 11.92 dB | 10.33 dB (0.17 dB) |
+| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 4.22 dB | 1.43 | 11.74 dB | 10.31 dB (0.01 dB) |
+| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 3.17 dB | 1.58 | 11.03 dB | 10.73 dB (0.31 dB) |
+| ss, 1.71 V, 85 C, R and C low | 29 (29, 29) | 10.79 dB | 9.93 dB | -15.2 dB | -19.2 dB | 4.42 dB | 1.46 | 10.87 dB | 10.52 dB (0.27 dB) |
+| ff, 1.89 V, -40 C, R and C high | 15 (15, 15) | 9.74 dB | 9.57 dB | -13.6 dB | -16.4 dB | 3.02 dB | 1.76 | 12.42 dB | 9.90 dB (0.15 dB) |
+| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 4.18 dB | 1.56 | 12.30 dB | 9.87 dB (0.29 dB) |
 
-Every binding row holds at every crossing. Each calibration takes 32 cycles with `cal_fault` low, `vg_line` lies within 0.77 mV of its held value at `cal_done`, and the comparator's offset lies from -1.75 to -1.00 mV. Flatness is missed at five crossings (up to 2.79 dB). The largest mid-band departure from tt is 0.89 dB below it, at ff, 85 C with high R and C.
-
-The model misses its 0.5 dB at ss, -40 C with typical R and C, where it holds code 27 against the transistors' 30. There the transistors' second search ends four codes above their first, and the model's searches, which see the sensed current settled at each strobe, do not split. The same split appears at ss_cold (28 and 32). There the model's code is two codes low but its gain only 0.06 dB low, because at that corner the model reads about 0.2 dB more gain than the transistors at the same code (model transfer against the rf testbench).
+Every binding row holds at every crossing. Each calibration takes 31 cycles with `cal_fault` low, both searches end on the same code, V(rext) - vth moves by at most 0.34 mV in the 20 ns before a strobe, `vg_line` lies within 0.20 mV of its held value at `cal_done`, and the comparator's offset with the swap low lies from -2.00 to -1.25 mV. Headroom is least at ff, 1.71 V, 85 C (1.43). Flatness is missed at five crossings (up to 2.72 dB). The largest mid-band departure from tt is 0.79 dB below it, at ff, 85 C with high R and C, and 0.66 dB above it at ss, -40 C with low R and C; most of it is the MIM corner on the lines' Z0, which the loop cannot see. The model holds the transistors' code at every crossing and lies within 0.31 dB of their mid-band S21.
 
 ### Mismatch
 
-`make mc` on 2026-12-22 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit 2cda871.
+`make mc` on 2026-12-23 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit c9bb24e. No sample raised `cal_fault`.
 
 | Figure | Source | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| Mid-band S21 | extracted | 10.436 dB | 0.278 dB | 9.625 dB | 11.122 dB |
-| Held code | extracted | 26.6 | 2.3 | 22 | 33 |
-| Second search less first | extracted | 0.3 | 9.3 | -24 | 22 |
+| Mid-band S21 | extracted | 10.405 dB | 0.255 dB | 9.747 dB | 11.054 dB |
+| Held code | extracted | 24.2 | 1.7 | 20 | 28 |
+| Second search less first | extracted | -0.3 | 7.0 | -19 | 18 |
 
-The mean less and plus three sigma lie 0.78 dB below and 0.89 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's own offset, which the mean cancels. The ten samples that CI runs lie from 9.55 to 10.71 dB.
+The mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's and the comparator's own offset, which the swap reverses and the mean cancels.
+
+At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24`, same day, design and seed) raised no `cal_fault`, with a headroom of at least 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB, so one sample of 24 lies 1.02 dB above the tt run. That crossing's own run sits 0.41 dB above tt.
 
 ![Mid-band S21 over the mismatch samples at tt](s21_spread.png)
 
@@ -189,7 +189,7 @@ These come from `signoff sim signoff/cuadamp.toml flow` and `logic` on 2026-12-2
 
 ## Layout
 
-The drawn core passes the kit's DRC and matches its schematic in LVS.
+The drawn core (four cells, their line MIMs and the replica pair, 20,898 um2) passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/cuadamp_core.toml`, 2026-12-23, design of commit c9bb24e). Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.83 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.591 pF each at 1 GHz.
 
 ![The drawn core](core_layout.png)
 

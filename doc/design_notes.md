@@ -93,7 +93,7 @@ We separated the contributors to the corner spread of mid-band S21 by rerunning 
 | Comparator offset, 1 to 1.75 mV on 250 mV | 0.05 dB |
 | DAC step, half an LSB of the mean code | 0.06 dB |
 
-The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line. On the extracted core the corners lie within 0.25 dB of tt (CI run), because the transistor and temperature terms partly cancel the MIM term there, but the crossings that pair the MIM corner against the transistors reach 0.89 dB below tt (ff, 85 C, high R and C) and 0.74 dB above (ss, -40 C, low R and C), so the aim of 0.5 dB is not met at the crossings. Of the reducible terms, the resistor ratio and its mismatch were reduced, and the sense mirror copy is still open (see above).
+The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line. On the extracted core of the design of the previous release the corners lay within 0.25 dB of tt, because the transistor and temperature terms partly cancel the MIM term there. With the wider cells of the design of commit c9bb24e they lie 0.56 dB below (ss_cold) and 0.30 dB above (ff_hot) tt, and the crossings that pair the MIM corner against the transistors reach 0.79 dB below tt (ff, 85 C, high R and C) and 0.66 dB above (ss, -40 C, low R and C) (`signoff sim` runs and `make crossings` of 2026-12-23), so the aim of 0.5 dB is not met at the corners or the crossings. Of the reducible terms, the resistor ratio and its mismatch were reduced, and the sense mirror copy is still open (see above).
 
 ## Flatness tilt at the corners (open)
 
@@ -169,7 +169,7 @@ The pulse testbench prints `decision_settle_mv`, the largest movement of V(rext)
 
 ## Comparator offset not cancelled by the swap
 
-The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV.
+The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lie 0.74 and 0.79 dB from tt, against the issue's aim of 0.6 dB, which stays open in `signoff/pending`. Which of those terms is largest was not measured.
 
 A shift of -1.25 to -1.9 mV on the nominal devices does not reverse with the swap. It is the comparator's kickback settling differently on the two sources (13.1 kohm with 10 pF against 1 kohm with 12 pF), which exchanging the inputs at the comparator cannot move. It is about a third of a code, and the model carries it apart from the devices' own offset.
 
