@@ -214,7 +214,7 @@ On a fresh machine with the tools below:
 
 The plots need matplotlib. The plot generators' tests draw with it, so `.ci/run` installs it with `python3 -m pip` for the `python3` on PATH, which is not Debian's interpreter, and checks the import after the install.
 
-The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS in the CI run above. The stretch row that is missed gates nothing and is listed in `signoff/pending`.
+The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-23 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
 
 ### Tools
 
@@ -231,19 +231,20 @@ The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signe
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the CI log of commit 2cda871 (`make test` prints them), which bound core time from above.
+Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-23 in a fresh clone of commit bd8d378 (design of commit c9bb24e) with an empty HOME (`make test` prints them), which bound core time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 181 s | 35.5 min |
-| pulse | 3 | 272 s | 12.3 min |
-| model | 3 | 251 s | 11.4 min |
-| flow | 1 | 129 s | 2.2 min |
-| comparator | 3 | 3.9 s | 0.17 min |
-| logic | 1 | 0.3 s | 0.00 min |
-| core | 1 | 3.7 s | 0.06 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 356 s | 69.2 min |
+| pulse | 3 | 581 s | 28.0 min |
+| model | 3 | 428 s | 20.7 min |
+| flow | 1 | 123 s | 2.0 min |
+| comparator | 3 | 28 s | 1.4 min |
+| logic | 1 | 0.3 s | 0.0 min |
+| core (taps) | 1 | 185 s | 3.1 min |
+| rise (core with resistance) | 1 | 152 s | 2.5 min |
 
-The planted faults rerun their rows on top of these (502 s of wall time in that run), most of it the model bench at three corners and the rf bench at tt under the replica fault. The rf and pulse runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (444 devices where the schematic core has 12), and each runs about three times longer than on the schematic. The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 18 min 13 s of wall time on an 8-core machine. Its user time was not measured. The bench runs alone add up to 62 minutes, so on 2 cores CI would take well over 30 minutes (an estimate, not run).
+The planted faults rerun their rows on top of these (956 s of wall time in that run), most of it the model bench at three corners and the rf bench at tt under the replica fault. The rf, pulse and model runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (864 devices where the schematic core has 12), and one calibration transient on it takes several minutes of one core. The whole run took 37 min 11 s of wall time on an 8-core machine, and both configurations ended SIGNOFF PASS. Its user time was not measured. The bench runs alone add up to about 127 minutes, so on 2 cores CI would take over an hour, within but near CI's limit of 120 minutes (an estimate, not run).
 
 ## Layout of the sources
 
