@@ -158,6 +158,15 @@ The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser sw
 
 `make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` (2026-12-23, design of commit c9bb24e, seed 1) ran 24 mismatch samples of the rf testbench at that crossing on the extracted core. None raised `cal_fault`, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lay 1.018 dB above the tt run (10.378 dB), the next 0.945 dB, so the spread of 1 dB that the issue asks for there is missed by one sample of 24, and mean plus three sigma lies 1.23 dB above tt. The crossing's own run sits 0.41 dB above tt. Most of that is the MIM corner on the lines' Z0, which the loop cannot see (Mid-band spread, above), and the samples add their 0.23 dB sigma on top. As at tt, that sigma follows the held code (0.11 dB a code, correlation 0.86 over the 24 samples), so it is the sense path's own mismatch. Gain goes as gm times Z0, and Z0 as the inverse square root of the MIM capacitance, so a gm target that rises with the square root of the MIM corner would hold it (for example part of the threshold set by a switched-capacitor resistor of kit MIM beside R_EXT). That is an idea only: it was neither analysed further nor tried in this issue, and the case stands in `signoff/pending`. Two crossings sit farther from tt on their own runs, ff, 85 C with high R and C (0.80 dB below) and ss, -40 C with low R and C (0.66 dB above), and were not run with mismatch samples, so the same miss is likely there too.
 
+### Spread at ss, 85 C, 1.71 V with low R and C: attempts
+
+Each attempt below changed `xschem/cuadamp_bias.sch` on a scratch branch from the design of commit c9bb24e, and ran the rf testbench at tt and 24 mismatch samples (seed 1) at ss, 1.71 V, 85 C with low R and C on the extracted core (`signoff sim` on 2026-12-23). Neither was kept, and the product is still the design of commit c9bb24e.
+
+1. The six devices of the threshold and step mirrors (the IREF diode, the threshold and step sources, and the NMOS sink pair) at four times W and four times L, which keeps W/L and cuts their Vt mismatch by four. The IREF diode is also the reference of the DAC, whose unit fingers stay at L = 1 um, so the DAC's currents moved: tt held code 14 at 10.23 dB and the crossing's own run code 20 at 10.88 dB, 0.64 dB above tt. The run was stopped after 7 samples, since it did not test the mirrors alone.
+2. The same, with the IREF diode back at 40 by 1 um, so the DAC is as before and the threshold and step sources keep their ratio to each other. tt held code 23 at 10.21 dB, 0.17 dB lower, because the sources' currents moved against the diode with their longer L. Over the 24 samples no `cal_fault` was raised and sigma fell from 0.230 to 0.195 dB. With tt lower, though, 2 samples lay more than 1 dB above it (worst 1.115 dB), and the least headroom of a sample fell to 1.24. The mirrors are part of the spread but not most of it.
+
+The term left that we expect to be largest is the replica halves against the cells. Each half is 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. That expectation was not measured. The next attempt should take the mirrors' gain in sigma without moving tt, and measure the replica's share first.
+
 ## Decisions before the sense path settled
 
 The pulse testbench at ss_cold with V(rext) and vth saved showed the first trial after the swap decided while V(rext) - vth was still moving by 24.9 mV in its last 20 ns. It read -2.5 mV where the settled value was positive, so the second search ended at 32 against 28 for the first. Other trials still moved by 2 to 6 mV in their last 20 ns. Each trial had one clock period (100 ns) from its code to its strobe, and the sense path settles with a time constant near 20 ns after a large step.
