@@ -160,12 +160,13 @@ The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser sw
 
 ### Spread at ss, 85 C, 1.71 V with low R and C: attempts
 
-Each attempt below changed `xschem/cuadamp_bias.sch` on a scratch branch from the design of commit c9bb24e, and ran the rf testbench at tt and 24 mismatch samples (seed 1) at ss, 1.71 V, 85 C with low R and C on the extracted core (`signoff sim` on 2026-12-23). Neither was kept, and the product is still the design of commit c9bb24e.
+Each attempt below changed `xschem/cuadamp_bias.sch` on a scratch branch from the design of commit c9bb24e, and ran the rf testbench at tt and 24 mismatch samples (seed 1) at ss, 1.71 V, 85 C with low R and C on the extracted core (`signoff sim` on 2026-12-23). None was kept, and the product is still the design of commit c9bb24e.
 
 1. The six devices of the threshold and step mirrors (the IREF diode, the threshold and step sources, and the NMOS sink pair) at four times W and four times L, which keeps W/L and cuts their Vt mismatch by four. The IREF diode is also the reference of the DAC, whose unit fingers stay at L = 1 um, so the DAC's currents moved: tt held code 14 at 10.23 dB and the crossing's own run code 20 at 10.88 dB, 0.64 dB above tt. The run was stopped after 7 samples, since it did not test the mirrors alone.
 2. The same, with the IREF diode back at 40 by 1 um, so the DAC is as before and the threshold and step sources keep their ratio to each other. tt held code 23 at 10.21 dB, 0.17 dB lower, because the sources' currents moved against the diode with their longer L. Over the 24 samples no `cal_fault` was raised and sigma fell from 0.230 to 0.195 dB. With tt lower, though, 2 samples lay more than 1 dB above it (worst 1.115 dB), and the least headroom of a sample fell to 1.24. The mirrors are part of the spread but not most of it.
+3. The NMOS sink pair alone at four times W and L (16 by 8 um each), which does not touch the IREF diode or the DAC. tt held code 24 at 10.378 dB and the crossing's own run code 29 at 10.792 dB, both as before. Over the 24 samples no `cal_fault` was raised, the least headroom was 1.27, sigma was 0.234 dB against 0.230, and the same sample lay 1.019 dB above tt. The sink pair is no term of note, so what attempt 2 gained came from the PMOS threshold and step sources.
 
-The term left that we expect to be largest is the replica halves against the cells. Each half is 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. That expectation was not measured. The next attempt should take the mirrors' gain in sigma without moving tt, and measure the replica's share first.
+After three attempts the case stays in `signoff/pending` with the best figure, which is the design of commit c9bb24e's (one sample of 24 at 1.018 dB above tt). Two ways remain open. The first is attempt 2's longer PMOS sources with the IREF diode and the DAC's unit fingers at the same longer L, so that the sources keep their ratio to the diode and tt does not move. The second is a larger replica. Each half is now 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. The term that we expect to be largest, the replica halves against the cells, was not measured. The other is the MIM corner on Z0, which no loop that fixes gm against R_EXT can take out.
 
 ## Decisions before the sense path settled
 
