@@ -166,7 +166,7 @@ Each attempt below changed `xschem/cuadamp_bias.sch` on a scratch branch from th
 2. The same, with the IREF diode back at 40 by 1 um, so the DAC is as before and the threshold and step sources keep their ratio to each other. tt held code 23 at 10.21 dB, 0.17 dB lower, because the sources' currents moved against the diode with their longer L. Over the 24 samples no `cal_fault` was raised and sigma fell from 0.230 to 0.195 dB. With tt lower, though, 2 samples lay more than 1 dB above it (worst 1.115 dB), and the least headroom of a sample fell to 1.24. The mirrors are part of the spread but not most of it.
 3. The NMOS sink pair alone at four times W and L (16 by 8 um each), which does not touch the IREF diode or the DAC. tt held code 24 at 10.378 dB and the crossing's own run code 29 at 10.792 dB, both as before. Over the 24 samples no `cal_fault` was raised, the least headroom was 1.27, sigma was 0.234 dB against 0.230, and the same sample lay 1.019 dB above tt. The sink pair is no term of note, so what attempt 2 gained came from the PMOS threshold and step sources.
 
-After three attempts the case stays in `signoff/pending` with the best figure, which is the design of commit c9bb24e's (one sample of 24 at 1.018 dB above tt). Two ways remain open. The first is attempt 2's longer PMOS sources with the IREF diode and the DAC's unit fingers at the same longer L, so that the sources keep their ratio to the diode and tt does not move. The second is a larger replica. Each half is now 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. The term that we expect to be largest, the replica halves against the cells, was not measured. The other is the MIM corner on Z0, which no loop that fixes gm against R_EXT can take out.
+After three attempts the case stays in `signoff/pending` with the best figure, that of the design of commit c9bb24e (one sample of 24 at 1.018 dB above tt). Two ways against the mismatch remain open. The first is attempt 2's longer PMOS sources with the IREF diode and the DAC's unit fingers at the same longer L, so that the sources keep their ratio to the diode and tt does not move. The second is a larger replica. Each half is now 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. The term that we expect to be largest, the replica halves against the cells, was not measured. The rest of the miss is the crossing's own 0.41 dB above tt, the MIM corner on Z0, which no loop that fixes gm against R_EXT can take out.
 
 ## Decisions before the sense path settled
 
