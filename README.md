@@ -85,7 +85,7 @@ The core (four cells, their line MIMs and the replica pair) passes the kit's DRC
 | Held code | 24.2 | 1.7 | 20 | 28 |
 | Second search less first | -0.3 | 7.0 | -19 | 18 |
 
-Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.68 dB of tt. The issue's aim of 0.6 dB is missed and stands in `signoff/pending`: exchanging the comparator's inputs with the swap took sigma only from 0.278 dB (previous design) to 0.255 dB, and what is left follows the held code at 0.13 dB a code (correlation 0.87 over the 100 samples), which is the sense path's own mismatch rather than the comparator's.
+Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.68 dB of tt. The issue's aim of 0.6 dB is missed and stands in `signoff/pending`: exchanging the comparator's inputs with the swap took sigma only from 0.278 dB (previous design) to 0.255 dB, and what is left follows the held code at 0.13 dB a code (correlation 0.87 over the 100 samples), which points to mismatch in what the loop senses (the replica against the cells, the sense mirror, the threshold and step sources) rather than to the comparator. Those terms were not measured one by one; the design notes record three attempts on the threshold and step sources.
 
 `make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (same design, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C, the crossing where the previous cells raised `cal_fault`. None raised it, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lies 1.018 dB above the tt run and the next 0.945 dB, so the 1 dB of spread is missed there by one sample of 24, with the crossing's own run 0.41 dB above tt (MIM corner on Z0, design notes). It stands in `signoff/pending`, and three attempts on the bias mirrors that did not close it are in the design notes.
 

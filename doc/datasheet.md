@@ -128,7 +128,7 @@ Every binding row holds at every crossing. Each calibration takes 31 cycles with
 | Held code | extracted | 24.2 | 1.7 | 20 | 28 |
 | Second search less first | extracted | -0.3 | 7.0 | -19 | 18 |
 
-The mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's and the comparator's own offset, which the swap reverses and the mean cancels.
+The mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is expected to be the replica pair's and the comparator's own offsets, which the swap reverses so that the mean cancels them; the terms were not measured apart.
 
 At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24`, same day, design and seed) raised no `cal_fault`, with a headroom of at least 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB, so one sample of 24 lies 1.02 dB above the tt run. That crossing's own run sits 0.41 dB above tt.
 
