@@ -85,7 +85,7 @@ The core (four cells, their line MIMs and the replica pair) passes the kit's DRC
 | Held code | 24.2 | 1.7 | 20 | 28 |
 | Second search less first | -0.3 | 7.0 | -19 | 18 |
 
-Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.68 dB of tt. The issue's aim of 0.6 dB is missed and stands in `signoff/pending`: exchanging the comparator's inputs with the swap took sigma only from 0.278 dB (previous design) to 0.255 dB, and what is left follows the held code at 0.13 dB a code (correlation 0.87 over the 100 samples), which points to mismatch in what the loop senses (the replica against the cells, the sense mirror, the threshold and step sources) rather than to the comparator. Those terms were not measured one by one; the design notes record three attempts on the threshold and step sources.
+Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.68 dB of tt. The issue's aim of 0.6 dB is missed and stands in `signoff/pending`: exchanging the comparator's inputs with the swap took sigma only from 0.278 dB (previous design) to 0.255 dB, and what is left follows the held code at 0.13 dB a code (correlation 0.87 over the 100 samples), which points to mismatch in what the loop senses (the replica against the cells, the sense mirror, the threshold and step sources) rather than to the comparator. Those terms were not measured one by one. The three attempts on the bias mirrors in the design notes ran at ss, 85 C, 1.71 V with low R and C, not over the 100 samples at tt.
 
 `make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (same design, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C, the crossing where the previous cells raised `cal_fault`. None raised it, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lies 1.018 dB above the tt run and the next 0.945 dB, so the 1 dB of spread is missed there by one sample of 24, with the crossing's own run 0.41 dB above tt (MIM corner on Z0, design notes). It stands in `signoff/pending`, and three attempts on the bias mirrors that did not close it are in the design notes.
 
@@ -244,7 +244,7 @@ Each ngspice run has one thread. The times are wall times of each run in the `.c
 | core (taps) | 1 | 185 s | 3.1 min |
 | rise (core with resistance) | 1 | 152 s | 2.5 min |
 
-The planted faults rerun their rows on top of these (956 s of wall time in that run), most of it the model bench at three corners and the rf bench at tt under the replica fault. The rf, pulse and model runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (864 devices where the schematic core has 12), and one calibration transient on it takes several minutes of one core. The whole run took 37 min 11 s of wall time on an 8-core machine, and both configurations ended SIGNOFF PASS. Its user time was not measured. The bench runs alone add up to about 127 minutes, so on 2 cores CI would take over an hour, within but near CI's limit of 120 minutes (an estimate, not run).
+The planted faults rerun their rows on top of these (956 s of wall time in that run), most of it the model bench at three corners and the rf bench at tt under the replica fault. The rf, pulse and model runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (864 devices where the schematic core has 12), and one calibration transient on it takes several minutes of one core. The whole run took 37 min 11 s of wall time on an 8-core machine, and both configurations ended SIGNOFF PASS. Its user time was not measured. The bench runs alone add up to about 127 minutes, so on 2 cores CI would take over an hour (an estimate, not run). The `.ci/run` of commit d0b88ee on 2026-12-23, on a new machine where matplotlib was missing and pip installed it, took about 36 minutes on 8 cores, from its start to the last line of its log, and both configurations ended SIGNOFF PASS.
 
 ## Layout of the sources
 

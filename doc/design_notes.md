@@ -156,7 +156,7 @@ Eight fixed-seed mismatch samples of the rf testbench at ss, 1.71 V, 85 C with l
 
 The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser swap state, which is the gm that the cells reach at the DAC's top current over the loop's target. On the extracted core it reads 1.60 at tt, 1.57 at ss_cold, 1.60 at ff_hot and 1.43 to 1.76 at the six crossings, against the project row `headroom` at 1.25. The held codes lie from 15 (ff, -40 C, high R and C) to 30 (ff, 85 C, 1.71 V), and power at tt fell from 31.7 to 22.9 mW (pulse testbench).
 
-`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` (2026-12-23, design of commit c9bb24e, seed 1) ran 24 mismatch samples of the rf testbench at that crossing on the extracted core. None raised `cal_fault`, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lay 1.018 dB above the tt run (10.378 dB), the next 0.945 dB, so the spread of 1 dB that the issue asks for there is missed by one sample of 24, and mean plus three sigma lies 1.23 dB above tt. The crossing's own run sits 0.41 dB above tt. Most of that is the MIM corner on the lines' Z0, which the loop cannot see (Mid-band spread, above), and the samples add their 0.23 dB sigma on top. As at tt, that sigma follows the held code (0.11 dB a code, correlation 0.86 over the 24 samples), which points to the sense path's own mismatch, as at tt. Gain goes as gm times Z0, and Z0 as the inverse square root of the MIM capacitance, so a gm target that rises with the square root of the MIM corner would hold it (for example part of the threshold set by a switched-capacitor resistor of kit MIM beside R_EXT). That is an idea only: it was neither analysed further nor tried in this issue, and the case stands in `signoff/pending`. Two crossings sit farther from tt on their own runs, ff, 85 C with high R and C (0.80 dB below) and ss, -40 C with low R and C (0.66 dB above), and were not run with mismatch samples, so the same miss is likely there too.
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` (2026-12-23, design of commit c9bb24e, seed 1) ran 24 mismatch samples of the rf testbench at that crossing on the extracted core. None raised `cal_fault`, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lay 1.018 dB above the tt run (10.378 dB), the next 0.945 dB, so the spread of 1 dB that the issue asks for there is missed by one sample of 24, and mean plus three sigma lies 1.23 dB above tt. The crossing's own run sits 0.41 dB above tt. Most of that is the MIM corner on the lines' Z0, which the loop cannot see (Mid-band spread, above), and the samples add their 0.23 dB sigma on top. As at tt, that sigma follows the held code (0.11 dB a code, correlation 0.86 over the 24 samples), which points to the sense path's own mismatch. Gain goes as gm times Z0, and Z0 as the inverse square root of the MIM capacitance, so a gm target that rises with the square root of the MIM corner would hold it (for example part of the threshold set by a switched-capacitor resistor of kit MIM beside R_EXT). That is an idea only: it was neither analysed further nor tried in this issue, and the case stands in `signoff/pending`. Two crossings sit farther from tt on their own runs, ff, 85 C with high R and C (0.80 dB below) and ss, -40 C with low R and C (0.66 dB above), and were not run with mismatch samples, so the same miss is likely there too.
 
 ### Spread at ss, 85 C, 1.71 V with low R and C: attempts
 
