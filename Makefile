@@ -32,7 +32,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-plot
 
-layout: build/layout/cuadamp_core.gds build/layout/cuadamp_core.spice
+layout: build/layout/cuadamp_core.gds build/layout/cuadamp_core.spice build/layout/cuadamp_core_merged.spice
 
 build/layout/cuadamp_core.gds: layout/cuadamp_core.tcl
 	@mkdir -p build/layout
@@ -50,6 +50,13 @@ build/layout/cuadamp_core.spice: spice/cuadamp_core.spice build/xschem/cuadamp_c
 	cat spice/cuadamp_core.spice >> $@.tmp
 	@test $$(grep -c '^\.subckt' $@.tmp) -eq 3 || { echo "expected three subcircuits in $@"; exit 1; }
 	mv $@.tmp $@
+
+# The whole circuit's benches take the core with each device's fingers merged
+# into one instance, from Magic's capacitance-only extraction finger by finger.
+build/layout/cuadamp_core_merged.spice: build/layout/cuadamp_core.gds build/layout/cuadamp_core.spice tools/merge_fingers.py
+	@rm -f $@ build/extracted/cuadamp_core.spice
+	signoff extract layout/cuadamp_core_fingers.toml cuadamp_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/cuadamp_core.spice $@
 
 # doc/core_layout.png, redrawn from the GDS
 layout-plot: build/layout/cuadamp_core.gds
