@@ -28,7 +28,7 @@ class Merge(unittest.TestCase):
         ))
         (device,) = devices(text)
         self.assertEqual(device[1:6], ["mid", "g", "vss", "vss", "sky130_fd_pr__nfet_01v8"])
-        self.assertEqual(params(device), {"ad": "3", "pd": "30", "as": "8", "ps": "80", "w": "7.5", "l": "0.15", "nf": "2"})
+        self.assertEqual(params(device), {"ad": "1.5", "pd": "15", "as": "4", "ps": "40", "w": "3.75", "l": "0.15", "mult": "2", "m": "2"})
         self.assertIn("Cw0 mid vss 1e-15", text)
         self.assertLess(text.index("X0"), text.index(".ends"))
 
@@ -39,8 +39,8 @@ class Merge(unittest.TestCase):
             "X2 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.15",
             "X3 s g d vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=3.75 l=0.15",
         ))
-        widths = sorted((params(device)["w"], params(device)["l"], params(device)["nf"]) for device in devices(text))
-        self.assertEqual(widths, [("2", "0.15", "1"), ("3.75", "0.3", "1"), ("7.5", "0.15", "2")])
+        widths = sorted((params(device)["w"], params(device)["l"], params(device)["m"]) for device in devices(text))
+        self.assertEqual(widths, [("2", "0.15", "1"), ("3.75", "0.15", "2"), ("3.75", "0.3", "1")])
 
     def test_suffixed_numbers(self):
         text = merge_fingers.merge(netlist("X0 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=286.5 ps=1.8928k w=3.75 l=0.15"))

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of a flat capacitance-only extraction into one device each.
+"""Merge the parallel fingers of a flat capacitance-only extraction into one instance each.
 
 Magic writes every finger as its own transistor. With capacitance only, the
-fingers of one device share their four nets, so one instance with the summed
-width and nf fingers is the same circuit, and the kit's mismatch, which scales
-as 1/sqrt(L W mult) and picks its bin by W/nf, draws the same sigma for it.
-Each finger's drain and source areas follow the net that they sit on, so the
-end fingers' larger junctions are summed as drawn.
+fingers of one device share their four nets, so one instance of the finger
+with m = N is the same circuit. The kit's threshold shift at a corner scales
+with the width that the instance is given, so the finger's own width is kept,
+and mult = N gives its one mismatch draw the sigma of N fingers (the kit
+divides by sqrt(l w mult)). Each finger's drain and source areas follow the
+net that they sit on, so the end fingers' larger junctions are summed as drawn
+and shared out evenly.
 """
 import argparse
 import re
@@ -104,9 +106,9 @@ def written(groups):
             group["area"][drain] /= 2
             group["perimeter"][drain] /= 2
         yield (f"{group['name']} {drain} {gate} {source} {body} {group['model']} "
-               f"ad={group['area'][drain]:.6g} pd={group['perimeter'][drain]:.6g} "
-               f"as={group['area'][source]:.6g} ps={group['perimeter'][source]:.6g} "
-               f"w={width * fingers:.6g} l={length:.6g} nf={fingers}")
+               f"ad={group['area'][drain] / fingers:.6g} pd={group['perimeter'][drain] / fingers:.6g} "
+               f"as={group['area'][source] / fingers:.6g} ps={group['perimeter'][source] / fingers:.6g} "
+               f"w={width:.6g} l={length:.6g} mult={fingers} m={fingers}")
 
 
 def orient(channel):
