@@ -71,11 +71,12 @@ build/rtl/cuadamp_cal.vvp: rtl/cuadamp_cal.sv
 check:
 	$(PYTHON) -m unittest discover -s tests
 
-# whole circuit at typical: rf, pulse and comparator benches
+# whole circuit at typical: pulse, rf and comparator benches side by side,
+# without mismatch samples
+SIM_DIR ?= build/sim
+
 sim: all
-	signoff sim signoff/cuadamp.toml pulse --corner tt
-	signoff sim signoff/cuadamp.toml rf --corner tt
-	signoff sim signoff/cuadamp.toml comparator --corner tt
+	signoff sim signoff/cuadamp.toml pulse rf comparator --corner tt --samples 0 -j 3 --out $(SIM_DIR)
 
 # vg_cal and vg_line through one calibration, from the pulse bench at typical
 plot: all

@@ -17,7 +17,7 @@ RESET_CODE = 26               # PRESET of the calibrator
 TOP_CODE = 63
 CLOCK_NS = 100.0
 RELEASE_NS = 130.0
-STOP_NS = 3700.0
+STOP_NS = 3400.0             # cal_done by 3.25 us even when the release misses an edge
 
 
 class BenchError(Exception):

@@ -195,6 +195,13 @@ With R_EXT shorted the part held code 63 and drew 60.3 mW, above the 52 mW limit
 
 In the first CI run of the redrawn core every rf run ended at signoff's 10-minute time-out with no figures. The extracted core holds 864 devices (each of the 768 cell fingers is a device of its own, against 444 devices before), and one calibration transient on it takes about 7 minutes of one core (rf testbench at tt, 458 s with four runs sharing eight cores). With reltol at 1e-3 instead of 1e-4 the same run took 242 s and gave the same rf figures, but the comparator testbench at that tolerance showed up to 3.5 mV of hysteresis that it does not show at 1e-4, so the tolerance stays. A TMAX of 2 ns instead of 0.5 ns saved nothing. The calibration transient of the rf testbench now stops at 3.7 us (`cal_done` rises near 3.3 us), and the time-outs are 20 minutes for the rf testbench, 30 for the pulse testbench and 25 for the model testbench. Cells drawn with 7.5 um fingers would halve the device count, and were not tried.
 
+## A dead loop passed every row
+
+On a fault the calibrator holds its reset code (26), and 26 is also the held code of a healthy part at ss_cold. No row judged `cal_fault` or the searches' codes, so a calibrator that keeps each bit on the wrong comparator level (the patch `tests/faults/cal_wrong_level.patch`) was caught only by the logic testbench. The rf testbench at ss_cold on a copy with that patch (`signoff sim signoff/cuadamp.toml rf --corner ss_cold --samples 0`, 2026-12-23, commit 8da8bfa) read both searches at the top of the range, held 26 with `cal_fault` high, and met every rf row with 10.21 dB of mid-band S21.
+
+- Project rows now hold `cal_fault` low and both searches' codes within 1 to 62 on the rf testbench at every corner and mismatch sample, and on the pulse testbench at every corner.
+- The same patch is planted a second time against `cal_fault_rf`, so the slip is caught on the transistors as well as in the logic testbench.
+
 ## Open hazards
 
 - While `rst_n` is low the hold switch is closed at the reset code (26), so a recalibration moves the gain until the new code is held.
