@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The figures that close each row are in the README's results table, with the run that made them.
+The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The design that calibrates at every corner and crossing was read and run once more in the same way, and a plan for trimmed terminations and a gain step was read against it. Rows 23 to 33 are what those found. Rows 23, 25 and 26 are closed in this design. The others belong to the trimmed terminations and the gain step, which are not built yet. The figures that close each row are in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,58 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
      - moderate
      - A search that ends at code 0 or 63 makes the calibrator hold the reset code (26) with ``cal_fault`` high.
      - The ``logic`` bench (open and shorted R_EXT hold 26 with ``cal_fault``), and ``make pin-faults``, whose figures the datasheet gives.
+   * - 23
+     - On a fault the calibrator holds its reset code (26), which is also the held code of a healthy part at ss_cold, and no row judged ``cal_fault`` or the searches' codes. With the calibrator keeping each bit on the wrong comparator level, the rf bench at ss_cold held 26 with ``cal_fault`` high and met every rf row.
+     - serious
+     - Project rows hold ``cal_fault`` low and both searches' codes within 1 to 62 on the rf bench at every corner and mismatch sample and on the pulse bench at every corner.
+     - Rows ``cal_fault_rf``, ``first_search_rf``, ``second_search_rf`` with their mismatch rows, and ``cal_fault_pulse``, ``first_search_pulse``, ``second_search_pulse``. The fault ``cal_wrong_level_transistors`` plants the calibrator's level slip against ``cal_fault_rf``.
+   * - 24
+     - The pulse bench's plateau gain is 11.80 dB at tt, 12.52 dB at ss_cold and 10.72 dB at ff_hot, while mid-band S21 moves the other way. The plateau is set below about 0.5 GHz, where both terminations sit across the ports, and they follow the kit's poly corner, which the loop cannot see.
+     - serious
+     - Trim both terminations against R_EXT within the calibration. Not built yet.
+     - To come with the trimmed terminations: a row holding pulse gain within 0.5 dB of tt at every corner, and the crossings.
+   * - 25
+     - The decision-settling row measures how far V(rext) - vth moves in the 20 ns before a strobe. ``vth`` settles with a time constant near 124 ns, so a node several mV from its final value moves less than 1 mV there, and the row can pass a decision that is codes off.
+     - moderate
+     - FIX25
+     - COVER25
+   * - 26
+     - Over 100 samples the two searches end up to 19 codes apart. With the sensed difference convex in the code, such a split puts their mean above the code that cancels the offset whatever its sign, and the round-up of an odd sum adds half a code.
+     - moderate
+     - FIX26
+     - COVER26
+   * - 27
+     - A plan of three trim bits cannot hold pulse gain within 0.5 dB. A plain search's error is a whole step (8.5% at ff_hot), the kit's poly sections move by about 18 to 20%, and the loop's own corner error in gm adds to the trim's.
+     - serious
+     - Five bits with a half-step offset so that the search rounds, a range over the kit's spread with margin, and a budget that counts the loop's error in gm. Not built yet.
+     - To come with the trimmed terminations: pulse gain within 0.5 dB of tt and the trimmed R_T against R_EXT / 20 at every corner and crossing.
+   * - 28
+     - In a planned gain step the dump current returns through vdd, which the drain termination shares, so three quarters of the signal current in the -12 dB step reaches the output and the step reads about 1 dB high and follows the board's supply.
+     - serious
+     - Return the dump current to a node that the drain termination does not share, with the coupling under 2%. Not built yet.
+     - To come with the gain step: the step-error row over 0.1 to 1.5 GHz at every corner, on the pulse bench's supply network.
+   * - 29
+     - The trim is one search without chopping, and the comparator's offset under mismatch has a sigma of 4.54 mV with the swap low, 1.8% of 250 mV and about 0.47 dB of pulse gain at three sigma.
+     - moderate
+     - Chop the trim's decisions too, or compare well above 250 mV within the comparator's input range. Not built yet.
+     - To come with the trimmed terminations: the trimmed R_T over the mismatch samples, printed by the rf bench.
+   * - 30
+     - A trim replica made of long poly is body-dominated and moves by 13.6% at the corners where a termination section moves by 18.1%, which leaves R_T 5 to 6% off after an ideal trim.
+     - moderate
+     - Build each replica leg from the termination's own sections, twenty in series. Not built yet.
+     - To come with the trimmed terminations: the trimmed R_T against R_EXT / 20 at every corner.
+   * - 31
+     - With R_EXT open or shorted every trim trial reads the same way, so the terminations go to a rail (pulse gain +2.3 or -2.0 dB at tt) while the gm code already holds its safe value with ``cal_fault`` high.
+     - moderate
+     - Skip the trim when the searches have raised the fault and hold it at mid-scale. A trim that ends on a rail raises ``cal_fault``. Not built yet.
+     - To come with the trimmed terminations: ``make pin-faults`` with the trim code and the pulse gain, and the logic bench.
+   * - 32
+     - The gate termination returns to ``vg_line`` (about 0.80 V at ss_cold), so NMOS trim switches there have about 0.1 V of overdrive, and an off leg's capacitance at 1.5 GHz could raise S11 at ff_hot from -15.3 to about -10.5 dB.
+     - moderate
+     - Low-threshold or transmission-gate switches, with each leg's off-state admittance checked at 1.5 GHz. Not built yet.
+     - To come with the trimmed terminations: S11, S22 and K at every corner with the trim at both ends of its range.
+   * - 33
+     - Steering after the common-source devices leaves the input's overload level (about -12 to -6.5 dBm at ``rf_in``) where it is in every step, so the input compression point cannot rise by 6 dB in the -12 dB step.
+     - moderate
+     - The step protects the stages after cuadamp, and the datasheet says so with the input and output compression points in each step. Not built yet.
+     - To come with the gain step: the compression points in each step at tt.

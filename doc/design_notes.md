@@ -193,7 +193,31 @@ With R_EXT shorted the part held code 63 and drew 60.3 mW, above the 52 mW limit
 
 ## Run time on the redrawn core
 
-In the first CI run of the redrawn core every rf run ended at signoff's 10-minute time-out with no figures. The extracted core holds 864 devices (each of the 768 cell fingers is a device of its own, against 444 devices before), and one calibration transient on it takes about 7 minutes of one core (rf testbench at tt, 458 s with four runs sharing eight cores). With reltol at 1e-3 instead of 1e-4 the same run took 242 s and gave the same rf figures, but the comparator testbench at that tolerance showed up to 3.5 mV of hysteresis that it does not show at 1e-4, so the tolerance stays. A TMAX of 2 ns instead of 0.5 ns saved nothing. The calibration transient of the rf testbench now stops at 3.7 us (`cal_done` rises near 3.3 us), and the time-outs are 20 minutes for the rf testbench, 30 for the pulse testbench and 25 for the model testbench. Cells drawn with 7.5 um fingers would halve the device count, and were not tried.
+In the first CI run of the redrawn core every rf run ended at signoff's 10-minute time-out with no figures (since then the whole circuit takes the merged core, above). The extracted core holds 864 devices (each of the 768 cell fingers is a device of its own, against 444 devices before), and one calibration transient on it takes about 7 minutes of one core (rf testbench at tt, 458 s with four runs sharing eight cores). With reltol at 1e-3 instead of 1e-4 the same run took 242 s and gave the same rf figures, but the comparator testbench at that tolerance showed up to 3.5 mV of hysteresis that it does not show at 1e-4, so the tolerance stays. A TMAX of 2 ns instead of 0.5 ns saved nothing. The calibration transient of the rf testbench now stops at 3.7 us (`cal_done` rises near 3.3 us), and the time-outs are 20 minutes for the rf testbench, 30 for the pulse testbench and 25 for the model testbench. Cells drawn with 7.5 um fingers would halve the device count, and were not tried.
+
+## Merged fingers in the whole circuit
+
+The whole circuit's benches took 6 to 13 minutes of one core a calibration, because Magic writes each of the 768 cell fingers as a device of its own (864 devices, against 12 in the schematic core). With capacitance only, a device's fingers share their four nets, so `make layout` now merges them (`tools/merge_fingers.py`) into one instance each from signoff's own capacitance-only extraction, and `signoff/cuadamp.toml` names that netlist with `extracted`. The core's own configuration still extracts finger by finger with resistance.
+
+The first merge wrote each device as one instance of the summed width with nf fingers, as the schematics write it. At tt it matched the per-finger core, but at ss_cold the rf testbench held code 24 against 26, and an operating point of the core alone at ss with 0.80 V on the gates gave 1.88 mA a cell against 1.51 mA. The kit's nfet_01v8 scales its corner threshold shift and its mismatch by (0.035 x 7 / w + 0.965) and (0.001 x 56 / (w l) + 0.999), with w the instance's width, so a 360 um instance gets a smaller shift than a 3.75 um finger. A merged device is now its finger with m = N, which multiplies the device, and mult = N, which gives its one mismatch draw the sigma of N fingers. The same operating point then reads 1.5107 mA on both netlists.
+
+We compared the two netlists on the rf testbench (`signoff sim signoff/cuadamp.toml rf --corner tt --samples 24 --seed 1` and `--corner ss_cold --samples 0`, 2026-12-23, on the circuits of commit c9bb24e with the testbenches of commits 8da8bfa to af86eee, and the per-finger runs on a copy of `signoff/cuadamp.toml` without the `extracted` key):
+
+| Run | Per-finger core | Merged core |
+|---|---|---|
+| tt, held code | 24 (24, 24) | 24 (24, 24) |
+| tt, mid-band S21 | 10.378 dB | 10.378 dB |
+| tt, least S21, S11, S22 | 10.275, -14.589, -18.727 dB | 10.275, -14.589, -18.727 dB |
+| tt, K, \|delta\|, NF | 2.4704, 0.7806, 3.7705 dB | 2.4703, 0.7806, 3.7705 dB |
+| ss_cold, held code and mid-band S21 | 26, 9.8225 dB | 26, 9.8225 dB |
+| 24 samples at tt (seed 1), sigma of mid-band S21 | 0.259 dB | 0.268 dB |
+| 24 samples, sigma of the held code | 1.71 | 1.89 |
+| 24 samples, sigma of the split | 6.94 | 5.94 |
+| One rf run, wall time on a loaded machine | 430 to 500 s | 60 to 75 s |
+
+Every printed figure of the nominal runs agrees to its last digit but K (1e-4), and at ss_cold every figure agrees. The draws differ, since a merged device draws once where each finger drew before, so the samples are compared by their spread. The sigma of a sigma over 24 samples is about 15%, and the three sigmas agree within it.
+
+The schematics write the same summed-width form, so the schematic core that `.noise` runs on gets the smaller corner shift. The noise deck of the rf run at ss_cold, rerun with the cells' devices in the finger form, gives 3.16 dB against 3.13 dB, and this stays open (Open hazards, below).
 
 ## A dead loop passed every row
 
@@ -204,4 +228,5 @@ On a fault the calibrator holds its reset code (26), and 26 is also the held cod
 
 ## Open hazards
 
+- The schematics write a multi-finger device as one instance of its summed width with nf fingers, so at ss and ff the schematic-only blocks and the schematic core of `.noise` get a smaller corner threshold shift than fingers drawn one by one (Merged fingers in the whole circuit, above). The effect on the noise figure at ss_cold is about 0.03 dB.
 - While `rst_n` is low the hold switch is closed at the reset code (26), so a recalibration moves the gain until the new code is held.
