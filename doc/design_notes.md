@@ -156,7 +156,7 @@ Eight fixed-seed mismatch samples of the rf testbench at ss, 1.71 V, 85 C with l
 
 The rf testbench prints `headroom`, V(rext) over vth at code 63 in the lesser swap state, which is the gm that the cells reach at the DAC's top current over the loop's target. On the extracted core it reads 1.60 at tt, 1.57 at ss_cold, 1.60 at ff_hot and 1.43 to 1.76 at the six crossings, against the project row `headroom` at 1.25. The held codes lie from 15 (ff, -40 C, high R and C) to 30 (ff, 85 C, 1.71 V), and power at tt fell from 31.7 to 22.9 mW (pulse testbench).
 
-`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` (2026-12-23, design of commit c9bb24e, seed 1) ran 24 mismatch samples of the rf testbench at that crossing on the extracted core. None raised `cal_fault`, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lay 1.018 dB above the tt run (10.378 dB), the next 0.945 dB, so the spread of 1 dB that the issue asks for there is missed by one sample of 24, and mean plus three sigma lies 1.23 dB above tt. The crossing's own run sits 0.41 dB above tt. Most of that is the MIM corner on the lines' Z0, which the loop cannot see (Mid-band spread, above), and the samples add their 0.23 dB sigma on top. As at tt, that sigma follows the held code (0.11 dB a code, correlation 0.86 over the 24 samples), which points to the sense path's own mismatch. Gain goes as gm times Z0, and Z0 as the inverse square root of the MIM capacitance, so a gm target that rises with the square root of the MIM corner would hold it (for example part of the threshold set by a switched-capacitor resistor of kit MIM beside R_EXT). That is an idea only: it was neither analysed further nor tried in this issue, and the case stands in `signoff/pending`. Two crossings sit farther from tt on their own runs, ff, 85 C with high R and C (0.80 dB below) and ss, -40 C with low R and C (0.66 dB above), and were not run with mismatch samples, so the same miss is likely there too.
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` (2026-12-23, design of commit c9bb24e, seed 1) ran 24 mismatch samples of the rf testbench at that crossing on the extracted core. None raised `cal_fault`, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lay 1.018 dB above the tt run (10.378 dB), the next 0.945 dB, so the specification's spread of 1 dB is missed there by one sample of 24, and mean plus three sigma lies 1.23 dB above tt. The crossing's own run sits 0.41 dB above tt. Most of that is the MIM corner on the lines' Z0, which the loop cannot see (Mid-band spread, above), and the samples add their 0.23 dB sigma on top. As at tt, that sigma follows the held code (0.11 dB a code, correlation 0.86 over the 24 samples), which points to the sense path's own mismatch. Gain goes as gm times Z0, and Z0 as the inverse square root of the MIM capacitance, so a gm target that rises with the square root of the MIM corner would hold it (for example part of the threshold set by a switched-capacitor resistor of kit MIM beside R_EXT). That is an idea only: it was neither analysed further nor tried, and the case stands in `signoff/pending`. Two crossings sit farther from tt on their own runs, ff, 85 C with high R and C (0.80 dB below) and ss, -40 C with low R and C (0.66 dB above), and were not run with mismatch samples, so the same miss is likely there too.
 
 ### Spread at ss, 85 C, 1.71 V with low R and C: attempts
 
@@ -179,7 +179,7 @@ The pulse testbench prints `decision_settle_mv`, the largest movement of V(rext)
 
 ## Comparator offset not cancelled by the swap
 
-The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lie 0.74 and 0.79 dB from tt, against the issue's aim of 0.6 dB, which stays open in `signoff/pending`. Which of those terms is largest was not measured.
+The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lie 0.74 and 0.79 dB from tt, against our aim of 0.6 dB, which stays open in `signoff/pending`. Which of those terms is largest was not measured.
 
 A shift of -1.25 to -1.9 mV on the nominal devices does not reverse with the swap. It is the comparator's kickback settling differently on the two sources (13.1 kohm with 10 pF against 1 kohm with 12 pF), which exchanging the inputs at the comparator cannot move. It is about a third of a code, and the model carries it apart from the devices' own offset.
 
