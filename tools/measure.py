@@ -268,6 +268,53 @@ def decision_settling(difference, strobe, vdd, start, stop, window):
     return worst, worst_at
 
 
+def strobe_samples(points, strobe, vdd, start, stop, share=0.1):
+    """The waveform where each strobe rising between start and stop passes share of vdd, as (time, value) pairs.
+
+    At a tenth of the supply the comparator's strobe inverter has not yet
+    switched, so a sample there carries none of that strobe's own kickback.
+    """
+    check_finite(points, "the sampled waveform")
+    check_finite(strobe, "the strobe")
+    if not start < stop:
+        raise MeasureError("the sampling window is empty")
+    if not 0.0 < share < 1.0:
+        raise MeasureError("the strobe threshold must lie between the rails")
+    samples, after = [], start
+    while (edge := crossing(strobe, share * vdd, after)) is not None and edge < stop:
+        samples.append((edge, value_at(points, edge)))
+        after = edge
+    if not samples:
+        raise MeasureError("no strobe rose in the sampling window")
+    return samples
+
+
+def held_value(samples, tolerance):
+    """The last sample of a held trial, which must differ from the one before by less than tolerance."""
+    if len(samples) < 2:
+        raise MeasureError(f"{len(samples)} strobes in the held trial; it needs two to show that it settled")
+    for _, value in samples:
+        if not math.isfinite(value):
+            raise MeasureError("a held sample is not finite")
+    last, before = samples[-1][1], samples[-2][1]
+    if not abs(last - before) < tolerance:
+        raise MeasureError(f"the held trial still moves by {1e3 * abs(last - before):.3f} mV from strobe to strobe")
+    return last
+
+
+def decision_errors(at_strobes, held):
+    """Each decision's value less its held trial's, and the index of the largest in magnitude."""
+    if not at_strobes or len(at_strobes) != len(held):
+        raise MeasureError(f"{len(at_strobes)} decisions against {len(held)} held trials")
+    errors = []
+    for value, reference in zip(at_strobes, held):
+        if not (math.isfinite(value) and math.isfinite(reference)):
+            raise MeasureError("a decision or its held trial is not finite")
+        errors.append(value - reference)
+    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return errors, worst
+
+
 def settling(points, done, final, tolerance):
     """Time after done until the waveform stays within tolerance of its value at final, and its error at done."""
     check_finite(points, "the settling waveform")
