@@ -123,7 +123,8 @@ print v(xdut.vg_line) v(xdut.vg_cal)
 """
 
 
-def calibration_deck(env, folder, start):
+def calibration_deck(env, folder, start, extra=()):
+    vectors = " ".join(["clk", "rst_n", "cal_done", "cal_fault", *BITS, "xdut.swap", "xdut.cmp", "rext", *extra])
     return preamble(env, folder, "cuadamp rf bench, calibration from the reset code") + f"""
 * supply through the package
 vsupply supply 0 dc {{vdd}}
@@ -156,9 +157,9 @@ cfault cal_fault 0 5f
 
 .control
 set num_threads=1
-save clk rst_n cal_done cal_fault {' '.join(BITS)} xdut.swap xdut.cmp rext xdut.xanalog.vth
+save {vectors}
 tran 1n {STOP_NS}n 0 0.5n
-wrdata calibration.dat clk rst_n cal_done cal_fault {' '.join(BITS)} xdut.swap xdut.cmp rext
+wrdata calibration.dat {vectors}
 .endc
 .end
 """
@@ -177,9 +178,11 @@ def calibration(env, folder):
 
 # S-PARAMETERS AND NOISE AT THE HELD CODE
 
-def ties(code, swap):
-    """Kit tie cells holding a code with hold closed and the strobe low."""
-    levels = dict(zip(BITS, (f"{code:06b}"))) | {"hold": "1", "hold_b": "0", "swap": str(swap), "swap_b": str(1 - swap), "strobe": "0"}
+def ties(code, swap, hold=1, strobe=True):
+    """Kit tie cells holding a code, swap and hold (closed unless told), and the strobe low unless strobe is False."""
+    levels = dict(zip(BITS, (f"{code:06b}"))) | {"hold": str(hold), "hold_b": str(1 - hold), "swap": str(swap), "swap_b": str(1 - swap)}
+    if strobe:
+        levels["strobe"] = "0"
     lines = []
     for name, bit in levels.items():
         high, low = (name, f"{name}_unused") if bit == "1" else (f"{name}_unused", name)
