@@ -15,9 +15,10 @@ Rswap swap_src swap_in 50
 Xswapbuf swap_in 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
 Xswapinv swap 0 0 vdd vdd swap_b sky130_fd_sc_hd__inv_2
 
-* THRESHOLD SIDE, 13.1 KOHM AND 10 PF
+* THRESHOLD SIDE, 3.4 KOHM AND 10 PF
+* R_TH is four strings of nine units, 3.4 kohm at ss_cold, the highest corner.
 Vth th_src 0 0.262
-Rth th_src inn 13.1k
+Rth th_src inn 3.4k
 Cth inn 0 10p
 
 * SENSE SIDE, 1 KOHM WITH 10 PF ON CHIP AND 2 PF OF BOARD
