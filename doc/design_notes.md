@@ -177,6 +177,30 @@ The pulse testbench at ss_cold with V(rext) and vth saved showed the first trial
 
 The pulse testbench prints `decision_settle_mv`, the largest movement of V(rext) - vth in the 20 ns before any strobe. One code moves V(rext) by 3.7 to 6.0 mV at the held code over the corners and crossings (rf testbench, `code_step_mv`), so the project row `decision_settled` holds the movement to 1 mV, a quarter of a code. On the extracted core it is 0.29, 0.21 and 0.45 mV at tt, ss_cold and ff_hot, and both searches end on the same code at all three corners (row `search_split`, at most one code apart) and at all six crossings (`signoff sim` runs and `make crossings` of 2026-12-23).
 
+## Decisions judged by their error
+
+The row `decision_settled` bounds how far V(rext) - vth moves in the 20 ns before a strobe, which is not how far it lies from its settled value. vth was I_TH (IREF, 20 uA) into R_TH, nine poly units (12.5 kohm at tt, 13.6 kohm at ss_cold), on a 10 pF MIM, a time constant of 100 to 150 ns over the corners against strobes 200 ns apart. Each strobe's kickback moves vth by 2.3 to 4.3 mV (comparator testbench), and the part left at the next strobe builds up over the first three decisions of a search. In the pulse testbench at ss_cold (`signoff sim signoff/cuadamp.toml pulse --corner ss_cold --samples 0`, 2026-12-23, design of commit 8da8bfa) vth sat at 272.77 mV before the release and at 272.73, 272.23, 271.89, 271.78 mV at the first strobes of the search, while it moved at most 0.14 mV in the 20 ns before any strobe. The first decision of each search was therefore taken with vth about 1 mV above the level that the same trial reaches under the strobes.
+
+The decision testbench (`tools/decision_bench.py`) runs one calibration as the rf testbench does and reads V(rext) - vth at each strobe, where the strobe passes a tenth of the supply and the comparator's strobe inverter has not yet switched. It then holds each trial's code and swap with kit tie cells, drives the strobe through a kit buffer at the calibrator's cadence, and takes the value at the sixth strobe, failing if it still moves by 0.05 mV from the fifth. The error of a decision is its value less that of its held trial. The project row `decision_error` holds the largest to 0.9 mV, a quarter of the least code step (3.7 mV, rf testbench `code_step_mv`).
+
+R_TH is now four parallel strings of the same nine units, fed with 4 IREF from a mirror of 80 fingers and a cascode four times as wide at the same current density. vth and its ratio to the step are set by unit counts as before, while its source impedance and the decay time of the kick fall to a quarter (about 38 ns at ss_cold), for 60 uA more. The comparator testbench drives its threshold input from 3.4 kohm, R_TH at ss_cold.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| Largest decision error | tt | 1.40 mV | 0.26 mV |
+| | ss_cold | 0.83 mV | 0.18 mV |
+| | ff_hot | 1.75 mV | 0.22 mV |
+| Comparator offset, swap low | tt | -1.75 mV | -0.75 mV |
+| | ss_cold | -1.25 mV | -0.25 mV |
+| | ff_hot | -2.00 mV | -0.75 mV |
+| Held code | tt | 24 | 24 |
+| Mid-band S21 | tt | 10.378 dB | 10.378 dB |
+| Pulse gain | tt | 11.807 dB | 11.804 dB |
+| Power | tt | 22.87 mW | 22.98 mW |
+| `decision_settle_mv` | tt | 0.29 mV | 0.17 mV |
+
+The figures come from `signoff sim signoff/cuadamp.toml BENCH --corner CORNER --samples 0` on 2026-12-23 with the decision, comparator, rf and pulse testbenches, before on the design of commit 68c7caa and after on that of commit 5f5322c. With the kick gone from the threshold, the part of the comparator's offset that does not reverse with the swap (the mean of both swap states, nominal devices) shrank by 0.9 to 1.1 mV. What is left of the decision error is mostly the sense path's own tail after the large steps of the first two trials of a search, where V(rext) alone lies -0.26 to +0.36 mV from its held value (decision testbench). vth at the strobes now sits within 0.25 mV of its level before the release, where it sat up to 1.4 mV below, so the loop's target rose by about 0.5%. The held codes did not move (24, 26 and 22 at tt, ss_cold and ff_hot in the decision testbench).
+
 ## Comparator offset not cancelled by the swap
 
 The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lie 0.74 and 0.79 dB from tt, against the issue's aim of 0.6 dB, which stays open in `signoff/pending`. Which of those terms is largest was not measured.
