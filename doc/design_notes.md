@@ -28,7 +28,7 @@ The hold switch did not settle `vg_line` to `vg_cal` within the time that the ca
 
 ## Comparator kickback and hysteresis
 
-The StrongARM's kickback moves `vth` by 2.4 to 4.1 mV at each strobe, and its offset from the real sources is -1.0 to -1.75 mV across the corners (`signoff run`, comparator bench), inside the project's 2.5 mV row. A hysteresis of up to 3 mV was seen in the first runs and 0 to 0.5 mV in the last. This is not fixed. The spread that it adds is included in the mismatch rows.
+The StrongARM's kickback moves `vth` by 2.4 to 4.1 mV at each strobe, and its offset from the real sources is -1.0 to -1.75 mV across the corners (`signoff run`, comparator bench), inside the project's 2.5 mV row. With the four-string threshold of the present design it is -0.25 to -0.75 mV (comparator testbench at the three corners, 2026-12-23). A hysteresis of up to 3 mV was seen in the first runs and 0 to 0.5 mV in the last. This is not fixed. The spread that it adds is included in the mismatch rows.
 
 ## vg_line pre-charge
 
@@ -205,7 +205,7 @@ The figures come from `signoff sim signoff/cuadamp.toml BENCH --corner CORNER --
 
 The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lie 0.74 and 0.79 dB from tt, against our aim of 0.6 dB, which stays open in `signoff/pending`. Which of those terms is largest was not measured.
 
-A shift of -1.25 to -1.9 mV on the nominal devices does not reverse with the swap. It is the comparator's kickback settling differently on the two sources (13.1 kohm with 10 pF against 1 kohm with 12 pF), which exchanging the inputs at the comparator cannot move. It is about a third of a code, and the model carries it apart from the devices' own offset.
+A shift of -1.25 to -1.9 mV on the nominal devices did not reverse with the swap. It was the comparator's kickback settling differently on the two sources (13.1 kohm with 10 pF against 1 kohm with 12 pF), which exchanging the inputs at the comparator cannot move. With the four-string threshold (3.4 kohm at most) it is -0.25 to -0.75 mV (Decisions judged by their error, below). It is about a third of a code, and the model carries it apart from the devices' own offset.
 
 ## No cycle to spare
 
