@@ -46,6 +46,37 @@ class Statistics(unittest.TestCase):
         self.assertFalse(mc_summary.add_split(samples))
         self.assertEqual(samples["a"]["code_split"], 10.0)
 
+    def test_lean_is_code_less_mean_of_searches(self):
+        samples = {"a": {"code": 31.0, "code_first": 26.0, "code_second": 35.0},
+                   "b": {"code": 28.0, "code_first": 35.0, "code_second": 26.0}}
+        mc_summary.add_lean(samples)
+        self.assertEqual(samples["a"]["code_lean"], 0.5)
+        self.assertEqual(samples["b"]["code_lean"], -2.5)
+
+    # code - 24 against split^2: (0, 0), (100, 1), (400, 2), (400, 3), so
+    # Sxx = 127500, Sxy = 750 and the residual sum is 5 - 750^2 / 127500 = 10/17
+    # (hand-computed).
+    def test_lean_slope_known_answer(self):
+        points = [(0.0, 24.0), (10.0, 25.0), (-20.0, 26.0), (20.0, 27.0)]
+        samples = {name: {"code_split": split, "code": code} for name, (split, code) in zip("abcd", points)}
+        slope, error = mc_summary.lean_fit(samples, 24.0)
+        self.assertAlmostEqual(slope, 750.0 / 127500.0, places=9)
+        self.assertAlmostEqual(error, math.sqrt(10.0 / 17.0 / 2.0 / 127500.0), places=9)
+
+    def test_lean_slope_in_both_orders(self):
+        points = [(0.0, 24.0), (10.0, 25.0), (-20.0, 26.0), (20.0, 27.0)]
+        for order in (points, points[::-1]):
+            samples = {str(index): {"code_split": split, "code": code} for index, (split, code) in enumerate(order)}
+            with self.subTest(first=order[0]):
+                self.assertAlmostEqual(mc_summary.lean_fit(samples, 24.0)[0], 750.0 / 127500.0, places=9)
+
+    def test_lean_slope_needs_different_splits(self):
+        samples = {name: {"code_split": 4.0, "code": code} for name, code in zip("abc", (24.0, 25.0, 26.0))}
+        with self.assertRaises(mc_summary.InputError):
+            mc_summary.lean_fit(samples, 24.0)
+        with self.assertRaises(mc_summary.InputError):
+            mc_summary.lean_fit({"a": {"code_split": 0.0, "code": 24.0}, "b": {"code_split": 2.0, "code": 25.0}}, 24.0)
+
     def test_spread_on_both_sides(self):
         self.assertEqual(mc_summary.spread(10.0, 0.3, 10.0)[2], True)
         below, above, holds = mc_summary.spread(10.2, 0.3, 10.0)
@@ -95,6 +126,29 @@ class Summary(unittest.TestCase):
         self.assertIn("| code_split | 1.50 | 5.51 | -4 (tt_sample_10002) | 8 (tt_sample_10001) |", text)
         self.assertIn("computed as code_second - code_first", text)
 
+    # Held codes 30, 33, 26 and 29 against the nominal 28, splits 8, -4, 4
+    # and -2: the line through (64, 2), (16, 5), (16, -2) and (4, 1) has a
+    # slope of 30 / 2124 and a standard error of 0.0761 (hand-computed).
+    def test_split_and_held_code_against_the_nominal_run(self):
+        text = summarise(self.folder)
+        self.assertIn("The split has a sigma of 5.51 codes.", text)
+        self.assertIn("lies +1.50 codes from the nominal run's code 28 at tt.", text)
+        self.assertIn("slope of 0.0141 codes a code squared (standard error 0.0761)", text)
+        self.assertIn("| code_lean | 0.00 | 0.00 |", text)
+
+    def test_odd_sum_shows_in_the_lean(self):
+        log = self.folder / "spec" / "rf" / "tt_sample_10001" / "command.log"
+        log.write_text(log.read_text().replace("code = 30\n", "code = 31\n").replace("code_second = 34", "code_second = 35"))
+        text = summarise(self.folder)
+        self.assertIn("| code_lean | 0.12 | 0.25 | 0 (tt_sample_10002) | 0.5 (tt_sample_10001) |", text)
+
+    def test_garbled_nominal_fails(self):
+        log = self.folder / "spec" / "rf" / "tt" / "command.log"
+        log.write_text(log.read_text().replace("code = 28", "code = twenty-eight"))
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder, "--typical", "10.5")
+        self.assertIn("is not 'name = number'", str(caught.exception))
+
     def test_verdict_against_a_given_typical(self):
         text = summarise(self.folder, "--typical", "10.5")
         self.assertIn("-0.980 dB and +0.980 dB from the typical 10.500 dB (given)", text)
@@ -129,7 +183,9 @@ class Summary(unittest.TestCase):
         with self.assertRaises(SystemExit) as caught:
             summarise(self.folder)
         self.assertIn("give --typical", str(caught.exception))
-        self.assertIn("The spread holds", summarise(self.folder, "--typical", "10.5"))
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.folder, "--typical", "10.5")
+        self.assertIn("needs the nominal run at tt", str(caught.exception))
 
     def test_missing_runs_fail(self):
         with self.assertRaises(SystemExit):
@@ -153,6 +209,7 @@ class Crossing(unittest.TestCase):
         for run in sorted(good.iterdir()):
             if run.name == "tt":
                 shutil.copytree(run, self.typical / "spec" / "rf" / "tt")
+                shutil.copytree(run, self.samples / "spec" / "rf" / "hot")
             else:
                 shutil.copytree(run, self.samples / "spec" / "rf" / run.name.replace("tt", "hot", 1))
 
@@ -171,6 +228,18 @@ class Crossing(unittest.TestCase):
         self.raise_fault("hot_sample_10001")
         text = summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.typical))
         self.assertIn("cal_fault was raised in 2 of 4 samples (hot_sample_10001, hot_sample_10003).", text)
+
+    def test_held_code_against_the_corner_own_run(self):
+        log = self.samples / "spec" / "rf" / "hot" / "command.log"
+        log.write_text(log.read_text().replace("code = 28", "code = 27"))
+        text = summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.typical))
+        self.assertIn("lies +2.50 codes from the nominal run's code 27 at hot.", text)
+
+    def test_missing_nominal_run_fails(self):
+        shutil.rmtree(self.samples / "spec" / "rf" / "hot")
+        with self.assertRaises(SystemExit) as caught:
+            summarise(self.samples, "--corner", "hot", "--typical-runs", str(self.typical))
+        self.assertIn("needs the nominal run at hot", str(caught.exception))
 
     def test_wrong_corner_finds_no_samples(self):
         with self.assertRaises(SystemExit) as caught:

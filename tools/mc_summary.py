@@ -7,7 +7,7 @@ from pathlib import Path
 
 SPREAD_DB = 1.0                # mid-band S21 against its typical value
 LINE = re.compile(r"(\w+) = (\S+)")
-FORMATS = {"s21_mid_db": ".3f", "code": ".2f", "code_split": ".2f"}
+FORMATS = {"s21_mid_db": ".3f", "code": ".2f", "code_split": ".2f", "code_lean": ".2f"}
 
 
 class InputError(Exception):
@@ -52,6 +52,14 @@ def read_runs(folder, corner="tt"):
     return typical, samples
 
 
+def read_nominal(folder, corner):
+    """The run without mismatch at the samples' own corner."""
+    run = Path(folder) / "spec" / "rf" / corner
+    if not run.is_dir():
+        raise InputError(f"{run} is missing; the held code needs the nominal run at {corner}")
+    return read_run(run)
+
+
 def add_split(samples):
     """code_second - code_first where the bench printed no code_split; True if any was added."""
     added = False
@@ -60,6 +68,28 @@ def add_split(samples):
             figures["code_split"] = figures["code_second"] - figures["code_first"]
             added = True
     return added
+
+
+def add_lean(samples):
+    """code less the mean of the two searches' codes."""
+    for figures in samples.values():
+        figures["code_lean"] = figures["code"] - (figures["code_first"] + figures["code_second"]) / 2.0
+
+
+def lean_fit(samples, nominal_code):
+    """Least-squares line of code - nominal_code against code_split^2: (slope, its standard error)."""
+    points = [(figures["code_split"] ** 2, figures["code"] - nominal_code) for figures in samples.values()]
+    if len(points) < 3:
+        raise InputError(f"a slope and its error need three samples, not {len(points)}")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread_x = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread_x == 0.0:
+        raise InputError("every sample has the same split, so no slope can be fitted")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread_x
+    intercept = mean_y - slope * mean_x
+    residual = sum((y - intercept - slope * x) ** 2 for x, y in points) / (len(points) - 2)
+    return slope, math.sqrt(residual / spread_x)
 
 
 def statistics(samples, name):
@@ -88,11 +118,12 @@ def faults(samples):
     return sorted(sample for sample, figures in samples.items() if figures["cal_fault"] != 0)
 
 
-def summary(samples, typical, source, computed_split, corner="tt"):
+def summary(samples, typical, source, computed_split, nominal, corner="tt"):
     lines = [f"# Mismatch at {corner}", "",
              f"{len(samples)} samples of the rf bench at {corner}. Sigma is the sample standard deviation.", ""]
     if computed_split:
         lines += ["The bench does not print code_split, so it is computed as code_second - code_first.", ""]
+    lines += ["code_lean is the held code less the mean of the two searches' codes.", ""]
 
     lines += ["| Figure | Mean | Sigma | Lowest | Highest |", "|---|---|---|---|---|"]
     results = {}
@@ -100,6 +131,12 @@ def summary(samples, typical, source, computed_split, corner="tt"):
         mean, sigma, lowest, highest = results[name] = statistics(samples, name)
         lines.append(f"| {name} | {mean:{form}} | {sigma:{form}} | {lowest[0]:g} ({lowest[1]}) "
                      f"| {highest[0]:g} ({highest[1]}) |")
+
+    slope, error = lean_fit(samples, nominal["code"])
+    lines += ["", f"The split has a sigma of {results['code_split'][1]:.2f} codes. The mean held code lies "
+                  f"{results['code'][0] - nominal['code']:+.2f} codes from the nominal run's code "
+                  f"{nominal['code']:g} at {corner}. Against the split squared, the held code less the nominal "
+                  f"one has a slope of {slope:.4f} codes a code squared (standard error {error:.4f})."]
 
     mean, sigma = results["s21_mid_db"][:2]
     below, above, holds = spread(mean, sigma, typical)
@@ -140,11 +177,14 @@ def main(arguments):
             reference, source = typical["s21_mid_db"], "tt run"
         else:
             raise InputError(f"{options.runs} holds no tt run; give --typical")
+        nominal = read_nominal(options.runs, options.corner)
     except InputError as error:
         sys.exit(f"mc_summary: {error}")
 
     try:
-        text, verdict = summary(samples, reference, source, add_split(samples), options.corner)
+        computed_split = add_split(samples)
+        add_lean(samples)
+        text, verdict = summary(samples, reference, source, computed_split, nominal, options.corner)
     except InputError as error:
         sys.exit(f"mc_summary: {error}")
     Path(options.output).write_text(text)
