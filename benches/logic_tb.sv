@@ -72,6 +72,20 @@ module logic_tb;
                   $sformatf("swap up %.1f ns before the second search's first strobe", $realtime - swap_time));
     end
 
+    // HELD CODE
+    // The mean of the two searches less split^2 / 171, taken in eighths of a
+    // code and rounded half to even
+    function automatic logic [5:0] expected_held(input int first, input int second);
+        int split, eighths, whole, rest;
+        split   = (first > second) ? first - second : second - first;
+        eighths = 4 * (first + second) - (3 * split * split + 32) / 64;
+        whole   = eighths / 8;
+        rest    = eighths % 8;
+        if (rest > 4 || (rest == 4 && whole % 2 == 1))
+            whole++;
+        return 6'((whole > 63) ? 63 : whole);
+    endfunction
+
     // DECISIONS
     // The comparator's inputs are exchanged while swap is high, so cmp must be
     // high for gm below target there, and the bit is kept on cmp high.
@@ -109,7 +123,7 @@ module logic_tb;
             check(dut.swap && code == 6'd32, "swap and code 32 not up at the first search's last decision");
         end else begin
             held = (first_result == 0 || first_result == 63 || result == 0 || result == 63)
-                   ? PRESET : 6'((7'(first_result) + 7'(result) + 7'd1) >> 1);
+                   ? PRESET : expected_held(first_result, result);
             check(code == held && dut.hold,
                   $sformatf("searches %0d and %0d: held %0d, expected %0d", first_result, result, code, held));
         end
@@ -172,6 +186,18 @@ module logic_tb;
         calibrate(flip_resistor(30), 6'd30, 1'b0, 70.0);
         offset_draw = -8.0e-3;
         calibrate(flip_resistor(30), 6'd30, 1'b0, 70.0);
+        offset_draw = 0.0;
+
+        // SPLIT SEARCHES
+        // 60 mV of offset puts the searches at 40 and 20, a split of 20 and a
+        // lean of 19 eighths, so 27.625 rounds to 28 (the plain mean rounded up
+        // was 30). The model's offset adds to V(rext) and would cancel in the
+        // plain mean, but the calibrator takes every split for the replica
+        // pair's, so it holds two codes under the flip here.
+        offset_draw = 60.0e-3;
+        calibrate(flip_resistor(30), 6'd28, 1'b0, 70.0);
+        offset_draw = -60.0e-3;
+        calibrate(flip_resistor(30), 6'd28, 1'b0, 70.0);
         offset_draw = 0.0;
 
         // RESET IN THE MIDDLE OF A SEARCH

@@ -40,15 +40,39 @@ module cuadamp_cal (
     // its offset in the mean, so cmp is read inverted in the second search.
     logic       above;
     logic [5:0] decided;
-    logic [6:0] code_sum;
     logic       first_at_rail;
     logic       second_at_rail;
 
     assign above          = swap ? !cmp : cmp;
     assign decided        = above ? (code & ~trial_bit) : code;
-    assign code_sum       = {1'b0, first_code} + {1'b0, decided} + 7'd1;
     assign first_at_rail  = (first_code == 6'd0) || (first_code == 6'd63);
     assign second_at_rail = (decided == 6'd0) || (decided == 6'd63);
+
+    // HELD CODE
+    // The replica pair's offset scales the gate step by 1 - d in one search
+    // and 1 + d in the other, so it cancels in the mean of 1/gm, not in the
+    // mean of the codes. With gm near (12.7 + code)^0.7 (I_0 of 280 uA and
+    // 22 uA a code, 1.9% of gm a code at tt) the mean code lies about
+    // split^2 / 171 above the code that cancels it. That lean is taken off in
+    // eighths of a code, and the result rounds half to even, so an odd sum
+    // does not always round up.
+    logic [5:0]  split;
+    logic [13:0] split_weighted;   // 3 split^2, so eighths = / 64
+    logic [7:0]  lean;             // eighths of a code
+    logic [8:0]  sum_eighths;      // 4 (first + second)
+    logic [8:0]  held_eighths;
+    logic        round_up;
+    logic [6:0]  rounded;
+    logic [5:0]  held;
+
+    assign split          = (first_code > decided) ? first_code - decided : decided - first_code;
+    assign split_weighted = 14'(12'(split * split)) * 14'd3;
+    assign lean           = 8'((split_weighted + 14'd32) >> 6);
+    assign sum_eighths    = {first_code, 2'b00} + {decided, 2'b00};
+    assign held_eighths   = (sum_eighths > 9'(lean)) ? sum_eighths - 9'(lean) : 9'd0;
+    assign round_up       = (held_eighths[2:0] > 3'd4) || (held_eighths[2:0] == 3'd4 && held_eighths[3]);
+    assign rounded        = 7'(held_eighths[8:3]) + 7'(round_up);
+    assign held           = (rounded > 7'd63) ? 6'd63 : rounded[5:0];
 
     // RESET RELEASE
     // armed is the only flop that can miss rst_n's release. The sequencer's
@@ -107,7 +131,7 @@ module cuadamp_cal (
                         trial_bit  <= TOP_BIT;
                         state      <= SWAPPING;
                     end else begin
-                        code       <= (first_at_rail || second_at_rail) ? PRESET : code_sum[6:1];
+                        code       <= (first_at_rail || second_at_rail) ? PRESET : held;
                         hold       <= 1'b1;
                         fault_seen <= first_at_rail || second_at_rail;
                         wait_count <= 3'd0;
