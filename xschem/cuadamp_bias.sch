@@ -41,14 +41,14 @@ C {devices/lab_pin.sym} 360 30 0 0 {name=lM_23_x lab=vbp}
 C {devices/lab_pin.sym} 340 0 2 0 {name=lB_24_x lab=vss}
 T {isolates the DAC gate load from the diode} 320 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MSP
-W=20
-L=1
-nf=10
+W=112
+L=4
+nf=56
 mult=1
-ad=2.9
-pd=22.9
-as=3.48
-ps=27.48
+ad=16.24
+pd=128.24
+as=16.82
+ps=132.82
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -57,16 +57,16 @@ C {devices/lab_pin.sym} 740 30 0 0 {name=lD_27_x lab=step_p}
 C {devices/lab_pin.sym} 700 0 2 0 {name=lG_28_x lab=iref}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=lS_29_x lab=vdd}
 C {devices/lab_pin.sym} 740 0 0 0 {name=lB_30_x lab=vdd}
-T {I_S = IREF/2, 10 fingers} 680 50 0 0 0.2 0.2 {}
+T {I_S near IREF/2, 56 fingers at L = 4, matched to MTH} 680 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MSN
-W=20
-L=1
-nf=10
+W=112
+L=4
+nf=56
 mult=1
-ad=2.9
-pd=22.9
-as=3.48
-ps=27.48
+ad=16.24
+pd=128.24
+as=16.82
+ps=132.82
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1100 30 0 0 {name=lD_33_x lab=sink_gate}
 C {devices/lab_pin.sym} 1060 0 2 0 {name=lG_34_x lab=iref}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=lS_35_x lab=vdd}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=lB_36_x lab=vdd}
-T {feeds the I_S sink diode, 10 fingers} 1040 50 0 0 0.2 0.2 {}
+T {feeds the I_S sink diode, as MSP} 1040 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MND
 W=4
 L=2
@@ -113,14 +113,14 @@ C {devices/lab_pin.sym} 1820 30 0 0 {name=lS_47_x lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=lB_48_x lab=vss}
 T {matched to MND} 1760 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MTH
-W=160
-L=1
-nf=80
+W=896
+L=4
+nf=448
 mult=1
-ad=23.2
-pd=183.2
-as=23.78
-ps=187.78
+ad=129.92
+pd=1025.92
+as=130.5
+ps=1030.5
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 20 290 0 0 {name=lD_51_x lab=th_mid}
 C {devices/lab_pin.sym} -20 260 2 0 {name=lG_52_x lab=iref}
 C {devices/lab_pin.sym} 20 230 0 0 {name=lS_53_x lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 0 {name=lB_54_x lab=vdd}
-T {I_TH = 4 IREF, 80 fingers, for R_TH in four strings} -40 310 0 0 0.2 0.2 {}
+T {I_TH over I_S sets the gm target, so L = 4 like MSP for matching; four times 112 fingers for R_TH in four strings} -40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=MTK
 W=40
 L=0.15
