@@ -111,7 +111,7 @@ MC_CONFIG ?= $(if $(filter tt ss_cold ff_hot,$(MC_CORNER)),signoff/cuadamp.toml,
 
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in cell comparator rf pulse model; do \
+	@for bench in cell comparator rf pulse decision model; do \
 	  signoff sim crossings/cuadamp_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	    -j $(CROSSING_JOBS) --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
 	done

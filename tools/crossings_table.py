@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ["cell", "comparator", "rf", "pulse", "model"]
+BENCHES = ["cell", "comparator", "rf", "pulse", "decision", "model"]
 COLUMNS = [
     ("cell", "gate_tap_pf"),
     ("cell", "drain_tap_pf"),
@@ -27,6 +27,7 @@ COLUMNS = [
     ("pulse", "cal_cycles"),
     ("pulse", "code_split"),
     ("pulse", "decision_settle_mv"),
+    ("decision", "decision_error_mv"),
     ("model", "model_code"),
     ("model", "model_s21_db"),
     ("model", "gain_error_db"),
