@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The design that calibrates at every corner and crossing was read and run once more in the same way, and a plan for trimmed terminations and a gain step was read against it. Rows 23 to 33 are what those found. Rows 23, 25 and 26 are closed in this design. The others belong to the trimmed terminations and the gain step, which are not built yet. The figures that close each row are in the README's results table, with the run that made them.
+The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The design that calibrates at every corner and crossing was read and run once more in the same way, and a plan for trimmed terminations and a gain step was read against it. Rows 23 to 33 are what those found. Rows 23, 25 and 26 are closed in the present design. The others belong to the trimmed terminations and the gain step, which are not built yet. The figures that close each row are in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -135,13 +135,13 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - 25
      - The decision-settling row measures how far V(rext) - vth moves in the 20 ns before a strobe. ``vth`` settles with a time constant near 124 ns, so a node several mV from its final value moves less than 1 mV there, and the row can pass a decision that is codes off.
      - moderate
-     - FIX25
-     - COVER25
+     - R_TH is four parallel strings of the same nine poly units fed with 4 IREF, so the source impedance of ``vth`` and the decay time of the kick fall to a quarter (about 38 ns at ss_cold), while its ratio to the step is still set by unit counts.
+     - The ``decision`` bench calibrates, holds each trial in a short deck with the strobes going on, and prints the largest error at a strobe. Row ``decision_error`` (at most 0.9 mV, a quarter of the least code step) at every corner, and ``make crossings``.
    * - 26
      - Over 100 samples the two searches end up to 19 codes apart. With the sensed difference convex in the code, such a split puts their mean above the code that cancels the offset whatever its sign, and the round-up of an odd sum adds half a code.
      - moderate
-     - FIX26
-     - COVER26
+     - The calibrator holds the mean less split^2 / 171, in eighths of a code, rounded half to even. The threshold and step sources, whose current ratio was the largest term left in the spread, are at L = 4 um.
+     - The ``logic`` bench checks the held code of every calibration and a 20-code split. ``make mc`` prints the split's sigma, the held code against the nominal run and its slope against the split squared, at tt (100 samples) and at ss, 1.71 V, 85 C with low R and C (24 samples).
    * - 27
      - A plan of three trim bits cannot hold pulse gain within 0.5 dB. A plain search's error is a whole step (8.5% at ff_hot), the kit's poly sections move by about 18 to 20%, and the loop's own corner error in gm adds to the trim's.
      - serious

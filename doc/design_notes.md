@@ -203,7 +203,7 @@ The figures come from `signoff sim signoff/cuadamp.toml BENCH --corner CORNER --
 
 ## Comparator offset not cancelled by the swap
 
-The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lie 0.74 and 0.79 dB from tt, against our aim of 0.6 dB, which stays open in `signoff/pending`. Which of those terms is largest was not measured.
+The swap cancels the replica pair's offset, but the comparator's offset moved both searches alike. Its testbench ramped over only 6 mV each way, and 2 of 10 mismatch samples at tt found no crossing there. A crossbar of kit transmission gates now exchanges the comparator's inputs while `swap` is high, and the calibrator reads `cmp` inverted in the second search, so the comparator's own offset also reverses and cancels in the mean. The testbench ramps over 20 mV each way in both swap states. Over 30 mismatch samples at tt the offset with the swap low has a sigma of 4.54 mV, and what the two searches leave has a sigma of 0.29 mV. Over 100 samples of the rf testbench at tt (`make mc`, 2026-12-23, design of commit c9bb24e) the sigma of mid-band S21 fell only from 0.278 dB to 0.255 dB, so the comparator was not the largest term after all. What is left follows the held code at 0.13 dB a code (correlation 0.87 over the samples): the loop holds the sensed gm at its target, and a sample whose sense path reads low (the replica against the cells, the sense mirror, the threshold resistors) takes a higher code and more gain. Mean less and plus three sigma lay 0.74 and 0.79 dB from tt, against an aim of 0.6 dB. The terms were measured one by one later (Mean of two split searches, below).
 
 A shift of -1.25 to -1.9 mV on the nominal devices did not reverse with the swap. It was the comparator's kickback settling differently on the two sources (13.1 kohm with 10 pF against 1 kohm with 12 pF), which exchanging the inputs at the comparator cannot move. With the four-string threshold (3.4 kohm at most) it is -0.25 to -0.75 mV (Decisions judged by their error, below). It is about a third of a code, and the model carries it apart from the devices' own offset.
 
@@ -249,6 +249,57 @@ On a fault the calibrator holds its reset code (26), and 26 is also the held cod
 
 - Project rows now hold `cal_fault` low and both searches' codes within 1 to 62 on the rf testbench at every corner and mismatch sample, and on the pulse testbench at every corner.
 - The same patch is planted a second time against `cal_fault_rf`, so the slip is caught on the transistors as well as in the logic testbench.
+
+## Mean of two split searches
+
+The replica pair's threshold offset d scales the centred gate step, so the first search meets the target where gm (s - d) equals it and the second where gm (s + d) does. The offset cancels in the mean of 1/gm, not in the mean of the two codes. The replica's gm goes roughly as (12.7 + code)^0.7 (I_0 = 280 uA and 22 uA a code into the quarter-size bias diode, and 1.9% of gm a code at tt from `code_step_mv` over `sense_mv`), so the mean code lies about split^2 / 171 above the code that cancels the offset, whatever its sign. The calibrator also rounded an odd sum up, which added half a code to every sample whose searches summed odd.
+
+### What the 100 samples showed
+
+`make mc MC_JOBS=2 MC_DIR=build/mc_base` (2026-12-23, design of commit 8da8bfa, seed 1) reproduced the case. That design's merged core gave each device the summed width of its fingers, which the kit's threshold terms take differently from a finger's width (commit 3851d40 keeps the finger's width with mult), and its split had a sigma of 5.4 codes against 7.0 on the per-finger core of commit c9bb24e.
+
+| Figure | Value |
+|---|---|
+| Split (second search less first), sigma | 5.39 codes, from -14 to +12 |
+| Held code less the nominal run's (24), mean | +0.21 codes |
+| Slope of that against the split squared | 0.0086 codes a code squared, standard error 0.0038 (split^2 / 171 gives 0.0058) |
+| Held code less the mean of the searches | +0.5 in each of the 57 samples with an odd sum, 0 in the rest |
+| Mid-band S21, mean and sigma | 10.384 dB, 0.220 dB |
+| Mean less and plus three sigma, from the tt run (10.369 dB) | -0.646 dB, +0.677 dB |
+
+Both the lean and the round-up show. Together they are about half a code, 0.06 dB, which is a small part of the spread.
+
+To find what the rest is, each sample's own S-parameter deck (its mismatch draw included) was rerun as two operating points at its held code, one in each swap state, by a scratch script outside the project, and the loop was split into the factors that set the cells' gm: the threshold over the step, the sense mirrors' gain, V(rext) over vth at the held code, and the cells' gm over the replica's chord. gm_cells in dB has a correlation of 1.000 with mid-band S21 over the samples.
+
+| Term (same 100 samples) | Sigma in gm | Share of the S21 variance |
+|---|---|---|
+| Threshold source against the two step sources (I_TH over the mean of I_S) | 0.161 dB | 0.47 |
+| Cells against the replica's chord | 0.125 dB | 0.32 |
+| V(rext) over vth at the held code (code step, pair and comparator residue) | 0.064 dB | 0.13 |
+| Sense mirrors (first 0.059 dB, second 0.030 dB) | 0.068 dB | 0.11 |
+| Threshold against step resistors | 0.026 dB | 0.02 |
+
+The largest term is the ratio of the threshold current to the step currents. MTH (40 by 1 um) and MSP and MSN (20 by 1 um) mirror the reference at about gm/Id = 13, so their threshold mismatch gives 1.9% of current ratio a sigma. Scaling that term by a quarter in the same samples gives a sigma of 0.171 dB and -0.50/+0.53 dB about tt (an estimate, not a run).
+
+### Attempts
+
+1. Calibrator (commit b695782). The held code is the mean of the searches less 3 split^2 / 64 eighths of a code (split^2 / 171 codes), rounded half to even, so that an odd sum rounds either way. The sequence and its 31 cycles do not change. The logic testbench checks the held code of every calibration against its own arithmetic and adds a 20-code split (searches 40 and 20 hold 28, where the plain mean rounded up gave 30), 5,467 checks with none failed, and the calibrator fault fails 1,095 of them. The reset test finds no unknown output. The flow routes it with no violation and 0.76 ns (slow) and 0.21 ns (fast) of hold slack, in 429 cells and 10,370 um2 of core against 223 cells and 5,507 um2 (`bash flow/run.sh`, 2026-12-23). On nominal devices both searches end on the same code, so tt holds code 24 and 10.378 dB as before (`signoff sim` rf at tt on commit 3851d40 with this RTL). It was not run over 100 samples alone. Applied to the searches of the 100 samples above it holds a mean code 0.27 below the nominal one, and with the samples' S21 slope of 0.118 dB a code it would give a sigma near 0.209 dB and -0.67/+0.59 dB about tt, so it cannot meet the aim by itself. It is kept, because it removes the lean at its cause, and it is part of the run of attempt 2.
+2. Threshold and step sources at L = 4 um (commit f86fcfb, with attempt 1). MTH is 112 fingers of 2 by 4 um and MSP and MSN 56 each, against 20 and 10 fingers of 2 by 1 um, which cuts their threshold mismatch by about four and keeps their ratio. The reference diode and the DAC are untouched, so the DAC's currents do not move. At four times the width only, vth fell to 179 mV and tt to 10.208 dB (code 23), because an L = 4 finger carries 0.72 of a quarter of an L = 1 finger's current at the diode's Vgs, so the fingers were raised by 1.4. With them tt holds code 24 at 10.378 dB, `sense_mv` 253.0 and headroom 1.59, and ss, 1.71 V, 85 C with low R and C holds code 29 at 10.792 dB (rf testbench at each, `signoff sim`, 2026-12-23). A first 100-sample run of this commit was stopped after 29 samples, because the calibrator that d_cosim loaded was still the old one (a stale build). Those 29 samples gave a sigma of 0.190 dB. `make mc MC_JOBS=3 MC_DIR=build/mc_a2` (2026-12-23, commit f86fcfb with the rebuilt calibrator, seed 1) then gave the figures below. No sample raised `cal_fault`.
+
+| Figure | Value |
+|---|---|
+| Split, sigma | 5.86 codes, from -15 to +13 |
+| Held code less the nominal run's (24), mean | +0.06 codes |
+| Slope of that against the split squared | 0.0020 codes a code squared, standard error 0.0027 |
+| Mid-band S21, mean and sigma | 10.370 dB, 0.181 dB, from 9.907 to 10.836 dB |
+| Mean less and plus three sigma, from the tt run (10.378 dB) | -0.552 dB, +0.535 dB |
+| Sample farthest from the tt run | 0.471 dB |
+
+The held code no longer leans with the split, and the spread at tt meets the aim of 0.6 dB. `make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot MC_JOBS=2` (same day, commit and seed) gave no `cal_fault`, a least headroom of 1.30, and mid-band S21 from 10.453 to 11.056 dB (mean 10.786 dB, sigma 0.148 dB), so every sample lies within 0.68 dB of the tt run, against 1.018 dB on the design of commit c9bb24e. The crossing's own run holds code 29 at 10.792 dB, and the mean held code lies on it.
+
+The operating points of the tt samples, rerun on this commit, leave the replica against the cells as the largest term (0.143 dB in gm, 0.61 of the S21 variance), then V(rext) over vth at the held code (0.15), the sense mirrors (0.14) and the sources' ratio (0.083 dB, 0.10, which also holds the unchanged NMOS sink pair, not measured apart). Both attempts are kept.
+
+With both changes the rf and pulse testbenches at the three corners (`signoff sim` with `--samples 0`, 2026-12-23, commit f86fcfb) meet every binding row. tt holds code 24 at 10.378 dB, ss_cold code 26 at 9.823 dB and ff_hot code 22 at 10.675 dB, with both searches on one code and `cal_fault` low at each. The least S21 is 9.646 dB (ss_cold), S11 and S22 are at most -13.58 and -16.16 dB, K is at least 1.87 and \|delta\| at most 0.80, `sense_mv` is at least 220 mV and headroom at least 1.56. The pulse testbench takes 31 cycles at each corner, with `vg_line` within 0.10 mV at `cal_done`, decisions settled to 0.45 mV, and 19.2 to 27.1 mW (22.9 mW at tt). The pulse run at tt loaded the calibrator of commit 8da8bfa through a stale build, which holds the same code when both searches agree, as they do on nominal devices. The flatness stretch row is still missed at ss_cold (2.32 dB) and ff_hot (1.03 dB).
 
 ## Open hazards
 
