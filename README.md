@@ -4,7 +4,7 @@ cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-
 
 Four cascode common-source cells (nfet_01v8, 96 x 3.75 um at L = 0.15 um, about 2.5 mA each) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks (470 pF) are lumped models with a stated Q, placed outside the drawn core. The drawn core holds the four cells, their line MIMs and the replica pair, and is drawn in Magic from a Tcl script (`doc/core_layout.png`).
 
-The calibration loop is an eighth-size replica pair beside the cells. A gate step of about 55 mV, centred on the cells' bias, is set by the reference current through poly resistors, and the threshold by the same current through nine units of the same poly, so the ratio of the two is 4.5 at every corner. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with the threshold. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step swapped between the halves of the pair for the second search, and holds the mean code, which cancels the pair's own offset. The swap also exchanges the comparator's inputs, and the calibrator reads its decision inverted in the second search, so the comparator's own offset cancels in the mean as well. The swap steers the two drain currents through a crossbar into fixed mirror diodes, so no switch sits in a diode loop. Each trial's code is up for 150 ns before its strobe, and the first trial after the swap for 250 ns. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch. The switch closes when the code is held, and `cal_done` rises four cycles later, when `vg_line` has settled.
+The calibration loop is an eighth-size replica pair beside the cells. A gate step of about 55 mV, centred on the cells' bias, is set by a copy of the reference current through poly resistors, and the threshold by four times as much current through four parallel strings of nine units of the same poly, so the ratio of the two is 4.5 at every corner and the threshold settles from each strobe's kickback within a few tens of ns. The threshold and step sources are long devices (L = 4 um), because their current ratio sets the loop's target. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with the threshold. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step swapped between the halves of the pair for the second search, and holds the mean of the two codes less split^2 / 171 codes, rounded half to even, which cancels the pair's own offset. The pair's offset cancels in the mean of 1/gm rather than of the codes, and the correction takes off the lean that a split between the searches would give. The swap also exchanges the comparator's inputs, and the calibrator reads its decision inverted in the second search, so the comparator's own offset cancels in the mean as well. The swap steers the two drain currents through a crossbar into fixed mirror diodes, so no switch sits in a diode loop. Each trial's code is up for 150 ns before its strobe, and the first trial after the swap for 250 ns. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch. The switch closes when the code is held, and `cal_done` rises four cycles later, when `vg_line` has settled.
 
 ```
                  IREF                                   R_EXT (1 kohm, off chip)
@@ -193,12 +193,12 @@ Open items are listed in `signoff/pending`, which CI prints. The flatness stretc
 
 On a fresh machine with the tools below:
 
-    make sim     # whole circuit at tt: pulse, rf and comparator benches, figures printed
+    make sim     # whole circuit at tt: pulse, rf and comparator benches side by side, no mismatch samples
     make test    # what CI runs (.ci/run calls it)
 
-`make test` netlists the xschem cells, draws the core, compiles the calibrator, runs the project's own tests, runs `signoff run` whole on both configurations (`signoff/cuadamp.toml`, the whole circuit, and `signoff/cuadamp_core.toml`, the drawn core), prints the time of each bench run and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make test` netlists the xschem cells, draws the core, merges its extraction, compiles the calibrator, runs the project's own tests, runs `signoff run` whole on both configurations (`signoff/cuadamp.toml`, the whole circuit, and `signoff/cuadamp_core.toml`, the drawn core), prints the time of each bench run and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
-    make layout         # the drawn core, under build/layout
+    make layout         # the drawn core and its merged extraction, under build/layout
     make crossings      # the shortest bench of each block at the six crossings, build/crossings/table.md
     make mc             # 100 fixed-seed samples of the rf bench at tt, build/mc/summary.md
                         # (MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot for a crossing)
@@ -255,9 +255,9 @@ The planted faults rerun their rows on top of these (956 s of wall time in that 
 | `rtl/` | the calibrator |
 | `model/` | the real-number model |
 | `flow/` | the calibrator's OpenROAD flow script, configuration and constraints |
-| `layout/` | the drawn core, a Magic Tcl script |
+| `layout/` | the drawn core, a Magic Tcl script, and the configuration that extracts it finger by finger for the merge |
 | `crossings/` | configurations kept out of CI: the crossing corners and the R_EXT pin faults |
 | `benches/` | plain ngspice decks (cell, core, comparator, pulse) and the SystemVerilog testbenches of the model and the calibrator |
-| `tools/` | the rf, model, logic benches, measurements, the crossing, mismatch and model summaries, plots |
+| `tools/` | the rf, decision, model and logic benches, measurements, the finger merge, the crossing, mismatch and model summaries, plots |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, plots |

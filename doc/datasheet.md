@@ -50,9 +50,9 @@ The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cu
 
 ### Calibration
 
-The replica pair is an eighth of a cell. Its two halves get gate voltages about 55 mV apart, centred on the cells' bias. The step and the comparator's threshold come from the same reference current through the same poly units, so their ratio is fixed at 4.5. The pair's current difference is mirrored onto R_EXT, and the comparator decides at each strobe whether V(rext) is above the threshold, that is whether gm is above target.
+The replica pair is an eighth of a cell. Its two halves get gate voltages about 55 mV apart, centred on the cells' bias. The step and the comparator's threshold come from copies of the same reference current through the same poly units, so their ratio is fixed at 4.5. The threshold is four parallel strings of nine units at four times the current, so it recovers from each strobe's kickback within a few tens of ns. The pair's current difference is mirrored onto R_EXT, and the comparator decides at each strobe whether V(rext) is above the threshold, that is whether gm is above target.
 
-The calibrator searches the 6-bit DAC code MSB first, twice. The second search swaps the step between the two halves of the pair and exchanges the comparator's two inputs, and the calibrator reads the comparator's decision inverted there. The held code is the mean of the two results, which cancels both the pair's own offset and the comparator's. Each trial's code is up for 1.5 clock periods before its strobe, which comes from the falling clock edge, and the swap gets one more period before the second search's first strobe. The hold switch closes on the held code, and `cal_done` rises four cycles later, when `vg_line` has settled to within 1 mV. A calibration takes 31 cycles of `clk` from the release of `rst_n`, or 32 when the release falls in the first flop's recovery window.
+The calibrator searches the 6-bit DAC code MSB first, twice. The second search swaps the step between the two halves of the pair and exchanges the comparator's two inputs, and the calibrator reads the comparator's decision inverted there. The held code is the mean of the two results less split^2 / 171 codes, rounded half to even, which cancels both the pair's own offset and the comparator's. The pair's offset scales the step, so it cancels in the mean of 1/gm, and the correction takes off the lean that the mean of two split codes would have. Each trial's code is up for 1.5 clock periods before its strobe, which comes from the falling clock edge, and the swap gets one more period before the second search's first strobe. The hold switch closes on the held code, and `cal_done` rises four cycles later, when `vg_line` has settled to within 1 mV. A calibration takes 31 cycles of `clk` from the release of `rst_n`, or 32 when the release falls in the first flop's recovery window.
 
 ![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
 
