@@ -91,18 +91,18 @@ Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (1
 
 ### Crossings
 
-`make crossings` on 2026-12-23 (design of commit c9bb24e) ran the cell, comparator, rf, pulse and model benches once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.79 dB below it, at ff, 85 C with high R and C.
+`make crossings` on 2026-12-23 (design of commit fd019b9) ran the cell, comparator, rf, pulse, decision and model benches once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.80 dB below it, at ff, 85 C with high R and C.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Headroom | Pulse gain | Comparator offset | Model S21 mid (less transistors) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 2.67 | 3.13 dB | 238 mV | 1.57 | 11.92 dB | -1.25 mV | 10.33 dB (0.17 dB) |
-| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 2.31 | 4.22 dB | 258 mV | 1.43 | 11.74 dB | -1.75 mV | 10.31 dB (0.01 dB) |
-| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 2.15 | 3.17 dB | 203 mV | 1.58 | 11.03 dB | -1.25 mV | 10.73 dB (0.31 dB) |
-| ss, 1.71 V, 85 C, R and C low | 29 (29, 29) | 10.79 dB | 9.93 dB | -15.2 dB | -19.2 dB | 2.30 | 4.42 dB | 216 mV | 1.46 | 10.87 dB | -1.75 mV | 10.52 dB (0.27 dB) |
-| ff, 1.89 V, -40 C, R and C high | 15 (15, 15) | 9.74 dB | 9.57 dB | -13.6 dB | -16.4 dB | 2.59 | 3.02 dB | 271 mV | 1.76 | 12.42 dB | -1.75 mV | 9.90 dB (0.15 dB) |
-| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 2.70 | 4.18 dB | 293 mV | 1.56 | 12.30 dB | -2.00 mV | 9.87 dB (0.29 dB) |
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Headroom | Pulse gain | Comparator offset | Decision error | Model S21 mid (less transistors, model's code) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 2.67 | 3.13 dB | 249 mV | 1.56 | 11.92 dB | -0.25 mV | 0.17 mV | 10.33 dB (0.17 dB, code 26) |
+| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 2.31 | 4.22 dB | 260 mV | 1.42 | 11.74 dB | -0.50 mV | 0.36 mV | 10.31 dB (0.01 dB, code 30) |
+| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 2.15 | 3.17 dB | 213 mV | 1.57 | 11.03 dB | -0.25 mV | 0.11 mV | 10.73 dB (0.31 dB, code 26) |
+| ss, 1.71 V, 85 C, R and C low | 30 (30, 30) | 10.94 dB | 10.08 dB | -15.2 dB | -19.2 dB | 2.24 | 4.40 dB | 234 mV | 1.45 | 11.00 dB | -0.75 mV | 0.14 mV | 10.52 dB (0.42 dB, code 29) |
+| ff, 1.89 V, -40 C, R and C high | 16 (16, 16) | 9.94 dB | 9.77 dB | -13.6 dB | -16.4 dB | 2.52 | 2.99 dB | 265 mV | 1.75 | 12.58 dB | -0.50 mV | 0.54 mV | 10.10 dB (0.16 dB, code 16) |
+| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 2.69 | 4.18 dB | 294 mV | 1.56 | 12.30 dB | -0.75 mV | 0.61 mV | 9.87 dB (0.29 dB, code 23) |
 
-Every crossing takes 31 cycles with `cal_fault` low, both searches end on the same code, V(rext) - vth moves by at most 0.34 mV in the 20 ns before any strobe, and `vg_line` lies within 0.20 mV of its held value at `cal_done`. Headroom is least at ff, 1.71 V, 85 C (1.43, project row 1.25). Flatness is missed at five crossings (up to 2.72 dB). The model holds the transistors' code at every crossing and lies within 0.31 dB of their mid-band S21, so the model's crossing row is met. The comparator is a schematic leaf, and its offset at the crossings (swap low) is from its own bench.
+Every crossing takes 31 cycles with `cal_fault` low, both searches end on the same code, the largest decision error is 0.61 mV (row 0.9 mV at the corners), V(rext) - vth moves by at most 0.28 mV in the 20 ns before any strobe, and `vg_line` lies within 0.17 mV of its held value at `cal_done`. Headroom is least at ff, 1.71 V, 85 C (1.42, project row 1.25). Flatness is missed at five crossings (up to 2.72 dB). The model lies within 0.42 dB of the transistors' mid-band S21 at every crossing, and within one code of their held code. The comparator is a schematic leaf, and its offset at the crossings (swap low) is from its own bench.
 
 ### Real-number model
 

@@ -166,7 +166,7 @@ Each attempt below changed `xschem/cuadamp_bias.sch` on a scratch branch from th
 2. The same, with the IREF diode back at 40 by 1 um, so the DAC is as before and the threshold and step sources keep their ratio to each other. tt held code 23 at 10.21 dB, 0.17 dB lower, because the sources' currents moved against the diode with their longer L. Over the 24 samples no `cal_fault` was raised and sigma fell from 0.230 to 0.195 dB. With tt lower, though, 2 samples lay more than 1 dB above it (worst 1.115 dB), and the least headroom of a sample fell to 1.24. The mirrors are part of the spread but not most of it.
 3. The NMOS sink pair alone at four times W and L (16 by 8 um each), which does not touch the IREF diode or the DAC. tt held code 24 at 10.378 dB and the crossing's own run code 29 at 10.792 dB, both as before. Over the 24 samples no `cal_fault` was raised, the least headroom was 1.27, sigma was 0.234 dB against 0.230, and the same sample lay 1.019 dB above tt. The sink pair is no term of note, so what attempt 2 gained came from the PMOS threshold and step sources.
 
-After three attempts the case stays in `signoff/pending` with the best figure, that of the design of commit c9bb24e (one sample of 24 at 1.018 dB above tt). Two ways against the mismatch remain open. The first is attempt 2's longer PMOS sources with the IREF diode and the DAC's unit fingers at the same longer L, so that the sources keep their ratio to the diode and tt does not move. The second is a larger replica. Each half is now 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. The term that we expect to be largest, the replica halves against the cells, was not measured. The rest of the miss is the crossing's own 0.41 dB above tt, the MIM corner on Z0, which no loop that fixes gm against R_EXT can take out.
+After three attempts the case stayed in `signoff/pending` with the best figure, that of the design of commit c9bb24e (one sample of 24 at 1.018 dB above tt). The longer threshold and step sources of "Mean of two split searches" (below) later closed it. Two ways against the mismatch remain open. The first is attempt 2's longer PMOS sources with the IREF diode and the DAC's unit fingers at the same longer L, so that the sources keep their ratio to the diode and tt does not move. The second is a larger replica. Each half is now 12 fingers of 3.75 by 0.15 um, an eighth of a cell, and a larger replica would cost current and a redrawn core. The term that we expect to be largest, the replica halves against the cells, was not measured. The rest of the miss is the crossing's own 0.41 dB above tt, the MIM corner on Z0, which no loop that fixes gm against R_EXT can take out.
 
 ## Decisions before the sense path settled
 
@@ -300,6 +300,21 @@ The held code no longer leans with the split, and the spread at tt meets the aim
 The operating points of the tt samples, rerun on this commit, leave the replica against the cells as the largest term (0.143 dB in gm, 0.61 of the S21 variance), then V(rext) over vth at the held code (0.15), the sense mirrors (0.14) and the sources' ratio (0.083 dB, 0.10, which also holds the unchanged NMOS sink pair, not measured apart). Both attempts are kept.
 
 With both changes the rf and pulse testbenches at the three corners (`signoff sim` with `--samples 0`, 2026-12-23, commit f86fcfb) meet every binding row. tt holds code 24 at 10.378 dB, ss_cold code 26 at 9.823 dB and ff_hot code 22 at 10.675 dB, with both searches on one code and `cal_fault` low at each. The least S21 is 9.646 dB (ss_cold), S11 and S22 are at most -13.58 and -16.16 dB, K is at least 1.87 and \|delta\| at most 0.80, `sense_mv` is at least 220 mV and headroom at least 1.56. The pulse testbench takes 31 cycles at each corner, with `vg_line` within 0.10 mV at `cal_done`, decisions settled to 0.45 mV, and 19.2 to 27.1 mW (22.9 mW at tt). The pulse run at tt loaded the calibrator of commit 8da8bfa through a stale build, which holds the same code when both searches agree, as they do on nominal devices. The flatness stretch row is still missed at ss_cold (2.32 dB) and ff_hot (1.03 dB).
+
+### With the four-string threshold
+
+The threshold of "Decisions judged by their error" needs four times the current, so on the design of commit fd019b9 MTH is 448 fingers of 2 by 4 um against 56 for each step source, the same unit at the ratio 8 to 1. `make mc` (2026-12-23, commit fd019b9, seed 1, 100 samples at tt) gave the figures below, with no `cal_fault`.
+
+| Figure | Value |
+|---|---|
+| Split, sigma | 6.64 codes, from -13 to +21 |
+| Held code less the nominal run's (24), mean | +0.36 codes |
+| Slope of that against the split squared | -0.0013 codes a code squared, standard error 0.0020 |
+| Mid-band S21, mean and sigma | 10.415 dB, 0.172 dB, from 9.791 to 10.831 dB |
+| Mean less and plus three sigma, from the tt run (10.378 dB) | -0.480 dB, +0.554 dB |
+| Sample farthest from the tt run | 0.588 dB |
+
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` (same day, commit and seed) raised no `cal_fault`. Mid-band S21 ran from 10.593 to 11.168 dB (mean 10.894 dB, sigma 0.149 dB), so every sample lies within 0.79 dB of the tt run and mean plus three sigma 0.96 dB above it. The crossing's own run holds code 30, the searches of the samples ended from 20 to 46, and the least headroom of a sample was 1.20, below the 1.25 that the project row holds on nominal devices at the three corners (listed in `signoff/pending`). Both aims are met on this design, and the spread cases leave `signoff/pending`.
 
 ## Open hazards
 
