@@ -68,10 +68,10 @@ Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain
 
 | R_EXT pin | Held code | `cal_fault` | Power | Pulse gain | Source |
 |---|---|---|---|---|---|
-| open (1 Gohm left on the pin) | 26 | 1 | 23.4 mW | 12.10 dB | extracted |
-| shorted (0.1 ohm) | 26 | 1 | 23.9 mW | 12.11 dB | extracted |
+| open (1 Gohm left on the pin) | 26 | 1 | 23.5 mW | 12.10 dB | extracted |
+| shorted (0.1 ohm) | 26 | 1 | 24.0 mW | 12.11 dB | extracted |
 
-These come from `make pin-faults` on 2026-12-23 (design of commit c9bb24e), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), and the calibration still takes 31 cycles.
+These come from `make pin-faults` on 2026-12-23 (design of commit fd019b9), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), and the calibration still takes 31 cycles.
 
 ## Results
 
