@@ -77,17 +77,19 @@ The core (four cells, their line MIMs and the replica pair) passes the kit's DRC
 
 ### Mismatch, 100 samples
 
-`make mc` on 2026-12-23 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the extracted core, on the design of commit c9bb24e. No sample raised `cal_fault`.
+`make mc` on 2026-12-23 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the merged extracted core, on the design of commit fd019b9. No sample raised `cal_fault`, and the searches ended between codes 16 and 37.
 
 | Figure | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|
-| Mid-band S21 | 10.405 dB | 0.255 dB | 9.747 dB | 11.054 dB |
-| Held code | 24.2 | 1.7 | 20 | 28 |
-| Second search less first | -0.3 | 7.0 | -19 | 18 |
+| Mid-band S21 | 10.415 dB | 0.172 dB | 9.791 dB | 10.831 dB |
+| Held code | 24.4 | 1.3 | 21 | 29 |
+| Second search less first | 0.8 | 6.6 | -13 | 21 |
 
-Mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), so the mid-band spread holds at three sigma against the 1 dB of the specification, and every sample lies within 0.68 dB of tt. The issue's aim of 0.6 dB is missed and stands in `signoff/pending`: exchanging the comparator's inputs with the swap took sigma only from 0.278 dB (previous design) to 0.255 dB, and what is left follows the held code at 0.13 dB a code (correlation 0.87 over the 100 samples), which points to mismatch in what the loop senses (the replica against the cells, the sense mirror, the threshold and step sources) rather than to the comparator. Those terms were not measured one by one. The three attempts on the bias mirrors in the design notes ran at ss, 85 C, 1.71 V with low R and C, not over the 100 samples at tt.
+Mean less and plus three sigma lie 0.48 dB below and 0.55 dB above the tt run (10.378 dB), inside both the 1 dB of the specification and our aim of 0.6 dB, and every sample lies within 0.59 dB of tt. The held code less the nominal one has a slope of -0.0013 codes a code squared against the split squared (standard error 0.0020), so the mean no longer leans with the split. On the design of commit c9bb24e the same run gave a sigma of 0.255 dB and 0.74 and 0.79 dB. The longer threshold and step sources did most of it, and the design notes give the terms of the spread measured over the samples and each attempt with its run.
 
-`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (same design, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C, the crossing where the previous cells raised `cal_fault`. None raised it, and the least headroom of any sample was 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB. One sample lies 1.018 dB above the tt run and the next 0.945 dB, so the 1 dB of spread is missed there by one sample of 24, with the crossing's own run 0.41 dB above tt (MIM corner on Z0, design notes). It stands in `signoff/pending`, and three attempts on the bias mirrors that did not close it are in the design notes.
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (same design, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C. None raised `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lies within 0.79 dB of the tt run (1.018 dB on the design of commit c9bb24e), with the crossing's own run 0.56 dB above tt (mostly the MIM corner on Z0, design notes). The least headroom of a sample was 1.20, below the 1.25 that the project row holds at the three corners, which is listed in `signoff/pending`.
+
+![Mid-band S21 over the 100 samples at tt](doc/s21_spread.png)
 
 ### Crossings
 
@@ -106,35 +108,35 @@ Every crossing takes 31 cycles with `cal_fault` low, both searches end on the sa
 
 ### Real-number model
 
-`model/cuadamp_model.sv` calibrates through the RTL calibrator and gives the gain and noise at the held code from block figures that the model bench simulates at the same corner (the design notes list them). The comparator's own offset reverses with the swap in the model as in the circuit, and the shift that the two sources' kickback leaves on V(rext) - vth does not. In the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` on 2026-12-23, design of commit c9bb24e) its held code equals the transistors' at every corner, its mid-band S21 lies within 0.2 dB of theirs, and its noise figure at 1 GHz is 3.61, 3.07 and 3.94 dB against 3.77, 3.13 and 4.24 dB from `.noise` at tt, ss_cold and ff_hot.
+`model/cuadamp_model.sv` calibrates through the RTL calibrator and gives the gain and noise at the held code from block figures that the model bench simulates at the same corner (the design notes list them). The comparator's own offset reverses with the swap in the model as in the circuit, and the shift that the two sources' kickback leaves on V(rext) - vth does not. In the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` in `make model-records` on 2026-12-23, design of commit fd019b9) its held code equals the transistors' at tt and ss_cold and lies one code below at ff_hot (22 against 23), its mid-band S21 lies within 0.36 dB of theirs, and its noise figure at 1 GHz is 3.61, 3.07 and 3.94 dB against 3.77, 3.13 and 4.21 dB from `.noise` at tt, ss_cold and ff_hot.
 
-`make model-records` on 2026-12-23, on the design of commit c9bb24e, ran the model at each corner's own block figures from that model bench run. A figure below 8 dB or a raised `cal_fault` would be marked in the last column of each corner. None was. The temperature sweep keeps each process corner's supply and R and C corner, and the model's tables are fitted between the corner's temperature and the other end of -40 to 85 C, so tt below 27 C is extrapolated.
+`make model-records` on 2026-12-23, on the design of commit fd019b9, ran the model at each corner's own block figures from that model bench run. A figure below 8 dB or a raised `cal_fault` would be marked in the last column of each corner. None was. The temperature sweep keeps each process corner's supply and R and C corner, and the model's tables are fitted between the corner's temperature and the other end of -40 to 85 C, so tt below 27 C is extrapolated.
 
 #### Gain against R_EXT
 
 | R_EXT (ohm) | tt code | tt S21 (dB) | tt | ss_cold code | ss_cold S21 (dB) | ss_cold | ff_hot code | ff_hot S21 (dB) | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| 900 | 30 | 11.20 | met | 32 | 10.89 | met | 28 | 11.40 | met |
-| 925 | 28 | 10.90 | met | 30 | 10.60 | met | 26 | 11.11 | met |
-| 950 | 26 | 10.59 | met | 29 | 10.44 | met | 25 | 10.96 | met |
-| 975 | 25 | 10.43 | met | 27 | 10.12 | met | 23 | 10.65 | met |
+| 900 | 30 | 11.20 | met | 32 | 10.89 | met | 29 | 11.54 | met |
+| 925 | 28 | 10.90 | met | 31 | 10.75 | met | 27 | 11.26 | met |
+| 950 | 27 | 10.75 | met | 29 | 10.44 | met | 25 | 10.96 | met |
+| 975 | 25 | 10.43 | met | 28 | 10.28 | met | 24 | 10.80 | met |
 | 1000 | 24 | 10.26 | met | 26 | 9.95 | met | 22 | 10.48 | met |
-| 1025 | 22 | 9.91 | met | 24 | 9.60 | met | 21 | 10.31 | met |
-| 1050 | 21 | 9.72 | met | 23 | 9.42 | met | 20 | 10.13 | met |
-| 1075 | 20 | 9.53 | met | 22 | 9.23 | met | 18 | 9.76 | met |
-| 1100 | 19 | 9.33 | met | 21 | 9.03 | met | 17 | 9.57 | met |
+| 1025 | 23 | 10.09 | met | 25 | 9.78 | met | 21 | 10.31 | met |
+| 1050 | 21 | 9.72 | met | 24 | 9.60 | met | 20 | 10.13 | met |
+| 1075 | 20 | 9.53 | met | 23 | 9.42 | met | 19 | 9.95 | met |
+| 1100 | 19 | 9.33 | met | 21 | 9.03 | met | 18 | 9.76 | met |
 
 #### Gain against temperature
 
 | Temperature (C) | tt code | tt S21 (dB) | tt | ss_cold code | ss_cold S21 (dB) | ss_cold | ff_hot code | ff_hot S21 (dB) | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | -40 | 21 | 10.45 | met | 26 | 9.95 | met | 15 | 10.67 | met |
-| -20 | 22 | 10.39 | met | 26 | 9.82 | met | 16 | 10.58 | met |
-| 0 | 22 | 10.17 | met | 27 | 9.86 | met | 17 | 10.51 | met |
+| -20 | 22 | 10.39 | met | 27 | 9.99 | met | 16 | 10.58 | met |
+| 0 | 23 | 10.35 | met | 27 | 9.86 | met | 18 | 10.70 | met |
 | 27 | 24 | 10.26 | met | 28 | 9.87 | met | 19 | 10.56 | met |
 | 50 | 25 | 10.22 | met | 29 | 9.90 | met | 20 | 10.49 | met |
-| 70 | 26 | 10.22 | met | 29 | 9.80 | met | 21 | 10.46 | met |
-| 85 | 26 | 10.10 | met | 30 | 9.88 | met | 22 | 10.48 | met |
+| 70 | 26 | 10.22 | met | 30 | 9.95 | met | 21 | 10.46 | met |
+| 85 | 27 | 10.26 | met | 30 | 9.88 | met | 22 | 10.48 | met |
 
 #### Transfer
 
@@ -158,7 +160,7 @@ Every crossing takes 31 cycles with `cal_fault` low, both searches end on the sa
 |---|---|---|---|---|---|---|---|
 | tt | 23 to 24 | 10.258 | 0.005 | 10.09 | 10.26 | 0 | 0 |
 | ss_cold | 26 to 26 | 9.953 | 0.000 | 9.95 | 9.95 | 0 | 0 |
-| ff_hot | 22 to 23 | 10.492 | 0.042 | 10.48 | 10.65 | 0 | 0 |
+| ff_hot | 22 to 22 | 10.481 | 0.000 | 10.48 | 10.48 | 0 | 0 |
 
 ### Calibrator
 
@@ -168,7 +170,7 @@ The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd 
 
 `doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of 2026-12-23 (design of commit c9bb24e).
 
-Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. Two spread figures are open: at ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples lies 1.02 dB above tt, and at tt mean plus and minus three sigma lie 0.74 and 0.79 dB from tt against the issue's aim of 0.6 dB. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), and the flatness tilt, which comes from the poly corner on the terminations.
+Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. At ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples has a headroom of 1.20, below the 1.25 that the project row holds on nominal devices. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), the flatness tilt, which comes from the poly corner on the terminations, and the schematics' summed-width form of a multi-finger device, which gives a smaller corner threshold shift than the drawn fingers (about 0.03 dB of noise figure at ss_cold).
 
 ## Ports
 

@@ -105,32 +105,32 @@ Mid-band S21 lies 0.56 dB below tt at ss_cold and 0.30 dB above it at ff_hot. Th
 
 ### Crossings
 
-`make crossings` on 2026-12-23 (design of commit c9bb24e, outside CI) ran the cell, rf, pulse, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
+`make crossings` on 2026-12-23 (design of commit fd019b9, outside CI) ran the cell, rf, pulse, decision, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | NF | Headroom | Pulse gain | Model S21 mid (less transistors) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 3.13 dB | 1.57 | 11.92 dB | 10.33 dB (0.17 dB) |
-| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 4.22 dB | 1.43 | 11.74 dB | 10.31 dB (0.01 dB) |
-| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 3.17 dB | 1.58 | 11.03 dB | 10.73 dB (0.31 dB) |
-| ss, 1.71 V, 85 C, R and C low | 29 (29, 29) | 10.79 dB | 9.93 dB | -15.2 dB | -19.2 dB | 4.42 dB | 1.46 | 10.87 dB | 10.52 dB (0.27 dB) |
-| ff, 1.89 V, -40 C, R and C high | 15 (15, 15) | 9.74 dB | 9.57 dB | -13.6 dB | -16.4 dB | 3.02 dB | 1.76 | 12.42 dB | 9.90 dB (0.15 dB) |
-| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 4.18 dB | 1.56 | 12.30 dB | 9.87 dB (0.29 dB) |
+| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | NF | Headroom | Pulse gain | Decision error | Model S21 mid (less transistors) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 3.13 dB | 1.56 | 11.92 dB | 0.17 mV | 10.33 dB (0.17 dB) |
+| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 4.22 dB | 1.42 | 11.74 dB | 0.36 mV | 10.31 dB (0.01 dB) |
+| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 3.17 dB | 1.57 | 11.03 dB | 0.11 mV | 10.73 dB (0.31 dB) |
+| ss, 1.71 V, 85 C, R and C low | 30 (30, 30) | 10.94 dB | 10.08 dB | -15.2 dB | -19.2 dB | 4.40 dB | 1.45 | 11.00 dB | 0.14 mV | 10.52 dB (0.42 dB) |
+| ff, 1.89 V, -40 C, R and C high | 16 (16, 16) | 9.94 dB | 9.77 dB | -13.6 dB | -16.4 dB | 2.99 dB | 1.75 | 12.58 dB | 0.54 mV | 10.10 dB (0.16 dB) |
+| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 4.18 dB | 1.56 | 12.30 dB | 0.61 mV | 9.87 dB (0.29 dB) |
 
-Every binding row holds at every crossing. Each calibration takes 31 cycles with `cal_fault` low, both searches end on the same code, V(rext) - vth moves by at most 0.34 mV in the 20 ns before a strobe, `vg_line` lies within 0.20 mV of its held value at `cal_done`, and the comparator's offset with the swap low lies from -2.00 to -1.25 mV. Headroom is least at ff, 1.71 V, 85 C (1.43). Flatness is missed at five crossings (up to 2.72 dB). The largest mid-band departure from tt is 0.79 dB below it, at ff, 85 C with high R and C, and 0.66 dB above it at ss, -40 C with low R and C; most of it is the MIM corner on the lines' Z0, which the loop cannot see. The model holds the transistors' code at every crossing and lies within 0.31 dB of their mid-band S21.
+Every binding row holds at every crossing. Each calibration takes 31 cycles with `cal_fault` low, both searches end on the same code, the largest decision error is 0.61 mV, V(rext) - vth moves by at most 0.28 mV in the 20 ns before a strobe, `vg_line` lies within 0.17 mV of its held value at `cal_done`, and the comparator's offset with the swap low lies from -0.75 to -0.25 mV. Headroom is least at ff, 1.71 V, 85 C (1.42). Flatness is missed at five crossings (up to 2.72 dB). The largest mid-band departure from tt is 0.80 dB below it, at ff, 85 C with high R and C, and 0.66 dB above it at ss, -40 C with low R and C. Most of it is the MIM corner on the lines' Z0, which the loop cannot see.
 
 ### Mismatch
 
-`make mc` on 2026-12-23 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit c9bb24e. No sample raised `cal_fault`.
+`make mc` on 2026-12-23 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit fd019b9. No sample raised `cal_fault`.
 
 | Figure | Source | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| Mid-band S21 | extracted | 10.405 dB | 0.255 dB | 9.747 dB | 11.054 dB |
-| Held code | extracted | 24.2 | 1.7 | 20 | 28 |
-| Second search less first | extracted | -0.3 | 7.0 | -19 | 18 |
+| Mid-band S21 | extracted | 10.415 dB | 0.172 dB | 9.791 dB | 10.831 dB |
+| Held code | extracted | 24.4 | 1.3 | 21 | 29 |
+| Second search less first | extracted | 0.8 | 6.6 | -13 | 21 |
 
-The mean less and plus three sigma lie 0.74 dB below and 0.79 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is expected to be the replica pair's and the comparator's own offsets, which the swap reverses so that the mean cancels them; the terms were not measured apart.
+The mean less and plus three sigma lie 0.48 dB below and 0.55 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's own offset, which the swap reverses so that the held code cancels it. Of what is left, the replica against the cells is the largest term (design notes).
 
-At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24`, same day, design and seed) raised no `cal_fault`, with a headroom of at least 1.27. Mid-band S21 had a mean of 10.921 dB and a sigma of 0.230 dB, from 10.483 to 11.396 dB, so one sample of 24 lies 1.02 dB above the tt run. That crossing's own run sits 0.41 dB above tt.
+At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24`, same day, design and seed) raised no `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lies within 0.79 dB of the tt run. That crossing's own run sits 0.56 dB above tt. The least headroom of a sample there was 1.20.
 
 ![Mid-band S21 over the mismatch samples at tt](s21_spread.png)
 
@@ -150,19 +150,19 @@ The real-number model (`model/cuadamp_model.sv`) runs the RTL calibrator against
 
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Held code, model (transistors) | model, extracted | 24 (24) | 26 (26) | 22 (22) |
-| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.38) dB | 9.95 (9.82) dB | 10.48 (10.67) dB |
-| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.61 (3.77) dB | 3.07 (3.13) dB | 3.94 (4.24) dB |
+| Held code, model (transistors) | model, extracted | 24 (24) | 26 (26) | 22 (23) |
+| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.38) dB | 9.95 (9.82) dB | 10.48 (10.84) dB |
+| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.61 (3.77) dB | 3.07 (3.13) dB | 3.94 (4.21) dB |
 | Cell gm at the held code | model | 35.9 mS | 36.2 mS | 35.2 mS |
 
-These come from the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` on 2026-12-23, design of commit c9bb24e). The model takes the comparator's offset in both swap states from the comparator testbench at the same corner. Half their difference is the devices' own offset, which the model reverses with the swap, and their mean is the shift from the sources' kickback (-1.25 to -1.9 mV), which it does not.
+These come from the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` in `make model-records` on 2026-12-23, design of commit fd019b9). At ff_hot the transistors' decision at code 23 lies within a fraction of a mV of the threshold, and they hold 23 where the model holds 22. The model takes the comparator's offset in both swap states from the comparator testbench at the same corner. Half their difference is the devices' own offset, which the model reverses with the swap, and their mean is the shift from the sources' kickback (-1.25 to -1.9 mV), which it does not. The shift is -0.75 to -0.25 mV with the four-string threshold.
 
-Records too long for CI use the model (`make model-records` on 2026-12-23, design of commit c9bb24e, from the block figures of that model bench run):
+Records too long for CI use the model (`make model-records` on 2026-12-23, design of commit fd019b9, from the block figures of that model bench run):
 
-- Between 0.9 and 1.1 kohm of R_EXT, mid-band S21 goes from 11.20 to 9.33 dB at tt, from 10.89 to 9.03 dB at ss_cold and from 11.40 to 9.57 dB at ff_hot. The loop sets gm to the inverse of R_EXT, so a 1% resistor holds the gain to about 0.1 dB.
-- From -40 to 85 C, with each process corner's own supply and R and C corner, mid-band S21 stays within 10.10 to 10.45 dB at tt, 9.80 to 9.95 dB at ss_cold and 10.46 to 10.67 dB at ff_hot, with the held code moving from 21 to 26, 26 to 30 and 15 to 22.
+- Between 0.9 and 1.1 kohm of R_EXT, mid-band S21 goes from 11.20 to 9.33 dB at tt, from 10.89 to 9.03 dB at ss_cold and from 11.54 to 9.76 dB at ff_hot. The loop sets gm to the inverse of R_EXT, so a 1% resistor holds the gain to about 0.1 dB.
+- From -40 to 85 C, with each process corner's own supply and R and C corner, mid-band S21 stays within 10.22 to 10.45 dB at tt, 9.86 to 9.99 dB at ss_cold and 10.46 to 10.70 dB at ff_hot, with the held code moving from 21 to 27, 26 to 30 and 15 to 22.
 - The calibration's transfer runs from 3.24 dB at code 0 to 14.49 dB at code 63 at tt, about 0.18 dB a code near the held code.
-- In 1,000 seeded calibrations at each corner, with a comparator offset of 4.54 mV sigma that reverses with the swap and 0.5 mV rms of noise at each decision, the held code stays within one code of the nominal one, and mid-band S21 has a sigma of at most 0.04 dB and lies from 9.95 to 10.65 dB over all three corners. No calibration raised `cal_fault`, and none fell below 8 dB.
+- In 1,000 seeded calibrations at each corner, with a comparator offset of 4.54 mV sigma that reverses with the swap and 0.5 mV rms of noise at each decision, the held code stays within one code of the nominal one, and mid-band S21 has a sigma of at most 0.005 dB and lies from 9.95 to 10.48 dB over all three corners. No calibration raised `cal_fault`, and none fell below 8 dB.
 
 The offset sigma is that of the comparator testbench with the swap low over 30 mismatch samples at tt, all inside its 20 mV ramp. What the two searches leave of it has a sigma of 0.29 mV over the same samples. The noise is an estimate, because ngspice's devices are silent in transient.
 
