@@ -33,47 +33,71 @@ The datasheet, with ports, start-up, calibration and the results at every corner
 
 ## Results
 
-Every figure below was made on 2026-12-23 on the design of commit c9bb24e by `signoff sim` of each bench at the three corners, with the configuration that CI runs (rf at tt in the `make mc` run, rf at ss_cold and ff_hot, pulse, model, comparator, logic and flow each in a run of its own), and the core's rows by `signoff run signoff/cuadamp_core.toml`, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as signoff extracts it (capacitance only in the whole circuit, resistance and capacitance in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf and model benches' figures as schematic, because those benches are commands of the project's, but their S-parameter, calibration and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below comes from the `.ci/run` of 2026-12-23 in a fresh clone of commit 77d1e43 (design of commit fd019b9), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS, unless its paragraph names another run. The core's own configuration met every row in that run, and its planted fault, whose build failed there, is mended in a later commit (Bench times, below). The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 9.83 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.67 dB |
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 10.00 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.84 dB |
+| S21 at 0.8 GHz over 10 mismatch samples at tt | within 1 dB of tt | extracted | 10.14 to 10.53 dB | | |
 | S11, greatest in band | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.3 dB |
-| S22, greatest in band | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.8 dB |
-| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.24 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.87 |
+| S22, greatest in band | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.9 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.21 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.83 |
 | \|delta\|, greatest from 10 MHz to 10 GHz | below 1 | extracted | 0.78 | 0.80 | 0.75 |
-| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 248 mV | 270 mV | 219 mV |
-| Headroom, V(rext) over vth at code 63, lesser swap state | at least 1.25 (project row) | extracted | 1.60 | 1.57 | 1.60 |
-| Pulse gain (1 ns pulse, plateau) | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.72 dB |
-| Supply power after calibration | at most 52 mW at tt | extracted | 22.9 mW | 19.2 mW | 27.0 mW |
+| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 253 mV | 283 mV | 224 mV |
+| Headroom, V(rext) over vth at code 63, lesser swap state | at least 1.25 (project row) | extracted | 1.59 | 1.56 | 1.60 |
+| `cal_fault` after calibration, rf bench and its 10 samples, pulse bench | low (project rows) | extracted | 0 | 0 | 0 |
+| Both searches' codes, rf bench and its 10 samples, pulse bench | 1 to 62 (project rows) | extracted | 24, 24 | 26, 26 | 23, 23 |
+| Pulse gain (1 ns pulse, plateau) | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.87 dB |
+| Supply power after calibration | at most 52 mW at tt | extracted | 23.0 mW | 19.3 mW | 27.8 mW |
 | Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
-| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.04 mV | 0.0001 mV | 0.10 mV |
-| Movement of V(rext) - vth in the 20 ns before any strobe | at most 1 mV (project row) | extracted | 0.29 mV | 0.21 mV | 0.45 mV |
-| Held code (first search, second search) | searches at most one code apart (project row) | extracted | 24 (24, 24) | 26 (26, 26) | 22 (22, 22) |
-| One code's step of V(rext) at the held code | printed | extracted | 4.71 mV | 5.11 mV | 4.13 mV |
-| Comparator input offset, swap low, from 13.1 kohm and 1 kohm sources | within 2.5 mV (project row) | schematic | -1.75 mV | -1.25 mV | -2.00 mV |
-| Comparator offset left after the two searches | printed | schematic | -1.63 mV | -1.25 mV | -1.88 mV |
+| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.04 mV | 0.0001 mV | 0.07 mV |
+| Largest decision error, V(rext) - vth at a strobe less the same trial held | at most 0.9 mV (project row) | extracted | 0.31 mV | 0.25 mV | 0.27 mV |
+| Movement of V(rext) - vth in the 20 ns before any strobe | at most 1 mV (project row) | extracted | 0.17 mV | 0.17 mV | 0.14 mV |
+| Held code, pulse bench (first search, second search) | searches at most one code apart (project row) | extracted | 24 (24, 24) | 26 (26, 26) | 23 (23, 23) |
+| One code's step of V(rext) at the held code | printed | extracted | 4.81 mV | 5.34 mV | 4.09 mV |
+| Comparator input offset, swap low, from its 3.4 kohm and 1 kohm sources | within 2.5 mV (project row) | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
+| Comparator offset left after the two searches | printed | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
 | Largest source rise of a cell or replica device above the vss pin | at most 2 mV at tt (project row) | extracted with R | 1.83 mV | | |
-| Model's mid-band S21 less the transistors' | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.19 dB |
-| Model's held code less the transistors' | at most 2 codes (project row) | model, extracted | 0 | 0 | 0 |
+| Model's mid-band S21 less the transistors' | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.36 dB |
+| Model's held code less the transistors' | at most 2 codes (project row) | model, extracted | 0 | 0 | 1 |
 | Model's mid-band S21 | at least 8 dB (project row) | model | 10.26 dB | 9.95 dB | 10.48 dB |
-| Calibrator testbench, failed checks | none | model | 0 of 5,329 | | |
+| Calibrator testbench, failed checks | none | model | 0 of 5,467 | | |
 | Calibrator outputs unknown after reset, Icarus | none | RTL | 0 of 55 samples | | |
 | Calibrator layout, routing and DRC violations | none | flow | 0 | | |
-| Calibrator, worst slack at the slow corner, 5% derate | at least 0 ns | flow | 0.77 ns | | |
+| Calibrator, worst slack at the slow corner, 5% derate | at least 0 ns | flow | 0.76 ns | | |
 | Calibrator, worst slack at the fast corner, 5% derate | at least 0 ns | flow | 0.21 ns | | |
 | Flatness, S21 peak to peak in band (stretch) | at most 1 dB | extracted | 0.90 dB | 2.32 dB (missed) | 1.03 dB (missed) |
 | Noise figure at 1 GHz, tt (stretch) | at most 5 dB | schematic | 3.77 dB | | |
 
-The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty. The source rise is held at tt only, where its aim was set, and reads 1.65 mV at ss_cold and 2.05 mV at ff_hot, where the cells draw about 19% more current (core testbench at those corners).
+The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty. The source rise is held at tt only, where its aim was set. At ff_hot the decision at code 23 lies within a fraction of a mV of the threshold, and the transistors hold 23 where the model holds 22.
 
-Across the corners mid-band S21 lies 0.56 dB below and 0.30 dB above tt, most of it the MIM corner on the lines' Z0, which the loop can't see (design notes). The ten mismatch samples of the rows are drawn and judged by CI. The power at tt fell from 31.7 mW with the previous cells to 22.9 mW, inside the aim of 25 mW.
+Across the corners mid-band S21 lies 0.56 dB below and 0.46 dB above tt, most of it the MIM corner on the lines' Z0, which the loop can't see (design notes). The ten mismatch samples of the rows are drawn and judged by CI, and none raised `cal_fault`.
 
 ### Drawn core
 
-The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (53 devices after parallel fingers are merged, and 17 ports), and covers 20,898 um2. Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (2.57 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.50 mA at 0.755 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, and the source-rise testbench reads 1.83 mV as the largest rise above the vss pin (a replica finger at +30 mV), against 15 to 38 mV on the previous layout (`signoff run signoff/cuadamp_core.toml`, 2026-12-23, design of commit c9bb24e). `doc/core_layout.png` shows it (`make layout-plot`).
+The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (53 devices after parallel fingers are merged, and 17 ports), and covers 20,898 um2. Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (2.57 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.50 mA at 0.755 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, and the source-rise testbench reads 1.83 mV as the largest rise above the vss pin (a replica finger at +30 mV), against 15 to 38 mV on the previous layout (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-23 on commit 77d1e43, whose layout is that of commit c9bb24e). `doc/core_layout.png` shows it (`make layout-plot`).
+
+### Merged extraction
+
+The whole circuit's benches take the drawn core from Magic's capacitance-only extraction with each device's fingers merged into one instance (`make layout`, `tools/merge_fingers.py`), which signoff simulates through the `extracted` key of `signoff/cuadamp.toml` after matching it against the schematic. A merged device is one finger with m and mult equal to the finger count, because the kit scales a device's corner threshold shift and its mismatch with the width that the instance is given. The core's own configuration still extracts it finger by finger with resistance.
+
+The two netlists were compared once, outside CI, with the rf bench on 2026-12-23 (circuits of commit c9bb24e, benches of commits 8da8bfa to af86eee), the per-finger runs on a copy of `signoff/cuadamp.toml` without the `extracted` key.
+
+| Run | Per-finger core | Merged core |
+|---|---|---|
+| tt, held code (first, second) | 24 (24, 24) | 24 (24, 24) |
+| tt, mid-band S21, least S21 | 10.378, 10.275 dB | 10.378, 10.275 dB |
+| tt, S11, S22 | -14.589, -18.727 dB | -14.589, -18.727 dB |
+| tt, K, \|delta\|, NF | 2.4704, 0.7806, 3.7705 dB | 2.4703, 0.7806, 3.7705 dB |
+| ss_cold, held code, mid-band S21 | 26, 9.8225 dB | 26, 9.8225 dB |
+| 24 samples at tt (seed 1), sigma of mid-band S21 | 0.259 dB | 0.268 dB |
+| 24 samples, sigma of the held code | 1.71 | 1.89 |
+| 24 samples, sigma of the second search less the first | 6.94 | 5.94 |
+| Wall time of one rf run, 8 cores shared by 9 to 13 runs | 430 to 500 s | 60 to 75 s |
+
+Every figure of the nominal runs agrees, K to 1e-4. A merged device draws its mismatch once where each finger drew before, so the samples are compared by their spread, and the three sigmas agree within the scatter of a sigma over 24 samples (about 15%). A first merge that gave each device its summed width with nf fingers, as the schematics write it, held code 24 at ss_cold against 26, which the design notes explain.
 
 ### Mismatch, 100 samples
 
@@ -164,11 +188,11 @@ Every crossing takes 31 cycles with `cal_fault` low, both searches end on the sa
 
 ### Calibrator
 
-The calibrator has a self-checking testbench around the model (`benches/logic_tb.sv`). It puts the comparator's flip at every code from 0 to 63 in turn by the choice of R_EXT, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound with `rst_n` released at six phases of `clk` (one 0.5 ns before an edge, where the first flop may lose that edge), the decision at every strobe in both swap states, each trial's settling time before its strobe, the hold switch, a comparator offset of 8 mV each way cancelled by the chop, a recalibration, a reset in the middle of a search, and an open and a shorted R_EXT. A reset test (`benches/reset_tb.sv`) samples every output of the RTL in reset before any clock edge, through a calibration with random comparator levels, and in a second reset. The calibrator's own planted fault, which keeps a bit on the wrong comparator level, fails 1,067 of the 5,329 checks (logic testbench on a patched copy, 2026-12-23).
+The calibrator has a self-checking testbench around the model (`benches/logic_tb.sv`). It puts the comparator's flip at every code from 0 to 63 in turn by the choice of R_EXT, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound with `rst_n` released at six phases of `clk` (one 0.5 ns before an edge, where the first flop may lose that edge), the decision at every strobe in both swap states, each trial's settling time before its strobe, the hold switch, a comparator offset of 8 mV each way cancelled by the chop, a recalibration, a reset in the middle of a search, and an open and a shorted R_EXT. A reset test (`benches/reset_tb.sv`) samples every output of the RTL in reset before any clock edge, through a calibration with random comparator levels, and in a second reset. The held code of every calibration is checked against the mean of its two searches less split^2 / 171, and a 20-code split is among the cases. The calibrator's own planted fault, which keeps a bit on the wrong comparator level, fails 1,095 of the 5,467 checks (logic testbench on a patched copy, 2026-12-23), and the same patch raises `cal_fault` on the transistors (fault `cal_wrong_level_transistors`, rf bench).
 
-The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd at 10 MHz in 170 s: 223 standard cells (fill and tap cells not counted) in a core of 5,507 um2, with a die of 6,335 um2 (`signoff sim signoff/cuadamp.toml flow` on 2026-12-23, design of commit c9bb24e). Both slack figures are hold slack, since setup has more than 18 ns. The strobe comes from a falling-edge flop, and its half-cycle paths are timed like the rest. `doc/calibrator_layout.png` shows the routed block, drawn from that run's GDS.
+The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd at 10 MHz in 182 s: 429 standard cells (fill and tap cells not counted) in a core of 10,370 um2, with a die of 11,580 um2 (`.ci/run` of 2026-12-23 on commit 77d1e43). The correction of the held code, a squared split and its scaling, is most of the growth from 223 cells. Both slack figures are hold slack, since setup has more than 18 ns. The strobe comes from a falling-edge flop, and its half-cycle paths are timed like the rest. `doc/calibrator_layout.png` shows the routed block, drawn from that run's GDS.
 
-`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of 2026-12-23 (design of commit c9bb24e).
+`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of 2026-12-23 (design of commit fd019b9).
 
 Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. At ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples has a headroom of 1.20, below the 1.25 that the project row holds on nominal devices. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), the flatness tilt, which comes from the poly corner on the terminations, and the schematics' summed-width form of a multi-finger device, which gives a smaller corner threshold shift than the drawn fingers (about 0.03 dB of noise figure at ss_cold).
 
@@ -197,6 +221,8 @@ On a fresh machine with the tools below:
 
     make sim     # whole circuit at tt: pulse, rf and comparator benches side by side, no mismatch samples
     make test    # what CI runs (.ci/run calls it)
+
+`make sim` runs its three benches side by side and took 1 min 59 s of wall time (3 min 43 s of user time) on 8 cores on 2026-12-23, design of commit fd019b9.
 
 `make test` netlists the xschem cells, draws the core, merges its extraction, compiles the calibrator, runs the project's own tests, runs `signoff run` whole on both configurations (`signoff/cuadamp.toml`, the whole circuit, and `signoff/cuadamp_core.toml`, the drawn core), prints the time of each bench run and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 

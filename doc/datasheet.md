@@ -56,7 +56,7 @@ The calibrator searches the 6-bit DAC code MSB first, twice. The second search s
 
 ![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
 
-`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`signoff sim signoff/cuadamp.toml pulse` on 2026-12-23, design of commit c9bb24e). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 25 and ends at 24, the step and the comparator's inputs swap near 5.35 us, the second search ends at 24 as well, and `cal_done` rises four cycles after the hold switch closes.
+`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`signoff sim signoff/cuadamp.toml pulse` on 2026-12-23, design of commit fd019b9). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 25 and ends at 24, the step and the comparator's inputs swap near 5.35 us, the second search ends at 24 as well, and `cal_done` rises four cycles after the hold switch closes.
 
 ### Recalibration
 
@@ -77,31 +77,33 @@ These come from `make pin-faults` on 2026-12-23 (design of commit fd019b9), the 
 
 Every figure is taken after calibration, at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). The source column says what was simulated. "Extracted" is the drawn core as extracted (capacitance only) with every other block from its schematic, "schematic" is the schematic throughout, and "model" is the real-number model with its parameters from block testbenches at the same corner. The noise figure comes from `.noise` on the schematic core at the held code. ngspice has no periodic noise analysis and its devices are silent in transient, so with the clocked parts present the noise figure is an estimate.
 
-The figures below come from `signoff sim` of each testbench at the three corners on 2026-12-23, design of commit c9bb24e, with the configuration that CI runs.
+The figures below come from the `.ci/run` of 2026-12-23 on commit 77d1e43 (design of commit fd019b9), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS.
 
 | Parameter | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 9.83 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.67 dB |
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 10.00 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.84 dB |
 | S11, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.3 dB |
-| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.8 dB |
-| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.24 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.87 |
-| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 248 mV | 270 mV | 219 mV |
-| Calibration headroom (gm at code 63 over target) | at least 1.25 | extracted | 1.60 | 1.57 | 1.60 |
-| Pulse gain, 1 ns pulse | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.72 dB |
-| Supply power after calibration | at most 52 mW at tt | extracted | 22.9 mW | 19.2 mW | 27.0 mW |
+| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.9 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.21 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.83 |
+| Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 253 mV | 283 mV | 224 mV |
+| Calibration headroom (gm at code 63 over target) | at least 1.25 | extracted | 1.59 | 1.56 | 1.60 |
+| `cal_fault` after calibration | low | extracted | 0 | 0 | 0 |
+| Pulse gain, 1 ns pulse | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.87 dB |
+| Supply power after calibration | at most 52 mW at tt | extracted | 23.0 mW | 19.3 mW | 27.8 mW |
 | Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
-| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.04 mV | 0.0001 mV | 0.10 mV |
-| Movement of V(rext) - vth in the 20 ns before a strobe | at most 1 mV | extracted | 0.29 mV | 0.21 mV | 0.45 mV |
-| Held code (first search, second search) | searches within one code | extracted | 24 (24, 24) | 26 (26, 26) | 22 (22, 22) |
-| Comparator input offset, swap low | within 2.5 mV | schematic | -1.75 mV | -1.25 mV | -2.00 mV |
-| Comparator offset left after the two searches | | schematic | -1.63 mV | -1.25 mV | -1.88 mV |
+| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.04 mV | 0.0001 mV | 0.07 mV |
+| Largest decision error at a strobe | at most 0.9 mV | extracted | 0.31 mV | 0.25 mV | 0.27 mV |
+| Movement of V(rext) - vth in the 20 ns before a strobe | at most 1 mV | extracted | 0.17 mV | 0.17 mV | 0.14 mV |
+| Held code (first search, second search) | searches within one code, off both rails | extracted | 24 (24, 24) | 26 (26, 26) | 23 (23, 23) |
+| Comparator input offset, swap low | within 2.5 mV | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
+| Comparator offset left after the two searches | | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
 | Flatness, S21 peak to peak from 0.1 to 1.5 GHz (stretch) | at most 1 dB | extracted | 0.90 dB | 2.32 dB (missed) | 1.03 dB (missed) |
 | Mid-band S21, model | at least 8 dB | model | 10.26 dB | 9.95 dB | 10.48 dB |
-| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.19 dB |
+| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.36 dB |
 
-Mid-band S21 lies 0.56 dB below tt at ss_cold and 0.30 dB above it at ff_hot. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations by 14%. The terminations set S21 at 0.1 GHz, while mid-band S21 moves by only 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations. The comparator's offset that is left after the two searches is the kickback settling differently on its two sources, which the input exchange does not reverse. It is about a third of a code.
+Mid-band S21 lies 0.56 dB below tt at ss_cold and 0.46 dB above it at ff_hot. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations by 14%. The terminations set S21 at 0.1 GHz, while mid-band S21 moves by only 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations. The decision error is each decision's V(rext) - vth less that of the same trial held for six more strobes at the same cadence. The comparator's offset that is left after the two searches is the kickback settling differently on its two sources, which the input exchange does not reverse. It is a fifth of a code or less.
 
 ### Crossings
 
@@ -142,7 +144,7 @@ At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_
 
 ![Noise figure at the three corners, from .noise](noise_figure.png)
 
-Both are drawn by `tools/plot_rf.py` (as `make rf-plots` does) from the rf testbench runs at the three corners of 2026-12-23 (design of commit c9bb24e). The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
+Both are drawn by `tools/plot_rf.py` (as `make rf-plots` does) from the rf testbench runs at the three corners of 2026-12-23 (design of commit fd019b9). The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
 
 ## Model
 
@@ -168,20 +170,20 @@ The offset sigma is that of the comparator testbench with the swap low over 30 m
 
 ## Calibrator
 
-`cuadamp_cal` is a successive-approximation sequencer. One flop takes the release of `rst_n`, and the sequencer holds its reset state until that flop is set. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound at six release phases, the decision and the settling time of every trial in both swap states, a recalibration, a reset in mid-search and an open and a shorted R_EXT (5,329 checks, none failed). A reset test in Icarus finds no unknown output in 55 samples, in reset, before the first clock edge or after it.
+`cuadamp_cal` is a successive-approximation sequencer. One flop takes the release of `rst_n`, and the sequencer holds its reset state until that flop is set. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound at six release phases, the decision and the settling time of every trial in both swap states, a recalibration, a reset in mid-search and an open and a shorted R_EXT (5,467 checks, none failed). A reset test in Icarus finds no unknown output in 55 samples, in reset, before the first clock edge or after it.
 
 The stock OpenROAD flow places and routes it on sky130_fd_sc_hd at 10 MHz, with slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners and a 5% derate.
 
 | Figure | Value |
 |---|---|
-| Standard cells, without fill and tap cells | 223 |
-| Core area | 5,507 um2 |
-| Die area | 6,335 um2 |
+| Standard cells, without fill and tap cells | 429 |
+| Core area | 10,370 um2 |
+| Die area | 11,580 um2 |
 | Routing and DRC violations | 0 |
-| Worst slack, slow corner | 0.77 ns (hold) |
+| Worst slack, slow corner | 0.76 ns (hold) |
 | Worst slack, fast corner | 0.21 ns (hold) |
 
-These come from `signoff sim signoff/cuadamp.toml flow` and `logic` on 2026-12-23 (design of commit c9bb24e).
+These come from the `.ci/run` of 2026-12-23 on commit 77d1e43.
 
 ![The routed calibrator](calibrator_layout.png)
 
@@ -189,7 +191,7 @@ These come from `signoff sim signoff/cuadamp.toml flow` and `logic` on 2026-12-2
 
 ## Layout
 
-The drawn core (four cells, their line MIMs and the replica pair, 20,898 um2) passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/cuadamp_core.toml`, 2026-12-23, design of commit c9bb24e). Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.83 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.591 pF each at 1 GHz.
+The drawn core (four cells, their line MIMs and the replica pair, 20,898 um2) passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-23 on commit 77d1e43, whose layout is that of commit c9bb24e). Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.83 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.591 pF each at 1 GHz.
 
 ![The drawn core](core_layout.png)
 

@@ -241,6 +241,8 @@ We compared the two netlists on the rf testbench (`signoff sim signoff/cuadamp.t
 
 Every printed figure of the nominal runs agrees to its last digit but K (1e-4), and at ss_cold every figure agrees. The draws differ, since a merged device draws once where each finger drew before, so the samples are compared by their spread. The sigma of a sigma over 24 samples is about 15%, and the three sigmas agree within it.
 
+The first `.ci/run` with the merged core (2026-12-23, commit 77d1e43) took 14.9 minutes on 8 cores against 46 before, with the whole circuit's configuration at SIGNOFF PASS. The core's configuration failed there, because its missing-via fault was built with `make layout`, which now also merges the extraction through signoff's own match, and that match refused the broken layout before LVS could judge it. The fault now builds only the GDS and the LVS schematic, and `signoff run signoff/cuadamp_core.toml --only faults` catches it again.
+
 The schematics write the same summed-width form, so the schematic core that `.noise` runs on gets the smaller corner shift. The noise deck of the rf run at ss_cold, rerun with the cells' devices in the finger form, gives 3.16 dB against 3.13 dB, and this stays open (Open hazards, below).
 
 ## A dead loop passed every row
