@@ -33,7 +33,7 @@ The datasheet, with ports, start-up, calibration and the results at every corner
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 in a fresh clone of commit 77d1e43 (design of commit fd019b9), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS, unless its paragraph names another run. The core's own configuration met every row in that run, and its planted fault, whose build failed there, is mended in a later commit (Bench times, below). The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below comes from the `.ci/run` of 2026-12-23 in a fresh clone of commit 77d1e43 (design of commit fd019b9), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS, unless its paragraph names another run. The core's own configuration met every row in that run, and its planted fault, whose build failed there, was mended in commit 0a41523, and the `.ci/run` of commit e8be591 ended SIGNOFF PASS on both configurations with the same figures (Bench times, below). The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -242,7 +242,7 @@ On a fresh machine with the tools below:
 
 The plots need matplotlib. The plot generators' tests draw with it, so `.ci/run` installs it with `python3 -m pip` for the `python3` on PATH, which is not Debian's interpreter, and checks the import after the install.
 
-The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-23 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
+The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-23 on commit e8be591 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
 
 ### Tools
 
@@ -259,20 +259,21 @@ The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signe
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-23 in a fresh clone of commit bd8d378 (design of commit c9bb24e) with an empty HOME (`make test` prints them), which bound core time from above.
+Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-23 in a fresh clone of commit e8be591 (design of commit fd019b9) with an empty HOME (`make test` prints them), which bound core time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 356 s | 69.2 min |
-| pulse | 3 | 581 s | 28.0 min |
-| model | 3 | 428 s | 20.7 min |
-| flow | 1 | 123 s | 2.0 min |
-| comparator | 3 | 28 s | 1.4 min |
-| logic | 1 | 0.3 s | 0.0 min |
-| core (taps) | 1 | 185 s | 3.1 min |
-| rise (core with resistance) | 1 | 152 s | 2.5 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 69 s | 12.8 min |
+| pulse | 3 | 109 s | 5.1 min |
+| decision | 3 | 103 s | 5.1 min |
+| model | 3 | 106 s | 4.9 min |
+| flow | 1 | 184 s | 3.1 min |
+| comparator | 3 | 40 s | 1.7 min |
+| logic | 1 | 0.4 s | 0.0 min |
+| core (taps) | 1 | 237 s | 4.0 min |
+| rise (core with resistance) | 1 | 205 s | 3.4 min |
 
-The planted faults rerun their rows on top of these (956 s of wall time in that run), most of it the model bench at three corners and the rf bench at tt under the replica fault. The rf, pulse and model runs miss the budget of 1 and 2 core-minutes a run, because the extracted core holds every finger as a device of its own (864 devices where the schematic core has 12), and one calibration transient on it takes several minutes of one core. The whole run took 37 min 11 s of wall time on an 8-core machine, and both configurations ended SIGNOFF PASS. Its user time was not measured. The bench runs alone add up to about 127 minutes, so on 2 cores CI would take over an hour (an estimate, not run). The `.ci/run` of commit d0b88ee on 2026-12-23, on a new machine where matplotlib was missing and pip installed it, took about 36 minutes on 8 cores, from its start to the last line of its log, and both configurations ended SIGNOFF PASS.
+The planted faults rerun their rows on top of these (304 s of wall time for the five of the whole circuit and 7 s for the core's in that run). The whole run took 14 min 47 s of wall time and 50 min 37 s of user time on an 8-core machine, and both configurations ended SIGNOFF PASS. An rf run takes up to 69 s against the budget of 1 core-minute, on a machine loaded by the other runs, and a pulse run up to 109 s against 2 core-minutes. The decision and model benches each repeat a calibration transient (about 50 s), because benches share no results. With the user time at about 51 minutes, CI on 2 cores would take about half an hour (an estimate, not run). Before the merged core (commit 78642f2) the same run took 46 minutes on 8 cores.
 
 ## Layout of the sources
 
