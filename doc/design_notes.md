@@ -183,7 +183,7 @@ The row `decision_settled` bounds how far V(rext) - vth moves in the 20 ns befor
 
 The decision testbench (`tools/decision_bench.py`) runs one calibration as the rf testbench does and reads V(rext) - vth at each strobe, where the strobe passes a tenth of the supply and the comparator's strobe inverter has not yet switched. It then holds each trial's code and swap with kit tie cells, drives the strobe through a kit buffer at the calibrator's cadence, and takes the value at the sixth strobe, failing if it still moves by 0.05 mV from the fifth. The error of a decision is its value less that of its held trial. The project row `decision_error` holds the largest to 0.9 mV, a quarter of the least code step (3.7 mV, rf testbench `code_step_mv`).
 
-R_TH is now four parallel strings of the same nine units, fed with 4 IREF from a mirror of 80 fingers and a cascode four times as wide at the same current density. vth and its ratio to the step are set by unit counts as before, while its source impedance and the decay time of the kick fall to a quarter (about 38 ns at ss_cold), for 60 uA more. The comparator testbench drives its threshold input from 3.4 kohm, R_TH at ss_cold.
+R_TH is now four parallel strings of the same nine units, fed with 4 IREF from a mirror of 80 fingers and a cascode four times as wide at the same current density. (On the present design that mirror is 448 fingers at L = 4 um, Mean of two split searches, below.) vth and its ratio to the step are set by unit counts as before, while its source impedance and the decay time of the kick fall to a quarter (about 38 ns at ss_cold), for 60 uA more. The comparator testbench drives its threshold input from 3.4 kohm, R_TH at ss_cold.
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
