@@ -3,6 +3,7 @@
 * strobe through kit cells, so the rf bench can tie them for its AC runs.
 .subckt cuadamp_analog rf_in rf_out vdd vss iref rext code5 code4 code3 code2 code1 code0
 + swap swap_b hold hold_b strobe cmp
++ trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b
 
 * bias and trim
 xbias iref vbp step_p step_n vg_cal vth vdd vss cuadamp_bias
@@ -10,7 +11,8 @@ xdac code5 code4 code3 code2 code1 code0 vbp vg_cal vdd vss cuadamp_dac
 xhold vg_cal vg_line hold hold_b vdd vss cuadamp_hold
 
 * signal path and replica pair
-xrf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b cuadamp_rf
+xrf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b
++ trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cuadamp_rf
 
 * sense and decision
 xsense drain_a drain_b swap swap_b rext vdd vss cuadamp_sense

@@ -24,26 +24,19 @@ Cw4 t4 vss 10f
 
 * AMPLIFIER WITH LINES AND TERMINATIONS
 .subckt cuadamp_rf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b
++ trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b
 
 * GATE LINE
 Xblock_in rf_in gin cuadamp_dcblock
 Xgate gin g1 g2 g3 g4 gend vss cuadamp_line
 
-* GATE TERMINATION, 50 OHM
-* Four 200 ohm sections in parallel, because the poly head resistance alone
-* is near 60 ohm.
-XRtg1 gend vg_line vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
-XRtg2 gend vg_line vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
-XRtg3 gend vg_line vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
-XRtg4 gend vg_line vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
+* GATE TERMINATION, TRIMMED TO 50 OHM
+Xterm_gate gend vg_line trim4 trim3 trim2 trim1 trim0 vss cuadamp_term_gate
 XCvg vg_line vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 
-* DRAIN FEED AND TERMINATION, 50 OHM
+* DRAIN FEED AND TERMINATION, TRIMMED TO 50 OHM
 Xchoke vdd dend cuadamp_choke
-XRtd1 dend vdd vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
-XRtd2 dend vdd vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
-XRtd3 dend vdd vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
-XRtd4 dend vdd vss sky130_fd_pr__res_high_po_5p73 L=2.25 mult=1 m=1
+Xterm_drain dend vdd trim4_b trim3_b trim2_b trim1_b trim0_b vdd vss cuadamp_term_drain
 
 * DRAIN LINE
 Xdrain dend d1 d2 d3 d4 dout vss cuadamp_line
