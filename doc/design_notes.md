@@ -8,7 +8,36 @@ At code 32 the cells drew 2.93 mA at tt against 3.23 mA for 35 mS, so the search
 
 ## Gate and drain terminations
 
-A single 50 ohm res_high_po section cannot be drawn, because its head resistance alone is near 60 ohm. Each termination is four 200 ohm sections in parallel.
+A single 50 ohm res_high_po section cannot be drawn, because its head resistance alone is near 60 ohm. Each termination (`cuadamp_term_gate`, `cuadamp_term_drain`) is three 200 ohm sections in parallel, a half step of two long units (res_high_po_5p73, L = 55.6 um) in series that is always on, and five legs switched by the trim code. Bit 4 is one section, bits 3 to 1 are two, four and eight sections in series, and bit 0 is one long unit, so the legs step in conductance. Each switch sits at the return end of its leg and has about 4.5% of the leg's resistance at ss_cold. The gate termination switches with lvt NMOS to `vg_line` and the drain termination with PMOS to `vdd`.
+
+The block testbench (`signoff sim signoff/cuadamp.toml term --corner tt,ss_cold,ff_hot`, commit c2cc425) gives the following, with `ret` at 0.75 V (gate) and at vdd (drain).
+
+| Corner | Termination | R_T, code 0 | R_T, code 16 | R_T, code 31 | Step g | Off legs at 1.5 GHz |
+|---|---|---|---|---|---|---|
+| tt | gate | 66.05 ohm | 49.93 ohm | 40.64 ohm | 0.305 mS | 0.43 |
+| tt | drain | 66.05 ohm | 50.14 ohm | 40.90 ohm | 0.300 mS | 0.41 |
+| ss_cold | gate | 73.28 ohm | 55.50 ohm | 45.22 ohm | 0.273 mS | 0.51 |
+| ss_cold | drain | 73.28 ohm | 55.65 ohm | 45.41 ohm | 0.270 mS | 0.47 |
+| ff_hot | gate | 58.18 ohm | 43.97 ohm | 35.78 ohm | 0.347 mS | 0.36 |
+| ff_hot | drain | 58.16 ohm | 44.15 ohm | 36.02 ohm | 0.341 mS | 0.34 |
+
+The last column is the admittance that code 0 gains from DC to 1.5 GHz over the conductance that the switched legs give when on. An off leg still conducts through its switch's drain capacitance, about 0.45 pF in all at code 0 and 0.28 pF at code 16 (the same deck at tt, read at 0.8 GHz). The code nearest 50 ohm is 16 at tt, 23 at ss_cold and 8 at ff_hot.
+
+S-parameters were taken with the S-parameter deck of the rf testbench at its held code (24, 26 and 23), with the ten trim inputs tied by sky130_fd_sc_hd__conb_1 cells, on the header and netlists (extracted core) of `signoff sim signoff/cuadamp.toml rf` at each corner on commit c2cc425. The rows hold at both ends of the trim. S11 and S22 are worst at 0.1 GHz.
+
+| Corner | Trim code | S11 max | S22 max | K min | delta max | S21 at 0.8 GHz | Flatness |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | -11.53 dB | -13.43 dB | 2.45 | 0.781 | 9.45 dB | 3.72 dB |
+| tt | 16 | -14.59 dB | -19.29 dB | 2.37 | 0.781 | 10.08 dB | 1.08 dB |
+| tt | 31 | -16.29 dB | -21.66 dB | 2.31 | 0.781 | 10.54 dB | 1.28 dB |
+| ss_cold | 0 | -10.54 dB | -11.72 dB | 2.99 | 0.805 | 8.80 dB | 5.06 dB |
+| ss_cold | 23 | -14.64 dB | -18.46 dB | 3.01 | 0.805 | 9.81 dB | 1.50 dB |
+| ss_cold | 31 | -15.70 dB | -20.82 dB | 3.01 | 0.805 | 10.06 dB | 0.46 dB |
+| ff_hot | 0 | -12.71 dB | -16.24 dB | 1.76 | 0.751 | 10.06 dB | 2.18 dB |
+| ff_hot | 8 | -14.24 dB | -19.75 dB | 1.74 | 0.751 | 10.34 dB | 0.80 dB |
+| ff_hot | 31 | -15.77 dB | -16.69 dB | 1.69 | 0.751 | 10.90 dB | 3.10 dB |
+
+The same deck with the four fixed sections of the previous design (commit 8f8f173) gives S11 of -14.59, -13.58 and -15.33 dB, S22 of -18.73, -16.16 and -19.86 dB and K of 2.47, 3.26 and 1.83 at tt, ss_cold and ff_hot. Code 0 has the least margin at the crossing ff, 85 C, high R and C (S11 -10.10 dB, S22 -11.53 dB, held code 23, header of `signoff sim crossings/cuadamp_crossings.toml rf --corner ff_hot_high_rc`), where R_T is 76.9 ohm at code 0 and 50 ohm falls between codes 26 and 27. `vg_line` reads the same at every code to 1 uV (0.753673 V at tt), because the switched legs add no DC path.
 
 ## Floating net in a schematic
 
