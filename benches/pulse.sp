@@ -30,7 +30,8 @@ vpulse source 0 pwl(0 0 8500n 0 8500.1n 40m 8501.1n 40m 8501.2n 0)
 rsource source rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 cuadamp
+xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0 cuadamp
 
 * readback pins see a pad each
 cdone cal_done 0 50f
@@ -41,13 +42,20 @@ ccode3 code3 0 50f
 ccode2 code2 0 50f
 ccode1 code1 0 50f
 ccode0 code0 0 50f
+ctrim4 trim4 0 50f
+ctrim3 trim3 0 50f
+ctrim2 trim2 0 50f
+ctrim1 trim1 0 50f
+ctrim0 trim0 0 50f
 
 .control
 set num_threads=1
 save clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 xdut.swap xdut.cmp
 + xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense) rext xdut.xanalog.vth xdut.strobe
++ trim4 trim3 trim2 trim1 trim0
 tran 0.1n 8508n 0 0.5n
 wrdata pulse.dat clk rst_n cal_done cal_fault code5 code4 code3 code2 code1 code0 xdut.swap xdut.cmp
 + xdut.xanalog.vg_cal xdut.xanalog.vg_line source rf_out vdd i(vsense) rext xdut.xanalog.vth xdut.strobe
++ trim4 trim3 trim2 trim1 trim0
 .endc
 .end

@@ -52,5 +52,51 @@ foreach side gate drain
   let y_{$side}_off = mag(y0[2] - y0[0])/(real(y31[0]) - real(y0[0]))
   print r_{$side}_c0 r_{$side}_c16 r_{$side}_c31 g_{$side}_ms y_{$side}_off
 end
+
+* STEP UNIFORMITY
+* Every code in turn, as conductance at 1 kHz. The worst step of either
+* termination against its mean step, in steps, catches a leg of the wrong
+* weight and a code that runs backwards. Values pass between plots as strings,
+* because each analysis makes a plot of its own.
+setplot const
+let g_gate = vector(32)
+let g_drain = vector(32)
+let code = 0
+while code < 32
+  setplot const
+  let bit4 = floor(code/16)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alterparam on4 = $&bit4
+  alterparam on3 = $&bit3
+  alterparam on2 = $&bit2
+  alterparam on1 = $&bit1
+  alterparam on0 = $&bit0
+  reset
+  ac lin 3 1k 2k
+  let g_now_gate = real(-vend_gate#branch[0])
+  let g_now_drain = real(-vend_drain#branch[0])
+  set g_text_gate = "$&g_now_gate"
+  set g_text_drain = "$&g_now_drain"
+  setplot const
+  let g_gate[$&code] = $g_text_gate
+  let g_drain[$&code] = $g_text_drain
+  let code = code + 1
+end
+let dnl_steps = 0
+foreach side gate drain
+  let mean_step = (g_{$side}[31] - g_{$side}[0])/31
+  let index = 0
+  while index < 31
+    let error = abs((g_{$side}[index+1] - g_{$side}[index])/mean_step - 1)
+    if error > dnl_steps
+      let dnl_steps = error
+    end
+    let index = index + 1
+  end
+end
+print dnl_steps
 .endc
 .end

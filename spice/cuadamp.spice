@@ -2,8 +2,8 @@
 * Everything but the calibrator. The logic drives code, swap, hold and
 * strobe through kit cells, so the rf bench can tie them for its AC runs.
 .subckt cuadamp_analog rf_in rf_out vdd vss iref rext code5 code4 code3 code2 code1 code0
-+ swap swap_b hold hold_b strobe cmp
-+ trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b
++ swap swap_b hold hold_b strobe cmp trim4 trim3 trim2 trim1 trim0
++ trim4_b trim3_b trim2_b trim1_b trim0_b trim_on trim_on_b trim_bias trim_bias_b trim_cmp
 
 * bias and trim
 xbias iref vbp step_p step_n vg_cal vth vdd vss cuadamp_bias
@@ -15,8 +15,11 @@ xrf rf_in rf_out vg_line vcas vdd vss drain_a drain_b step_p step_n swap swap_b
 + trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cuadamp_rf
 
 * sense and decision
-xsense drain_a drain_b swap swap_b rext vdd vss cuadamp_sense
+xsense drain_a drain_b swap swap_b trim_on_b rext vdd vss cuadamp_sense
 xcomparator rext vth swap swap_b strobe cmp vdd vss cuadamp_comparator
+
+* termination trim
+xtrim iref rext trim4 trim3 trim2 trim1 trim0 trim_on trim_on_b trim_bias trim_bias_b trim_cmp vdd vss cuadamp_trim
 
 * cascode gate divider, 0.7 vdd, about 25 uA
 * At ss, 85 C and 1.71 V a 2/3 divider left the common-source devices so little
@@ -47,9 +50,11 @@ xcvdd vdd_damped vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=100 m=100
 
 * TOP
 .subckt cuadamp rf_in rf_out vdd vss iref rext clk rst_n cal_done cal_fault
-+ code5 code4 code3 code2 code1 code0
++ code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
 xanalog rf_in rf_out vdd vss iref rext code5 code4 code3 code2 code1 code0
-+ swap swap_b hold hold_b strobe cmp cuadamp_analog
-xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 swap swap_b hold hold_b strobe
-+ cal_done cal_fault vdd vss cuadamp_logic
++ swap swap_b hold hold_b strobe cmp trim4 trim3 trim2 trim1 trim0
++ trim4_b trim3_b trim2_b trim1_b trim0_b trim_on trim_on_b trim_bias trim_bias_b trim_cmp cuadamp_analog
+xlogic clk rst_n cmp trim_cmp code5 code4 code3 code2 code1 code0 swap swap_b hold hold_b strobe
++ cal_done cal_fault trim4 trim3 trim2 trim1 trim0
++ trim4_b trim3_b trim2_b trim1_b trim0_b trim_on trim_on_b trim_bias trim_bias_b vdd vss cuadamp_logic
 .ends cuadamp

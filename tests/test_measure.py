@@ -226,6 +226,59 @@ class Calibration(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.calibration(data, self.BITS, self.VDD, 4)
 
+    TRIM_BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+
+    def with_trim(self, final):
+        """Trial 10000 from the held code's edge, then the final trim from edge 30."""
+        data = self.run_of()
+        held_edge, last = 27 * 100e-9 + 50e-9 + 1e-9, 30 * 100e-9 + 50e-9 + 1e-9
+        for index, name in enumerate(self.TRIM_BITS):
+            weight = 1 << (4 - index)
+            bit = lambda code: self.VDD * bool(code & weight)  # noqa: E731
+            data[name] = [(0.0, bit(16)), (held_edge, bit(16)), (held_edge + 1e-9, bit(16)),
+                          (last, bit(16)), (last + 1e-9, bit(final)), (4e-6, bit(final))]
+        return data
+
+    def test_trim_code_is_read_at_the_end(self):
+        result = measure.calibration(self.with_trim(0b10011), self.BITS, self.VDD, 4, self.TRIM_BITS)
+        self.assertEqual(result["trim_code"], 19)
+        result = measure.calibration(self.with_trim(0b00110), self.BITS, self.VDD, 4, self.TRIM_BITS)
+        self.assertEqual(result["trim_code"], 6)
+        self.assertEqual(result["code"], 37)
+
+    def test_no_trim_bits_no_trim_code(self):
+        self.assertNotIn("trim_code", measure.calibration(self.run_of(), self.BITS, self.VDD, 4))
+
+    def test_missing_trim_bit_fails(self):
+        data = self.with_trim(3)
+        del data["trim2"]
+        with self.assertRaises(MeasureError):
+            measure.calibration(data, self.BITS, self.VDD, 4, self.TRIM_BITS)
+
+
+class TrimEnds(unittest.TestCase):
+    LOW = {"s11_max_db": -14.0, "s22_max_db": -12.5, "k_min": 2.1, "delta_max": 0.30, "nf_1g_db": 4.9}
+    HIGH = {"s11_max_db": -11.0, "s22_max_db": -16.0, "k_min": 1.4, "delta_max": 0.20, "nf_1g_db": 5.2}
+
+    def test_worst_of_each_in_both_orders(self):
+        for ends in ([self.LOW, self.HIGH], [self.HIGH, self.LOW]):
+            result = measure.trim_ends(ends)
+            self.assertEqual(result["s11_trim_ends_db"], -11.0)
+            self.assertEqual(result["s22_trim_ends_db"], -12.5)
+            self.assertEqual(result["k_trim_ends"], 1.4)
+            self.assertEqual(result["delta_trim_ends"], 0.30)
+            self.assertEqual(result["nf_trim_ends_db"], 5.2)
+
+    def test_no_end_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.trim_ends([])
+
+    def test_missing_figure_fails(self):
+        broken = dict(self.HIGH)
+        del broken["k_min"]
+        with self.assertRaises(MeasureError):
+            measure.trim_ends([self.LOW, broken])
+
 
 class DecisionSettling(unittest.TestCase):
     VDD = 1.8

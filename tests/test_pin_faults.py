@@ -20,8 +20,8 @@ class PinFaults(unittest.TestCase):
 
     def test_known_table(self):
         text = pin_faults.report(self.folder)
-        self.assertIn("| R_EXT open (1 Gohm left on the pin) | 26 | 1 | 23.9 | 10.1 | 31 |", text)
-        self.assertIn("| R_EXT shorted (0.1 ohm) | 26 | 1 | 24.1 | 10.2 | 31 |", text)
+        self.assertIn("| R_EXT open (1 Gohm left on the pin) | 26 | 16 | 1 | 23.9 | 10.1 | 31 |", text)
+        self.assertIn("| R_EXT shorted (0.1 ohm) | 26 | 16 | 1 | 24.1 | 10.2 | 31 |", text)
 
     def test_cases_are_not_swapped(self):
         lines = pin_faults.report(self.folder).splitlines()
@@ -46,6 +46,13 @@ class PinFaults(unittest.TestCase):
         with self.assertRaises(InputError) as caught:
             pin_faults.report(self.folder)
         self.assertIn("power_mw", str(caught.exception))
+
+    def test_missing_trim_code_fails(self):
+        path = self.folder / "pulse_rext_short.log"
+        path.write_text(path.read_text().replace(", trim_code=16", ""))
+        with self.assertRaises(InputError) as caught:
+            pin_faults.report(self.folder)
+        self.assertIn("trim_code", str(caught.exception))
 
     def test_cut_log_fails(self):
         (self.folder / "pulse_rext_short.log").write_text("row power, met\n")

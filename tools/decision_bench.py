@@ -62,8 +62,8 @@ iref iref 0 dc 20u
 rref iref 0 100meg
 rext rext 0 1k
 cext rext 0 2p
-xdut rf_in rf_out vdd 0 iref rext {' '.join(BITS)} swap swap_b hold hold_b strobe cmp cuadamp_analog
-{rf_bench.ties(code, swap, hold=0, strobe=False)}
+{rf_bench.analog_instance()}
+{rf_bench.ties(code, swap, hold=0, strobe=False, trim_bias=1)}
 xcmp_load cmp 0 0 vdd vdd cmp_buffered sky130_fd_sc_hd__buf_2
 rsource rf_in 0 50
 rload rf_out 0 50

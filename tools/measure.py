@@ -147,6 +147,22 @@ def two_port(s11, s21, s12, s22, low=0.1e9, high=1.5e9, mid=0.8e9):
     }
 
 
+def trim_ends(ends):
+    """Worst of each matching and stability figure over runs with the trim at its ends."""
+    if not ends:
+        raise MeasureError("no run with the trim at an end")
+    try:
+        return {
+            "s11_trim_ends_db": max(end["s11_max_db"] for end in ends),
+            "s22_trim_ends_db": max(end["s22_max_db"] for end in ends),
+            "k_trim_ends": min(end["k_min"] for end in ends),
+            "delta_trim_ends": max(end["delta_max"] for end in ends),
+            "nf_trim_ends_db": max(end["nf_1g_db"] for end in ends),
+        }
+    except KeyError as error:
+        raise MeasureError(f"a trim end has no {error.args[0]}") from None
+
+
 # WAVEFORMS
 
 def code_of(levels, vdd):
@@ -183,7 +199,7 @@ def value_at(points, time):
     raise MeasureError(f"{time:g} s lies outside the run")
 
 
-def calibration(data, bits, vdd, settle_cycles):
+def calibration(data, bits, vdd, settle_cycles, trim_bits=()):
     """Held code, both searches' codes, fault and cycle count of one calibration.
 
     Neither search's result shows on the pins, because the edge that takes a
@@ -195,7 +211,7 @@ def calibration(data, bits, vdd, settle_cycles):
     goes up settle_cycles edges ahead of the one that raises cal_done.
     """
     half = vdd / 2
-    for name in ("clk", "rst_n", "cal_done", "cal_fault", "swap", "cmp", *bits):
+    for name in ("clk", "rst_n", "cal_done", "cal_fault", "swap", "cmp", *bits, *trim_bits):
         if name not in data:
             raise MeasureError(f"the run has no {name}")
         check_finite(data[name], name)
@@ -217,7 +233,7 @@ def calibration(data, bits, vdd, settle_cycles):
     held = edges[-1 - settle_cycles]
     if held < swapped:
         raise MeasureError("the held code was put up before the second search")
-    end = min(data[name][-1][0] for name in ("clk", "cal_fault", *bits))
+    end = min(data[name][-1][0] for name in ("clk", "cal_fault", *bits, *trim_bits))
     before = 10e-9
 
     def code(time):
@@ -228,7 +244,7 @@ def calibration(data, bits, vdd, settle_cycles):
 
     first = code(swapped - before) - level("cmp", swapped - before)
     second = code(held - before) - (1 - level("cmp", held - before))
-    return {
+    result = {
         "code": code(end),
         "code_first": first,
         "code_second": second,
@@ -237,6 +253,9 @@ def calibration(data, bits, vdd, settle_cycles):
         "cal_cycles": len(edges),
         "done_s": done,
     }
+    if trim_bits:
+        result["trim_code"] = code_of([value_at(data[bit], end) for bit in trim_bits], vdd)
+    return result
 
 
 def decision_settling(difference, strobe, vdd, start, stop, window):

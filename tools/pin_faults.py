@@ -9,7 +9,7 @@ CASES = {
     "pulse_rext_open": "R_EXT open (1 Gohm left on the pin)",
     "pulse_rext_short": "R_EXT shorted (0.1 ohm)",
 }
-COLUMNS = [("code", "Held code"), ("cal_fault", "cal_fault"), ("power_mw", "Power (mW)"),
+COLUMNS = [("code", "Held code"), ("trim_code", "Trim code"), ("cal_fault", "cal_fault"), ("power_mw", "Power (mW)"),
            ("pulse_gain_db", "Pulse gain (dB)"), ("cal_cycles", "Cycles")]
 
 

@@ -8,8 +8,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NAMES = ["clk", "rst_n", "cal_done", "cal_fault", "code5", "code4", "code3", "code2", "code1", "code0",
-         "swap", "cmp", "vg_cal", "vg_line", "source", "rf_out", "vdd", "supply_current", "rext", "vth", "strobe"]
+         "swap", "cmp", "vg_cal", "vg_line", "source", "rf_out", "vdd", "supply_current", "rext", "vth", "strobe", "trim4", "trim3", "trim2", "trim1", "trim0"]
 BITS = NAMES[4:10]
+TRIM_BITS = NAMES[-5:]
 PULSE = (8499e-9, 8508e-9)     # source edge at 8500 ns
 IDLE = (8000e-9, 8490e-9)      # after cal_done and vg_line settling
 SETTLED_V = 1e-3               # vg_line within 1 mV of its held value
@@ -18,7 +19,7 @@ DECISION_WINDOW = 20e-9        # V(rext) - vth before each strobe
 
 def figures(path, vdd):
     data = measure.read_wrdata(path, NAMES)
-    result = measure.calibration(data, BITS, vdd, measure.SETTLE_CYCLES)
+    result = measure.calibration(data, BITS, vdd, measure.SETTLE_CYCLES, TRIM_BITS)
     done = result.pop("done_s")
     release = measure.crossing(data["rst_n"], vdd / 2)
     difference = [(t, v - w) for (t, v), (_, w) in zip(data["rext"], data["vth"])]

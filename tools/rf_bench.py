@@ -13,7 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SPICE = ["cuadamp_passives", "cuadamp_lines", "cuadamp", "cuadamp_logic"]
 CORE = "cuadamp_core"
 BITS = [f"code{bit}" for bit in range(5, -1, -1)]
+TRIM_BITS = [f"trim{bit}" for bit in range(4, -1, -1)]
 RESET_CODE = 26               # PRESET of the calibrator
+SAFE_TRIM = 16                # the calibrator's trim at reset and on a fault
+TRIM_ENDS = (0, 31)
+R_EXT = 1000.0
+TERM_TEST_A = 100e-6          # through the gate termination, for its resistance
 TOP_CODE = 63
 CLOCK_NS = 100.0
 RELEASE_NS = 130.0
@@ -124,7 +129,7 @@ print v(xdut.vg_line) v(xdut.vg_cal)
 
 
 def calibration_deck(env, folder, start, extra=()):
-    vectors = " ".join(["clk", "rst_n", "cal_done", "cal_fault", *BITS, "xdut.swap", "xdut.cmp", "rext", *extra])
+    vectors = " ".join(["clk", "rst_n", "cal_done", "cal_fault", *BITS, *TRIM_BITS, "xdut.swap", "xdut.cmp", "rext", *extra])
     return preamble(env, folder, "cuadamp rf bench, calibration from the reset code") + f"""
 * supply through the package
 vsupply supply 0 dc {{vdd}}
@@ -134,7 +139,7 @@ lpackage supply_l vdd 1n
 * reference, resistor and clock
 iref iref 0 dc 20u
 rref iref 0 100meg
-rext rext 0 1k
+rext rext 0 {R_EXT:g}
 cext rext 0 2p
 vclock clock_source 0 pulse(0 {{vdd}} 50n 2n 2n 48n 100n)
 rclock clock_source clk 50
@@ -145,7 +150,7 @@ rreset reset_source rst_n 1k
 rsource rf_in 0 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault {' '.join(BITS)} cuadamp
+xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault {' '.join(BITS)} {' '.join(TRIM_BITS)} cuadamp
 
 * d_cosim holds the calibrator's outputs low until the first clock edge, which
 * leaves vg_line floating in the operating point. It starts where the reset code
@@ -153,7 +158,7 @@ xdut rf_in rf_out vdd 0 iref rext clk rst_n cal_done cal_fault {' '.join(BITS)} 
 .ic v(xdut.xanalog.vg_line)={start[0]:.6f} v(xdut.xanalog.vg_cal)={start[1]:.6f}
 cdone cal_done 0 5f
 cfault cal_fault 0 5f
-{chr(10).join(f'c{bit} {bit} 0 5f' for bit in BITS)}
+{chr(10).join(f'c{bit} {bit} 0 5f' for bit in BITS + TRIM_BITS)}
 
 .control
 set num_threads=1
@@ -169,18 +174,26 @@ def calibration(env, folder):
     text = run(folder, "reset", reset_deck(env, folder))
     start = number(text, "v(xdut.vg_line)"), number(text, "v(xdut.vg_cal)")
     run(folder, "calibration", calibration_deck(env, folder, start))
-    names = ["clk", "rst_n", "cal_done", "cal_fault", *BITS, "swap", "cmp", "rext"]
+    names = ["clk", "rst_n", "cal_done", "cal_fault", *BITS, *TRIM_BITS, "swap", "cmp", "rext"]
     data = measure.read_wrdata(Path(folder) / "calibration.dat", names)
-    figures = measure.calibration(data, BITS, float(env["vdd"]), measure.SETTLE_CYCLES)
+    figures = measure.calibration(data, BITS, float(env["vdd"]), measure.SETTLE_CYCLES, TRIM_BITS)
     del figures["done_s"]
     return figures, data["rext"][-1][1]
 
 
 # S-PARAMETERS AND NOISE AT THE HELD CODE
 
-def ties(code, swap, hold=1, strobe=True):
-    """Kit tie cells holding a code, swap and hold (closed unless told), and the strobe low unless strobe is False."""
+def ties(code, swap, hold=1, strobe=True, trim=SAFE_TRIM, trim_bias=0):
+    """Kit tie cells holding a code, a trim, swap and hold (closed unless told), and the strobe low unless strobe is False.
+
+    The trim's current stays off the rext pin. Its bias is off, as after the
+    calibration, unless trim_bias is 1, as during the searches.
+    """
     levels = dict(zip(BITS, (f"{code:06b}"))) | {"hold": str(hold), "hold_b": str(1 - hold), "swap": str(swap), "swap_b": str(1 - swap)}
+    for bit, level in zip(TRIM_BITS, f"{trim:05b}"):
+        levels[bit] = level
+        levels[f"{bit}_b"] = str(1 - int(level))
+    levels |= {"trim_on": "0", "trim_on_b": "1", "trim_bias": str(trim_bias), "trim_bias_b": str(1 - trim_bias)}
     if strobe:
         levels["strobe"] = "0"
     lines = []
@@ -190,23 +203,30 @@ def ties(code, swap, hold=1, strobe=True):
     return "\n".join(lines)
 
 
-def held_circuit(code, swap=1):
+def analog_instance():
+    """cuadamp_analog with its logic-side pins on nets of the same names, for the tie cells."""
+    trim_pins = [*TRIM_BITS, *(f"{bit}_b" for bit in TRIM_BITS), "trim_on", "trim_on_b", "trim_bias", "trim_bias_b", "trim_cmp"]
+    pins = ["rf_in", "rf_out", "vdd", "0", "iref", "rext", *BITS, "swap", "swap_b", "hold", "hold_b", "strobe", "cmp", *trim_pins]
+    return f"xdut {' '.join(pins)} cuadamp_analog\nxtrim_cmp_load trim_cmp 0 0 vdd vdd trim_cmp_buffered sky130_fd_sc_hd__buf_2"
+
+
+def held_circuit(code, swap=1, trim=SAFE_TRIM):
     return f"""
 vsupply supply 0 dc {{vdd}}
 rpackage supply supply_l 0.1
 lpackage supply_l vdd 1n
 iref iref 0 dc 20u
 rref iref 0 100meg
-rext rext 0 1k
+rext rext 0 {R_EXT:g}
 cext rext 0 2p
-xdut rf_in rf_out vdd 0 iref rext {' '.join(BITS)} swap swap_b hold hold_b strobe cmp cuadamp_analog
-{ties(code, swap)}
+{analog_instance()}
+{ties(code, swap, trim=trim)}
 xcmp_load cmp 0 0 vdd vdd cmp_buffered sky130_fd_sc_hd__buf_2
 """
 
 
-def sparameter_deck(env, folder, code):
-    return preamble(env, folder, "cuadamp rf bench, S-parameters at the held code") + held_circuit(code) + """
+def sparameter_deck(env, folder, code, trim, name="sparameters"):
+    return preamble(env, folder, "cuadamp rf bench, S-parameters at the held code") + held_circuit(code, trim=trim) + f"""
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -215,7 +235,7 @@ set num_threads=1
 op
 print v(rext)
 sp dec 100 10meg 10g
-wrdata sparameters.dat s_1_1 s_2_1 s_1_2 s_2_2
+wrdata {name}.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end
 """
@@ -261,8 +281,15 @@ def code_step(env, folder, code, sense):
     return number(text, "v(rext)") - sense
 
 
-def noise_deck(env, folder, code):
-    return preamble(env, folder, "cuadamp rf bench, noise at the held code", core="schematic") + held_circuit(code) + """
+def noise_deck(env, folder, code, trim, spectrum=True):
+    sweep = """* The datasheet's spectrum is swept in a second run, so the printed figure stays
+* the single point at 1 GHz. A sweep leaves its integrated plot current, so
+* setplot goes back to the spectral density before wrdata.
+noise v(rf_out) vsource lin 141 100meg 1.5g
+setplot previous
+wrdata noise.dat inoise_spectrum
+""" if spectrum else ""
+    return preamble(env, folder, "cuadamp rf bench, noise at the held code", core="schematic") + held_circuit(code, trim=trim) + f"""
 * noiseless source and load, so only the amplifier's own noise counts
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
@@ -272,12 +299,34 @@ rload rf_out 0 50 noisy=0
 set num_threads=1
 noise v(rf_out) vsource lin 1 1g 1g
 print inoise_spectrum
-* The datasheet's spectrum is swept in a second run, so the printed figure stays
-* the single point at 1 GHz. A sweep leaves its integrated plot current, so
-* setplot goes back to the spectral density before wrdata.
-noise v(rf_out) vsource lin 141 100meg 1.5g
-setplot previous
-wrdata noise.dat inoise_spectrum
+{sweep}.endc
+.end
+"""
+
+
+def termination_deck(env, folder, code, trim):
+    """The gate termination in place, by a test current between its ends.
+
+    A transconductor inside cuadamp_rf, driven from the bench through a global
+    node, pushes the current into the line's end and takes it back at vg_line,
+    so it flows through the termination alone and no mismatch draw moves.
+    """
+    deck = preamble(env, folder, "cuadamp rf bench, gate termination in place")
+    fixture = f"gterm_test vg_line gend term_test 0 {TERM_TEST_A:g}\n.ends cuadamp_rf"
+    if len(re.findall(r"(?im)^\.ends cuadamp_rf\b", deck)) != 1:
+        raise BenchError("the netlist has no single end of cuadamp_rf for the termination's test current")
+    deck = re.sub(r"(?im)^\.ends cuadamp_rf\b", lambda match: fixture, deck)
+    return deck + "\n.global term_test\n" + held_circuit(code, trim=trim) + """
+vterm_test term_test 0 dc 0
+rsource rf_in 0 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+dc vterm_test 0 1 1
+let across = v(xdut.xrf.gend) - v(xdut.vg_line)
+let r_term = across[1] - across[0]
+print r_term
 .endc
 .end
 """
@@ -302,7 +351,8 @@ def main():
 
     # The tied circuit must be the calibrated one, mismatch draw included, so
     # the rext pin must read the same in both runs.
-    text = run(folder, "sparameters", sparameter_deck(env, folder, codes["code"]))
+    code, trim = codes["code"], codes["trim_code"]
+    text = run(folder, "sparameters", sparameter_deck(env, folder, code, trim))
     sense = number(text, "v(rext)")
     if abs(sense - held_rext) > 2e-3:
         raise BenchError(f"V(rext) is {1000 * sense:.2f} mV with the code tied and {1000 * held_rext:.2f} mV after calibration")
@@ -310,8 +360,24 @@ def main():
     data = measure.read_wrdata(Path(folder) / "sparameters.dat", names)
     figures = measure.two_port(*(data[name] for name in names))
 
-    text = run(folder, "noise", noise_deck(env, folder, codes["code"]))
+    text = run(folder, "noise", noise_deck(env, folder, code, trim))
     figures["nf_1g_db"] = measure.noise_figure_db(number(text, "inoise_spectrum"), 50.0)
+
+    # TRIM AT BOTH ENDS
+    ends = []
+    for end in TRIM_ENDS:
+        run(folder, f"sparameters_trim{end}", sparameter_deck(env, folder, code, end, f"sparameters_trim{end}"))
+        data = measure.read_wrdata(Path(folder) / f"sparameters_trim{end}.dat", names)
+        result = measure.two_port(*(data[name] for name in names))
+        text = run(folder, f"noise_trim{end}", noise_deck(env, folder, code, end, spectrum=False))
+        result["nf_1g_db"] = measure.noise_figure_db(number(text, "inoise_spectrum"), 50.0)
+        ends.append(result)
+    figures |= measure.trim_ends(ends)
+
+    text = run(folder, "termination", termination_deck(env, folder, code, trim))
+    r_term = number(text, "r_term") / TERM_TEST_A
+    figures["r_term_ohm"] = r_term
+    figures["r_term_error_pct"] = 100.0 * (r_term / (R_EXT / 20.0) - 1.0)
     figures["sense_mv"] = 1000.0 * sense
     figures["headroom"] = headroom(env, folder)
     figures["code_step_mv"] = 1000.0 * code_step(env, folder, codes["code"], sense)

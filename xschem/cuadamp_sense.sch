@@ -8,6 +8,7 @@ C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=drain_a}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=drain_b}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=swap}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=swap_b}
+C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=park_b}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=rext}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=vss}
@@ -269,6 +270,25 @@ C {devices/lab_pin.sym} 1440 690 0 0 {name=l57 lab=gate_k}
 C {devices/lab_pin.sym} 1440 750 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 1420 720 2 0 {name=l59 lab=vss}
 T {about 40 kohm, a few uA} 1400 770 0 0 0.2 0.2 {}
+T {PARK} 1800 640 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPARK
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 690 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1820 750 0 0 {name=l91 lab=gate_k}
+C {devices/lab_pin.sym} 1780 720 2 0 {name=l92 lab=park_b}
+C {devices/lab_pin.sym} 1820 720 0 0 {name=l93 lab=vdd}
+T {turns MK off while the trim's current owns the rext pin, against RFOL's 40 uA} 1760 770 0 0 0.2 0.2 {}
 T {WIRE LOAD} 0 900 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 980 0 0 {name=C1
 m=1
