@@ -10,29 +10,37 @@ module model_tb;
     real        offset_draw = 0.0;
     real        offset_sigma = 0.0;
     real        noise_sigma = 0.0;
+    real        poly_factor = 1.0;
     integer     seed = 1;
     integer     calibrations = 1;
     logic [5:0] code;
     logic       cal_done, cal_fault;
     real        v_rext, gm_cell, s21_db, nf_db;
+    logic [4:0] trim_code;
+    real        r_term_ohm, lf_gain_db;
     integer     cycles;
     real        u1, u2;
 
     cuadamp_model dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .r_ext       (r_ext),
-        .temp_c      (temp_c),
-        .offset_draw (offset_draw),
-        .noise_sigma (noise_sigma),
-        .seed        (seed),
-        .code        (code),
-        .cal_done    (cal_done),
-        .cal_fault   (cal_fault),
-        .v_rext      (v_rext),
-        .gm_cell     (gm_cell),
-        .s21_db      (s21_db),
-        .nf_db       (nf_db)
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .r_ext            (r_ext),
+        .temp_c           (temp_c),
+        .offset_draw      (offset_draw),
+        .noise_sigma      (noise_sigma),
+        .seed             (seed),
+        .poly_factor      (poly_factor),
+        .trim_offset_draw (0.0),
+        .code             (code),
+        .cal_done         (cal_done),
+        .cal_fault        (cal_fault),
+        .v_rext           (v_rext),
+        .gm_cell          (gm_cell),
+        .s21_db           (s21_db),
+        .nf_db            (nf_db),
+        .trim_code        (trim_code),
+        .r_term_ohm       (r_term_ohm),
+        .lf_gain_db       (lf_gain_db)
     );
 
     always #50 clk = ~clk;
@@ -43,6 +51,7 @@ module model_tb;
         if ($value$plusargs("temp_c=%f", temp_c)) ;
         if ($value$plusargs("offset_sigma=%f", offset_sigma)) ;
         if ($value$plusargs("noise_sigma=%f", noise_sigma)) ;
+        if ($value$plusargs("poly_factor=%f", poly_factor)) ;
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("calibrations=%d", calibrations)) ;
     end
@@ -69,8 +78,9 @@ module model_tb;
             end
             if (!cal_done)
                 $fatal(1, "model_tb: no cal_done after %0d cycles", cycles);
-            $display("calibration %0d code %0d fault %0d cycles %0d offset_mv %.4f s21_db %.4f nf_db %.4f gm_ms %.4f v_rext_mv %.3f",
-                     run, code, cal_fault, cycles, 1000.0 * offset_draw, s21_db, nf_db, 1000.0 * gm_cell, 1000.0 * v_rext);
+            $display("calibration %0d code %0d fault %0d cycles %0d offset_mv %.4f s21_db %.4f nf_db %.4f gm_ms %.4f v_rext_mv %.3f trim_code %0d r_term_ohm %.3f lf_gain_db %.4f",
+                     run, code, cal_fault, cycles, 1000.0 * offset_draw, s21_db, nf_db, 1000.0 * gm_cell, 1000.0 * v_rext,
+                     trim_code, r_term_ohm, lf_gain_db);
         end
 
         // transfer: gain at every code, temperature as set

@@ -6,8 +6,10 @@ module reset_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       cmp = 1'bx;
+    logic       trim_cmp = 1'bx;
     logic [5:0] code;
-    logic       swap, hold, strobe, cal_done, cal_fault;
+    logic [4:0] trim;
+    logic       swap, hold, strobe, cal_done, cal_fault, trim_on, trim_bias;
     integer     unknown = 0;
     integer     samples = 0;
     integer     seed = 7;
@@ -21,15 +23,19 @@ module reset_tb;
         .hold      (hold),
         .strobe    (strobe),
         .cal_done  (cal_done),
-        .cal_fault (cal_fault)
+        .cal_fault (cal_fault),
+        .trim_cmp  (trim_cmp),
+        .trim      (trim),
+        .trim_on   (trim_on),
+        .trim_bias (trim_bias)
     );
 
     task automatic sample(input string when);
         samples++;
-        if ((^{code, swap, hold, strobe, cal_done, cal_fault}) === 1'bx) begin
+        if ((^{code, swap, hold, strobe, cal_done, cal_fault, trim, trim_on, trim_bias}) === 1'bx) begin
             unknown++;
-            $display("UNKNOWN at %0d ns (%s): code %b swap %b hold %b strobe %b cal_done %b cal_fault %b",
-                     $time, when, code, swap, hold, strobe, cal_done, cal_fault);
+            $display("UNKNOWN at %0d ns (%s): code %b swap %b hold %b strobe %b cal_done %b cal_fault %b trim %b trim_on %b trim_bias %b",
+                     $time, when, code, swap, hold, strobe, cal_done, cal_fault, trim, trim_on, trim_bias);
         end
     endtask
 
@@ -40,9 +46,13 @@ module reset_tb;
         forever #50 clk = ~clk;
     end
 
-    // cmp unknown through reset, then random levels
+    // cmp and trim_cmp unknown through reset, then random levels; trim_cmp
+    // moves on the rising edge, because it is sampled on both
     always @(negedge clk)
         if (rst_n) cmp = $random(seed);
+
+    always @(posedge clk)
+        if (rst_n) #10 trim_cmp = $random(seed);
 
     initial begin
         #300 sample("reset held over clock edges");

@@ -18,11 +18,20 @@ set_timing_derate -late 1.05
 # flow sources this file again once the clock tree is built.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set synchronous_inputs [get_ports cmp]
+set synchronous_inputs [get_ports {cmp trim_cmp}]
 set_input_delay {*}$outside -max 20.0 $synchronous_inputs
 set_input_delay {*}$outside -min 0.0 $synchronous_inputs
 set_output_delay {*}$outside -max 20.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# TRIM ON BOTH EDGES
+# The trim is decided on both clock edges, so trim_cmp is also budgeted from
+# the falling edge and trim to it. Each path that starts on one edge and ends
+# on the other then has half a cycle.
+set_input_delay {*}$outside -clock_fall -add_delay -max 20.0 [get_ports trim_cmp]
+set_input_delay {*}$outside -clock_fall -add_delay -min 0.0 [get_ports trim_cmp]
+set_output_delay {*}$outside -clock_fall -add_delay -max 20.0 [get_ports {trim[*]}]
+set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 [get_ports {trim[*]}]
 
 # ASYNCHRONOUS RESET
 # rst_n clears armed and the sequencer at any time. The sequencer holds its

@@ -1,4 +1,4 @@
-// Real-number model of cuadamp: gm against code and temperature, the lines, gain, noise and the calibration loop.
+// Real-number model of cuadamp: gm against code and temperature, the lines, gain, noise, the calibration loop and the termination trim.
 
 `timescale 1ns / 1ps
 
@@ -45,18 +45,26 @@ module cuadamp_model (
     input  real        offset_draw,      // V, added to the characterised comparator offset
     input  real        noise_sigma,      // V rms, comparator noise
     input  integer     seed,
+    input  real        poly_factor,      // every trim leg's resistance over the parameter file's
+    input  real        trim_offset_draw, // added to the trim comparator's offset
     output logic [5:0] code,
     output logic       cal_done,
     output logic       cal_fault,
     output real        v_rext,
     output real        gm_cell,          // S, one cell at the present code
     output real        s21_db,           // mid-band
-    output real        nf_db             // at the noise frequency
+    output real        nf_db,            // at the noise frequency
+    output logic [4:0] trim_code,
+    output real        r_term_ohm,       // gate termination at the trim code
+    output real        lf_gain_db        // S21 below the lines' cutoff, both terminations across the ports
 );
     localparam int  CELLS = 4;
     localparam int  CODES = 64;
     localparam real PI = 3.141592653589793;
     localparam real STANDARD_KELVIN = 290.0;
+    localparam real PORT_OHMS = 50.0;
+    localparam real TRIM_RESPONSE = 1.0;  // ns, trim comparator
+    localparam int  TRIM_NAMES = 7;
 
     // CHARACTERISATION
     // Tables by DAC code at the reference temperature and at a second one.
@@ -83,11 +91,20 @@ module cuadamp_model (
     real wire_c;                         // F, line wire at each tap
     real gain_frequency, noise_frequency;
 
+    // termination legs at the parameter file's corner
+    real term_fixed_g;                   // S, fixed legs
+    real term_half_g;                    // S, the always-on half-step leg
+    real term_step_g;                    // S, one code of the switched legs
+    real term_switch_gate;               // switch over its leg's resistance, gate termination
+    real term_switch_drain;              // the same, drain termination
+    real trim_ratio_error;               // replica current over five times the rext current, less 1
+    real trim_offset;                    // trim comparator offset over V(rext)
+
     // PARAMETER FILE
     // One "name index value" line each; scalars take index 0.
     string  file_name;
     string  name;
-    integer file, count, index, loaded;
+    integer file, count, index, loaded, trim_loaded;
     real    value;
     logic   ready = 1'b0;
 
@@ -98,6 +115,7 @@ module cuadamp_model (
         if (file == 0)
             $fatal(1, "cuadamp_model: can't open %s", file_name);
         loaded = 0;
+        trim_loaded = 0;
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %d %f\n", name, index, value);
             if (count != 3)
@@ -131,11 +149,23 @@ module cuadamp_model (
             else if (name == "wire_c") wire_c = value;
             else if (name == "gain_frequency") gain_frequency = value;
             else if (name == "noise_frequency") noise_frequency = value;
-            else $fatal(1, "cuadamp_model: unknown parameter %s", name);
+            else begin
+                trim_loaded = trim_loaded + 1;
+                if (name == "term_fixed_g") term_fixed_g = value;
+                else if (name == "term_half_g") term_half_g = value;
+                else if (name == "term_step_g") term_step_g = value;
+                else if (name == "term_switch_gate") term_switch_gate = value;
+                else if (name == "term_switch_drain") term_switch_drain = value;
+                else if (name == "trim_ratio_error") trim_ratio_error = value;
+                else if (name == "trim_offset") trim_offset = value;
+                else $fatal(1, "cuadamp_model: unknown parameter %s", name);
+            end
         end
         $fclose(file);
-        if (loaded != 12 * CODES + 14)
-            $fatal(1, "cuadamp_model: %s holds %0d values, not %0d", file_name, loaded, 12 * CODES + 14);
+        if (trim_loaded != TRIM_NAMES)
+            $fatal(1, "cuadamp_model: %s holds %0d of the %0d termination trim values", file_name, trim_loaded, TRIM_NAMES);
+        if (loaded != 12 * CODES + 14 + TRIM_NAMES)
+            $fatal(1, "cuadamp_model: %s holds %0d values, not %0d", file_name, loaded, 12 * CODES + 14 + TRIM_NAMES);
         ready = 1'b1;
     end
 
@@ -249,8 +279,36 @@ module cuadamp_model (
         return 1.0 + (gate_term + drain_term + channel + loss) * kelvin(celsius) / STANDARD_KELVIN;
     endfunction
 
-    // CALIBRATOR AND COMPARATOR
+    // TERMINATIONS
+    // Fixed legs, the always-on half-step leg and five binary legs, each
+    // switched leg in series with its switch. The replica's legs are four
+    // copies of the terminations' in series, without the half-step leg, and
+    // its switches are taken as ideal, so the switch fractions stand for the
+    // difference between the terminations and the replica.
+    function automatic real termination_g(input int c, input real switch_fraction);
+        return (term_fixed_g + term_half_g + c * term_step_g / (1.0 + switch_fraction)) / poly_factor;
+    endfunction
+
+    // four times the replica's conductance
+    function automatic real replica_g4(input int c);
+        return (term_fixed_g + c * term_step_g) / poly_factor;
+    endfunction
+
+    // LOW-FREQUENCY GAIN
+    // Well below the lines' cutoff each gate sees the source through the
+    // input port's divider, vg = (vs / 2) 2 Rg / (Rg + 50), and the cells'
+    // current n gm vg flows into the drain termination beside the 50 ohm load:
+    //   S21 = 2 vout / vs = (2 Rg / (Rg + 50)) (2 Rd / (Rd + 50)) n gm 50 / 2,
+    // which is the matched line's n gm Z0 / 2 with one factor for each
+    // termination. The lines' own loss is left out.
+    function automatic real low_frequency_gain(input int c, input real celsius, input real r_gate, input real r_drain);
+        return 2.0 * r_gate / (r_gate + PORT_OHMS) * 2.0 * r_drain / (r_drain + PORT_OHMS)
+               * CELLS * cell_gm(c, celsius) * PORT_OHMS / 2.0;
+    endfunction
+
+    // CALIBRATOR AND COMPARATORS
     logic swap, hold, strobe, cmp;
+    logic trim_cmp, trim_on, trim_bias;
     real  vth;
 
     cuadamp_cal calibrator (
@@ -262,7 +320,11 @@ module cuadamp_model (
         .hold      (hold),
         .strobe    (strobe),
         .cal_done  (cal_done),
-        .cal_fault (cal_fault)
+        .cal_fault (cal_fault),
+        .trim_cmp  (trim_cmp),
+        .trim      (trim_code),
+        .trim_on   (trim_on),
+        .trim_bias (trim_bias)
     );
 
     always @(code or swap or temp_c or r_ext or ready) if (ready) begin
@@ -290,10 +352,35 @@ module cuadamp_model (
         .decision    (cmp)
     );
 
+    // TRIM COMPARATOR
+    // I_T flows into R_EXT and 5 I_T into the replica, so V(replica) is above
+    // V(rext) while 20 / (4 G_rep) > R_EXT. The comparator is continuous and
+    // the calibrator samples it, so its output follows a new code
+    // TRIM_RESPONSE later, and a decision at an edge that also moves the code
+    // sees the old one. With trim_on low no trim current reaches rext, and
+    // the output is held low.
+    logic trim_above;
+
+    initial trim_cmp = 1'b0;
+
+    always @(trim_code or trim_on or r_ext or poly_factor or trim_offset_draw or ready) if (ready) begin
+        trim_above = trim_on && 20.0 * (1.0 + trim_ratio_error) / replica_g4(trim_code)
+                                > r_ext * (1.0 + trim_offset + trim_offset_draw);
+        trim_cmp <= #(TRIM_RESPONSE) trim_above;
+    end
+
     // FIGURES AT THE PRESENT CODE
     always @(code or temp_c or ready) if (ready) begin
         gm_cell = cell_gm(code, temp_c);
         s21_db  = 20.0 * $log10(gain(code, temp_c));
         nf_db   = 10.0 * $log10(noise_factor(code, temp_c));
+    end
+
+    real r_drain_ohm;
+
+    always @(code or trim_code or temp_c or poly_factor or ready) if (ready) begin
+        r_term_ohm  = 1.0 / termination_g(trim_code, term_switch_gate);
+        r_drain_ohm = 1.0 / termination_g(trim_code, term_switch_drain);
+        lf_gain_db  = 20.0 * $log10(low_frequency_gain(code, temp_c, r_term_ohm, r_drain_ohm));
     end
 endmodule

@@ -1,4 +1,4 @@
-// Successive-approximation gm calibrator with a swapped, chopped second search.
+// Successive-approximation calibrator of gm, with a swapped, chopped second search, and of the terminations' trim.
 
 `timescale 1ns / 1ps
 
@@ -11,13 +11,18 @@ module cuadamp_cal (
     output logic       hold,       // high closes vg_cal onto vg_line
     output logic       strobe,
     output logic       cal_done,
-    output logic       cal_fault
+    output logic       cal_fault,
+    input  logic       trim_cmp,   // terminations' replica above R_EXT, keep the bit
+    output logic [4:0] trim,       // 1 = leg on
+    output logic       trim_on,    // trim current into rext, sense mirror parked
+    output logic       trim_bias
 );
 
     localparam logic [5:0] MIDSCALE = 6'd32;
     localparam logic [5:0] PRESET   = 6'd26;   // near the held code at every corner
     localparam logic [5:0] TOP_BIT  = 6'b100000;
     localparam logic [2:0] SETTLE   = 3'd4;    // cycles for vg_line after hold closes
+    localparam logic [2:0] TRIM_END = 3'd2;    // settling count at the trim's last decision
 
     typedef enum logic [2:0] {
         IDLE,
@@ -74,6 +79,28 @@ module cuadamp_cal (
     assign rounded        = 7'(held_eighths[8:3]) + 7'(round_up);
     assign held           = (rounded > 7'd63) ? 6'd63 : rounded[5:0];
 
+    // TRIM CODE
+    // Each flop takes one clock edge: bits 4, 2 and 0 are decided on the
+    // rising edge and bits 3 and 1 on the falling one, so a bit on trial is
+    // decoded from the step and reads 1 until its own flop decides it. The
+    // falling edge keeps its own copy of wait_count, which equals wait_count
+    // once the present step's falling edge has passed. The decode can glitch
+    // for a gate delay at an edge, well inside the 50 ns before a decision.
+    logic       kept4, kept2, kept0;   // rising edge, kept4 resets high (code 16)
+    logic       kept3, kept1;          // falling edge
+    logic [2:0] half_count;            // wait_count, taken on the falling edge
+    logic       late_half;
+    logic [3:0] on_trial;
+    logic       trim_at_rail;
+
+    assign late_half    = (half_count == wait_count);
+    assign on_trial[3]  = trim_on && wait_count == 3'd1 && !late_half;
+    assign on_trial[2]  = trim_on && wait_count == 3'd1 && late_half;
+    assign on_trial[1]  = trim_on && wait_count == 3'd2 && !late_half;
+    assign on_trial[0]  = trim_on && wait_count == 3'd2 && late_half;
+    assign trim         = {kept4, kept3, kept2, kept1, kept0} | {1'b0, on_trial};
+    assign trim_at_rail = (trim == 5'd0) || (trim == 5'd31);
+
     // RESET RELEASE
     // armed is the only flop that can miss rst_n's release. The sequencer's
     // flops share its reset, but IDLE holds their reset values until armed is
@@ -89,7 +116,9 @@ module cuadamp_cal (
     // From the release, armed takes edge 1 and code 32 goes up at edge 2. The
     // first search decides at edges 4 to 14, the last of them putting up swap
     // and code 32, the second at 17 to 27, the last closing hold, and cal_done
-    // rises at edge 31 (32 if armed misses edge 1).
+    // rises at edge 31 (32 if armed misses edge 1). trim_bias is up from edge
+    // 2 to edge 30, and trim_on from edge 27 to edge 30 unless a search ended
+    // on a rail.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
@@ -102,11 +131,14 @@ module cuadamp_cal (
             hold       <= 1'b1;
             cal_done   <= 1'b0;
             cal_fault  <= 1'b0;
+            trim_on    <= 1'b0;
+            trim_bias  <= 1'b0;
         end else begin
             case (state)
                 IDLE:
                     if (armed) begin
                         hold      <= 1'b0;
+                        trim_bias <= 1'b1;
                         code      <= MIDSCALE;
                         trial_bit <= TOP_BIT;
                         state     <= TRIAL;
@@ -134,6 +166,7 @@ module cuadamp_cal (
                         code       <= (first_at_rail || second_at_rail) ? PRESET : held;
                         hold       <= 1'b1;
                         fault_seen <= first_at_rail || second_at_rail;
+                        trim_on    <= !(first_at_rail || second_at_rail);
                         wait_count <= 3'd0;
                         state      <= SETTLING;
                     end
@@ -143,9 +176,13 @@ module cuadamp_cal (
                 // block, so cal_done waits for it after the hold switch closes
                 SETTLING: begin
                     wait_count <= wait_count + 3'd1;
+                    if (wait_count == TRIM_END) begin
+                        trim_on   <= 1'b0;
+                        trim_bias <= 1'b0;
+                    end
                     if (wait_count == SETTLE - 3'd1) begin
                         cal_done  <= 1'b1;
-                        cal_fault <= fault_seen;
+                        cal_fault <= fault_seen || trim_at_rail;
                         state     <= DONE;
                     end
                 end
@@ -164,6 +201,38 @@ module cuadamp_cal (
             strobe <= 1'b0;
         else
             strobe <= (state == DECIDE);
+    end
+
+    // TRIM DECISIONS
+    // trim_cmp comes from a continuous comparator and is sampled at each
+    // edge, 50 ns after the code it answers (100 ns for bit 4).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kept4 <= 1'b1;
+            kept2 <= 1'b0;
+            kept0 <= 1'b0;
+        end else if (trim_on) begin
+            case (wait_count)
+                3'd0: kept4 <= trim_cmp;
+                3'd1: kept2 <= trim_cmp;
+                3'd2: kept0 <= trim_cmp;
+                default: ;
+            endcase
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            half_count <= 3'd0;
+            kept3      <= 1'b0;
+            kept1      <= 1'b0;
+        end else begin
+            half_count <= wait_count;
+            if (trim_on && wait_count == 3'd1)
+                kept3 <= trim_cmp;
+            if (trim_on && wait_count == 3'd2)
+                kept1 <= trim_cmp;
+        end
     end
 
 endmodule

@@ -58,6 +58,15 @@ class ParameterFile(unittest.TestCase):
             with self.assertRaises(MeasureError):
                 model_records.scalar(path, "vth_ref")
 
+    def test_termination_names(self):
+        names = {"term_fixed_g", "term_half_g", "term_step_g", "term_switch_gate", "term_switch_drain",
+                 "trim_ratio_error", "trim_offset"}
+        params = model_bench.termination_parameters()
+        self.assertEqual(set(params), names)
+        self.assertTrue(all(len(values) == 1 for values in params.values()))
+        # the half-step leg is half the step
+        self.assertAlmostEqual(params["term_half_g"][0], params["term_step_g"][0] / 2)
+
     def test_nan_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(MeasureError):
@@ -68,6 +77,12 @@ class ModelOutput(unittest.TestCase):
     def test_calibration_line(self):
         runs = model_bench.model_runs("noise\ncalibration 0 code 26 fault 0 cycles 32 s21_db 10.2620\n")
         self.assertEqual(runs, [{"code": 26.0, "fault": 0.0, "cycles": 32.0, "s21_db": 10.262}])
+
+    def test_trim_figures(self):
+        runs = model_bench.model_runs("calibration 0 code 26 fault 0 trim_code 17 r_term_ohm 49.812 lf_gain_db 11.7930\n")
+        self.assertEqual(runs[0]["trim_code"], 17.0)
+        self.assertAlmostEqual(runs[0]["r_term_ohm"], 49.812)
+        self.assertAlmostEqual(runs[0]["lf_gain_db"], 11.793)
 
     def test_no_calibration_fails(self):
         with self.assertRaises(MeasureError):

@@ -22,11 +22,15 @@ class BenchError(Exception):
 def logic_params(path):
     """An even sense current against code (80 uA plus 6.4 uA a code), so the
     testbench can put the comparator's flip at any code. The amplifier's
-    figures are typical values and are not judged here."""
+    figures are typical values and are not judged here. The trim legs are the
+    typical ones with ideal switches and replica, so the trimmed termination
+    lands within half a step of its target."""
     scalars = {
         "temp_ref": 27.0, "temp_alt": 85.0, "vth_ref": 0.25, "vth_alt": 0.25, "v_compliance": 1.75,
         "comparator_offset": 0.0, "comparator_shift": 0.0, "inductor_l": 3.98e-9, "inductor_r": 2.5, "end_l": 3.18e-9, "end_r": 2.0,
         "wire_c": 10e-15, "gain_frequency": 0.8e9, "noise_frequency": 1.0e9,
+        "term_fixed_g": 3 / 200.2, "term_half_g": 1 / 6444.0, "term_step_g": 1 / 3222.0,
+        "term_switch_gate": 0.0, "term_switch_drain": 0.0, "trim_ratio_error": 0.0, "trim_offset": 0.0,
     }
     tables = {
         "gm": lambda code: 12e-3 + 0.6e-3 * code, "sense": lambda code: 80e-6 + 6.4e-6 * code,

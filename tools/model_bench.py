@@ -284,6 +284,25 @@ def comparator_offsets(env, folder):
     return numbers(text, "offset_mv", 1)[0], numbers(text, "offset_swapped_mv", 1)[0]
 
 
+# TERMINATION TRIM
+def termination_parameters():
+    """Placeholders for the block benches' figures. One section
+    (res_high_po_5p73 L=2.25) is 200.2 ohm and one long unit (L=55.6) 3222 ohm
+    at tt and 27 C, as an ngspice operating point with 0.5 V across one device
+    gives them on the kit's models. The switches, the copy ratio and the trim
+    comparator are taken as ideal."""
+    section, long_unit = 200.2, 3222.0
+    return {
+        "term_fixed_g": [3 / section],
+        "term_half_g": [1 / (2 * long_unit)],
+        "term_step_g": [1 / long_unit],
+        "term_switch_gate": [0.0],
+        "term_switch_drain": [0.0],
+        "trim_ratio_error": [0.0],
+        "trim_offset": [0.0],
+    }
+
+
 def write_params(path, params):
     with open(path, "w") as handle:
         for name, values in params.items():
@@ -347,6 +366,7 @@ def main():
     folder = env["dir"]
 
     params = characterise(env, folder)
+    params.update(termination_parameters())
     params_file = Path(folder) / "model_params.txt"
     write_params(params_file, params)
     run = model_runs(run_model(folder, params_file, f"+temp_c={env['temp']}", f"+r_ext={R_EXT:g}"))[0]
