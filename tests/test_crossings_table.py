@@ -52,6 +52,10 @@ class Table(unittest.TestCase):
         self.assertEqual(table["ss_cold_low_rc"]["pulse.pulse_gain_db"], "11.402")
         self.assertEqual(table["ss_cold_low_rc"]["model.gain_error_db"], "0.17")
         self.assertEqual(table["ff_hot_low_vdd"]["model.model_code"], "31")
+        self.assertEqual(table["ss_cold_low_rc"]["rf.trim_code"], "6")
+        self.assertEqual(table["ff_hot_low_vdd"]["rf.r_term_error_pct"], "-0.655")
+        self.assertEqual(table["ss_cold_low_rc"]["rf.s11_trim_ends_db"], "-10.31")
+        self.assertEqual(table["ff_hot_low_vdd"]["pulse.trim_code"], "25")
 
     def test_conditions_from_the_configuration(self):
         run(self.folder)

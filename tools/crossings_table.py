@@ -22,7 +22,11 @@ COLUMNS = [
     ("rf", "nf_1g_db"),
     ("rf", "sense_mv"),
     ("rf", "headroom"),
+    ("rf", "trim_code"),
+    ("rf", "r_term_error_pct"),
+    ("rf", "s11_trim_ends_db"),
     ("pulse", "pulse_gain_db"),
+    ("pulse", "trim_code"),
     ("pulse", "settle_ns"),
     ("pulse", "cal_cycles"),
     ("pulse", "code_split"),
@@ -31,6 +35,7 @@ COLUMNS = [
     ("model", "model_code"),
     ("model", "model_s21_db"),
     ("model", "gain_error_db"),
+    ("model", "model_trim_code"),
 ]
 FIGURE = re.compile(r"(\w+)=(\S+)")
 

@@ -349,13 +349,13 @@ def model_runs(text):
 # TRANSISTORS
 def transistor_gain(env, folder):
     codes, _ = rf_bench.calibration(env, folder)
-    rf_bench.run(folder, "sparameters", rf_bench.sparameter_deck(env, folder, codes["code"]))
+    rf_bench.run(folder, "sparameters", rf_bench.sparameter_deck(env, folder, codes["code"], codes["trim_code"]))
     names = ["s11", "s21", "s12", "s22"]
     data = measure.read_wrdata(Path(folder) / "sparameters.dat", names)
     figures = measure.two_port(*(data[name] for name in names))
-    text = rf_bench.run(folder, "noise", rf_bench.noise_deck(env, folder, codes["code"]))
+    text = rf_bench.run(folder, "noise", rf_bench.noise_deck(env, folder, codes["code"], codes["trim_code"]))
     nf = measure.noise_figure_db(rf_bench.number(text, "inoise_spectrum"), SOURCE_OHMS)
-    return codes["code"], figures["s21_mid_db"], nf
+    return codes["code"], codes["trim_code"], figures["s21_mid_db"], nf
 
 
 def main():
@@ -371,7 +371,7 @@ def main():
     write_params(params_file, params)
     run = model_runs(run_model(folder, params_file, f"+temp_c={env['temp']}", f"+r_ext={R_EXT:g}"))[0]
 
-    code, s21, nf = transistor_gain(env, folder)
+    code, trim_code, s21, nf = transistor_gain(env, folder)
     figures = {
         "model_code": run["code"],
         "code": code,
@@ -382,6 +382,11 @@ def main():
         "model_nf_db": run["nf_db"],
         "nf_1g_db": nf,
         "model_gm_ms": run["gm_ms"],
+        "model_trim_code": run["trim_code"],
+        "trim_code": trim_code,
+        "trim_code_error": abs(run["trim_code"] - trim_code),
+        "model_r_term_ohm": run["r_term_ohm"],
+        "model_lf_gain_db": run["lf_gain_db"],
         "comparator_offset_mv": 1000.0 * params["comparator_offset"][0],
         "comparator_shift_mv": 1000.0 * params["comparator_shift"][0],
     }
