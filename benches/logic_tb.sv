@@ -167,6 +167,7 @@ module logic_tb;
     // each further bit half a cycle later, on alternate edges.
     realtime trim_time = 0.0, trim_on_time = 0.0, trim_off_time = 0.0;
     realtime hold_open_time = 0.0, hold_close_time = 0.0, bias_rise_time = 0.0, bias_fall_time = 0.0;
+    realtime release_time = 0.0;
     integer  trims = 0;                          // trim_on's rises since the release
     logic [4:0] trim_result;
 
@@ -174,6 +175,7 @@ module logic_tb;
     always @(negedge dut.hold) hold_open_time = $realtime;
     always @(posedge dut.hold) if (rst_n) hold_close_time = $realtime;
     always @(posedge dut.trim_bias) bias_rise_time = $realtime;
+    always @(posedge rst_n) release_time = $realtime;
     always @(negedge dut.trim_bias) if (rst_n) bias_fall_time = $realtime;
     always @(negedge dut.trim_on) if (rst_n) trim_off_time = $realtime;
 
@@ -229,7 +231,7 @@ module logic_tb;
         check(!cal_done && !cal_fault, "cal_done or cal_fault high in reset");
         check(code == PRESET, $sformatf("code %0d in reset, expected %0d", code, PRESET));
         check(dut.hold && !dut.swap && !dut.strobe, "hold open, swap or strobe high in reset");
-        check(trim == SAFE_TRIM && !dut.trim_on && !dut.trim_bias,
+        check(trim == SAFE_TRIM && !dut.trim_on && dut.trim_bias,
               $sformatf("trim %0d, trim_on %b, trim_bias %b in reset", trim, dut.trim_on, dut.trim_bias));
         expected_trim = fault ? SAFE_TRIM : rounding_trim();
         trim_fault = !fault && (expected_trim == 5'd0 || expected_trim == 5'd31);
@@ -252,9 +254,9 @@ module logic_tb;
         // trim
         check(trim == expected_trim, $sformatf("R_EXT %.1f ohm, poly %.3f, offset %.4f: trim %0d, expected %0d",
                                                resistance, poly, trim_offset, trim, expected_trim));
-        check(bias_rise_time == hold_open_time && bias_fall_time == hold_close_time + 3.0 * PERIOD,
-              $sformatf("trim_bias up from %.0f to %.0f ns, hold open from %.0f to %.0f ns",
-                        bias_rise_time, bias_fall_time, hold_open_time, hold_close_time));
+        check(bias_rise_time < release_time && bias_fall_time == hold_close_time + 3.0 * PERIOD,
+              $sformatf("trim_bias up from %.0f to %.0f ns, release at %.0f ns, hold closed at %.0f ns",
+                        bias_rise_time, bias_fall_time, release_time, hold_close_time));
         check($abs($realtime - 1.0 - hold_close_time - 4.0 * PERIOD) < SLACK,
               $sformatf("cal_done %.1f ns after hold closed", $realtime - 1.0 - hold_close_time));
         if (fault)
@@ -339,7 +341,7 @@ module logic_tb;
         #13;
         rst_n = 1'b0;
         #1;
-        check(!cal_done && code == PRESET && dut.hold && !dut.swap && trim == SAFE_TRIM && !dut.trim_bias,
+        check(!cal_done && code == PRESET && dut.hold && !dut.swap && trim == SAFE_TRIM && dut.trim_bias,
               "reset during the search does not act at once");
         calibrate(flip_resistor(33), 6'd33, 1'b0, 70.0);
 

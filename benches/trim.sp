@@ -138,7 +138,7 @@ echo sar_code = $code
 * BALANCE AND OFFSET AT THE SAR CODE
 * ibal moves V(rext) by 1 mV a uA across the trip point and the balance.
 save all @m.xdut.xmpr.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmpe.msky130_fd_pr__pfet_01v8[id]
-dc ibal -15u 15u 0.01u
+dc ibal -15u 15u 0.05u
 let vdiff = v(xdut.replica) - v(rext)
 let copy = 100 * (@m.xdut.xmpr.msky130_fd_pr__pfet_01v8[id] / (5 * @m.xdut.xmpe.msky130_fd_pr__pfet_01v8[id]) - 1)
 meas dc copy_error_pct find copy when vdiff=0

@@ -116,9 +116,12 @@ module cuadamp_cal (
     // From the release, armed takes edge 1 and code 32 goes up at edge 2. The
     // first search decides at edges 4 to 14, the last of them putting up swap
     // and code 32, the second at 17 to 27, the last closing hold, and cal_done
-    // rises at edge 31 (32 if armed misses edge 1). trim_bias is up from edge
-    // 2 to edge 30, and trim_on from edge 27 to edge 30 unless a search ended
-    // on a rail.
+    // rises at edge 31 (32 if armed misses edge 1). trim_on is up from edge
+    // 27 to edge 30 unless a search ended on a rail.
+    //
+    // trim_bias is up from reset to edge 30. The trim's mirror and comparator
+    // start up while rst_n is low, because their start kicks vth, and a start at
+    // edge 2 moved the first trial's decision by 1.3 mV.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
@@ -132,13 +135,12 @@ module cuadamp_cal (
             cal_done   <= 1'b0;
             cal_fault  <= 1'b0;
             trim_on    <= 1'b0;
-            trim_bias  <= 1'b0;
+            trim_bias  <= 1'b1;
         end else begin
             case (state)
                 IDLE:
                     if (armed) begin
                         hold      <= 1'b0;
-                        trim_bias <= 1'b1;
                         code      <= MIDSCALE;
                         trial_bit <= TOP_BIT;
                         state     <= TRIAL;

@@ -6,14 +6,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rf_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from rf_bench import BITS, BenchError, number, run  # noqa: E402
+from rf_bench import BITS, TRIM_BITS, BenchError, number, run  # noqa: E402
 
 DECISIONS = 12                 # two searches of six bits
 STROBE_PERIOD_NS = 200.0
 FIRST_STROBE_NS = 150.0        # after the trial code goes up, as in the calibrator
 HELD_STROBES = 6
 HELD_TOLERANCE = 0.05e-3       # last two held strobes, a few times reltol on vth
-NAMES = ["clk", "rst_n", "cal_done", "cal_fault", *BITS, "swap", "cmp", "rext", "vth", "strobe"]
+NAMES = ["clk", "rst_n", "cal_done", "cal_fault", *BITS, *TRIM_BITS, "swap", "cmp", "rext", "vth", "strobe"]
 
 
 # DECISIONS AT THE CALIBRATOR'S CADENCE

@@ -53,7 +53,8 @@ xcore gate gate gate gate d1 d2 d3 d4 drain_a drain_b step_p step_n swap swap_b 
 {drains}
 va sense_a drain_a dc 0
 vb sense_b drain_b dc 0
-xsense sense_a sense_b swap swap_b rext vdd 0 cuadamp_sense
+xsense sense_a sense_b swap swap_b park_b rext vdd 0 cuadamp_sense
+vpark_b park_b 0 dc {{vdd}}
 vcas vcas 0 dc {{0.7 * vdd}}
 vswap swap 0 dc 0
 vswap_b swap_b 0 dc {{vdd}}
@@ -285,21 +286,47 @@ def comparator_offsets(env, folder):
 
 
 # TERMINATION TRIM
-def termination_parameters():
-    """Placeholders for the block benches' figures. One section
-    (res_high_po_5p73 L=2.25) is 200.2 ohm and one long unit (L=55.6) 3222 ohm
-    at tt and 27 C, as an ngspice operating point with 0.5 V across one device
-    gives them on the kit's models. The switches, the copy ratio and the trim
-    comparator are taken as ideal."""
-    section, long_unit = 200.2, 3222.0
+def block_deck(env, folder, name):
+    """One of the project's block decks at this corner, on the leaves that signoff netlisted for this bench."""
+    path = ROOT / "benches" / f"{name}.sp"
+    try:
+        body = path.read_text().split("\n", 1)[1]
+    except (OSError, IndexError):
+        raise BenchError(f"can't read {path}") from None
+    deck = f"cuadamp model bench, {name} block\n.include {env['header']}\n.include {env['netlist']}\n{body}"
+    return rf_bench.run(folder, f"model_{name}", deck)
+
+
+def termination_parameters(env, folder):
+    """The trim's legs, copy ratio and decision offset at this corner, from the terminations' and the trim's decks.
+
+    The replica is four times each termination leg without the half-step leg,
+    so four times its conductance is the fixed legs and the steps as the
+    replica's switches give them. What a termination has more at code 0 is its
+    half-step leg, and its own switches show as a smaller step.
+    """
+    term = block_deck(env, folder, "term")
+    trim = block_deck(env, folder, "trim")
+
+    def conductance(text, name):
+        ohms = rf_bench.number(text, name)
+        if ohms <= 0.0:
+            raise MeasureError(f"{name} is {ohms} ohm")
+        return 1.0 / ohms
+
+    replica = [4.0 * conductance(trim, f"r_code{code}_ohm") for code in (0, 31)]
+    step = (replica[1] - replica[0]) / 31.0
+    gate = [conductance(term, f"r_gate_c{code}") for code in (0, 31)]
+    drain = [conductance(term, f"r_drain_c{code}") for code in (0, 31)]
+    v_rext = rf_bench.number(trim, "i_t_ua") * 1e-6 * R_EXT
     return {
-        "term_fixed_g": [3 / section],
-        "term_half_g": [1 / (2 * long_unit)],
-        "term_step_g": [1 / long_unit],
-        "term_switch_gate": [0.0],
-        "term_switch_drain": [0.0],
-        "trim_ratio_error": [0.0],
-        "trim_offset": [0.0],
+        "term_fixed_g": [replica[0]],
+        "term_half_g": [gate[0] - replica[0]],
+        "term_step_g": [step],
+        "term_switch_gate": [step / ((gate[1] - gate[0]) / 31.0) - 1.0],
+        "term_switch_drain": [step / ((drain[1] - drain[0]) / 31.0) - 1.0],
+        "trim_ratio_error": [rf_bench.number(trim, "copy_error_pct") / 100.0],
+        "trim_offset": [rf_bench.number(trim, "offset_mv") * 1e-3 / v_rext],
     }
 
 
@@ -366,7 +393,7 @@ def main():
     folder = env["dir"]
 
     params = characterise(env, folder)
-    params.update(termination_parameters())
+    params.update(termination_parameters(env, folder))
     params_file = Path(folder) / "model_params.txt"
     write_params(params_file, params)
     run = model_runs(run_model(folder, params_file, f"+temp_c={env['temp']}", f"+r_ext={R_EXT:g}"))[0]

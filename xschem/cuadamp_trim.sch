@@ -33,28 +33,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=nref}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=ref_source}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {same device as the IREF diode, so 20 uA} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPEN
-W=40
-L=0.15
-nf=4
-mult=1
-ad=5.8
-pd=41.16
-as=8.7
-ps=61.74
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=ref_source}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 340 0 2 0 {name=l7 lab=trim_bias_b}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vdd}
-T {in the source, where its gate sees the full supply. Under 2 mV drop} 320 50 0 0 0.2 0.2 {}
+T {same device as the IREF diode, so 20 uA. Always on, because switching it kicked iref and with it vth} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNREF
 W=4
 L=2
@@ -90,7 +72,7 @@ C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=nref}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1060 0 2 0 {name=l15 lab=trim_bias_b}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {holds the mirror off} 1040 50 0 0 0.2 0.2 {}
+T {takes MPI's 20 uA and holds the mirror off} 1040 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MNU
 W=4
 L=2
@@ -1141,7 +1123,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2590 0 0 {name=l321 lab=first_p}
 C {devices/lab_pin.sym} 380 2530 0 0 {name=l322 lab=tail1}
-C {devices/lab_pin.sym} 340 2560 2 0 {name=l323 lab=rext}
+C {devices/lab_pin.sym} 340 2560 2 0 {name=l323 lab=sense_ext}
 C {devices/lab_pin.sym} 380 2560 0 0 {name=l324 lab=tail1}
 T {matched to M1} 320 2610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 720 2560 0 0 {name=RL1
@@ -1308,6 +1290,50 @@ C {devices/lab_pin.sym} 740 3190 0 0 {name=l360 lab=vss}
 C {devices/lab_pin.sym} 700 3160 2 0 {name=l361 lab=trim_bias_b}
 C {devices/lab_pin.sym} 740 3160 0 0 {name=l362 lab=vss}
 T {holds trim_cmp low while off} 680 3210 0 0 0.2 0.2 {}
+T {INPUT SWITCHES} 1440 3080 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 3160 0 0 {name=MSEN
+W=8
+L=0.15
+nf=2
+mult=1
+ad=1.16
+pd=8.58
+as=2.32
+ps=17.16
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 3130 0 0 {name=l9ENd lab=rext}
+C {devices/lab_pin.sym} 1460 3190 0 0 {name=l9ENs lab=sense_ext}
+C {devices/lab_pin.sym} 1420 3160 2 0 {name=l9ENg lab=trim_on}
+C {devices/lab_pin.sym} 1460 3160 0 0 {name=l9ENb lab=vss}
+T {joins the rext pin only during the trim, so the pair's gate charge stays off it during the gm searches} 1400 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3160 0 0 {name=MSSH
+W=8
+L=0.15
+nf=2
+mult=1
+ad=1.16
+pd=8.58
+as=2.32
+ps=17.16
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3130 0 0 {name=l9SHd lab=replica}
+C {devices/lab_pin.sym} 1820 3190 0 0 {name=l9SHs lab=sense_ext}
+C {devices/lab_pin.sym} 1780 3160 2 0 {name=l9SHg lab=trim_on_b}
+C {devices/lab_pin.sym} 1820 3160 0 0 {name=l9SHb lab=vss}
+T {holds the idle input at the replica's level, so little charge moves when MSEN closes} 1760 3210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4320 3540 0 0 {name=CSE
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 4320 3510 0 0 {name=l9se1 lab=sense_ext}
+C {devices/lab_pin.sym} 4320 3570 0 0 {name=l9se2 lab=vss}
 T {WIRE LOAD} 0 3380 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 3540 0 0 {name=C1
 m=1
