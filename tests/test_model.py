@@ -58,14 +58,41 @@ class ParameterFile(unittest.TestCase):
             with self.assertRaises(MeasureError):
                 model_records.scalar(path, "vth_ref")
 
+    TERM = "r_gate_c0 = 60\nr_gate_c31 = 40\nr_drain_c0 = 60\nr_drain_c31 = 50\n"
+    TRIM = "i_t_ua = 500\nr_code0_ohm = 250\nr_code31_ohm = 160\ncopy_error_pct = 0.2\noffset_mv = -1.0\n"
+
     def test_termination_names(self):
         names = {"term_fixed_g", "term_half_g", "term_step_g", "term_switch_gate", "term_switch_drain",
                  "trim_ratio_error", "trim_offset"}
-        params = model_bench.termination_parameters()
+        params = model_bench.leg_parameters(self.TERM, self.TRIM)
         self.assertEqual(set(params), names)
         self.assertTrue(all(len(values) == 1 for values in params.values()))
-        # the half-step leg is half the step
-        self.assertAlmostEqual(params["term_half_g"][0], params["term_step_g"][0] / 2)
+
+    def test_legs_by_hand(self):
+        params = model_bench.leg_parameters(self.TERM, self.TRIM)
+        # four times the replica's conductance: 16 mS at code 0, 25 mS at code 31
+        self.assertAlmostEqual(params["term_fixed_g"][0], 0.016)
+        self.assertAlmostEqual(params["term_step_g"][0], 0.009 / 31)
+        # the termination has 1/60 S at code 0, so its half leg is the rest
+        self.assertAlmostEqual(params["term_half_g"][0], 1 / 60 - 0.016)
+        # the gate termination steps by (1/40 - 1/60) / 31, the drain one by (1/50 - 1/60) / 31
+        self.assertAlmostEqual(params["term_switch_gate"][0], 0.009 / (1 / 40 - 1 / 60) - 1)
+        self.assertAlmostEqual(params["term_switch_drain"][0], 0.009 / (1 / 50 - 1 / 60) - 1)
+        self.assertAlmostEqual(params["trim_ratio_error"][0], 0.002)
+        # -1 mV on 500 uA into 1 kohm
+        self.assertAlmostEqual(params["trim_offset"][0], -0.002)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.leg_parameters(self.TERM.replace("r_gate_c31 = 40\n", ""), self.TRIM)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.leg_parameters(self.TERM, self.TRIM.replace("offset_mv = -1.0", "offset_mv = low"))
+
+    def test_negative_resistance_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.leg_parameters(self.TERM.replace("r_gate_c0 = 60", "r_gate_c0 = -60"), self.TRIM)
 
     def test_nan_fails(self):
         with tempfile.TemporaryDirectory() as folder:

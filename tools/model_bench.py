@@ -305,9 +305,11 @@ def termination_parameters(env, folder):
     replica's switches give them. What a termination has more at code 0 is its
     half-step leg, and its own switches show as a smaller step.
     """
-    term = block_deck(env, folder, "term")
-    trim = block_deck(env, folder, "trim")
+    return leg_parameters(block_deck(env, folder, "term"), block_deck(env, folder, "trim"))
 
+
+def leg_parameters(term, trim):
+    """The trim's model parameters from what the terminations' and the trim's decks printed."""
     def conductance(text, name):
         ohms = rf_bench.number(text, name)
         if ohms <= 0.0:
