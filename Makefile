@@ -156,12 +156,20 @@ PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_JOBS ?= 3
 PLOT_DIR ?= build/plots
 
-.PHONY: rf-plots spread-plot
+.PHONY: rf-plots spread-plot trim-plot
 
 rf-plots: all
 	-signoff sim signoff/cuadamp.toml rf --corner tt,ss_cold,ff_hot --samples 0 -j $(PLOT_JOBS) --out $(PLOT_DIR)/rf
 	$(PYTHON) tools/plot_rf.py $(addprefix $(PLOT_DIR)/rf/spec/rf/,$(PLOT_CORNERS)) \
 	  --sparameters doc/s_parameters.png --noise doc/noise_figure.png
+
+# pulse gain over the corners and the crossings of the last make crossings,
+# against the untrimmed design's records
+trim-plot: all
+	@mkdir -p $(PLOT_DIR)
+	-signoff sim signoff/cuadamp.toml pulse --corner tt,ss_cold,ff_hot --samples 0 -j $(PLOT_JOBS) \
+	  --out $(PLOT_DIR)/pulse 2>&1 | tee $(PLOT_DIR)/pulse.log
+	$(PYTHON) tools/plot_trim.py $(PLOT_DIR)/pulse.log build/crossings/pulse.log doc/pulse_gain_trim.png
 
 spread-plot:
 	$(PYTHON) tools/plot_spread.py $(MC_DIR)/rf doc/s21_spread.png --samples $(MC_SAMPLES)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The design that calibrates at every corner and crossing was read and run once more in the same way, and a plan for trimmed terminations and a gain step was read against it. Rows 23 to 33 are what those found. Rows 23, 25 and 26 are closed in the present design. The others belong to the trimmed terminations and the gain step, which are not built yet. The figures that close each row are in the README's results table, with the run that made them.
+The plan was reviewed before any circuit was drawn. Each finding below was worked by hand through the plan, fixed there, and is covered by a bench or a run of the project. A second reading of the plan added one case on how the extracted core is gated (row 8). The landed first cut was then read and run at corners added in a scratch configuration, and rows 10 to 14 are what that found. The design that first signed off was read and run once more (in a clean clone on a new machine, at a crossing with mismatch samples, with the rext pin open and shorted, and with the core extracted with resistance), and rows 16 to 22 are what that found. Each of those was reproduced with one bench at one corner before it was changed. The design that calibrates at every corner and crossing was read and run once more in the same way, and a plan for trimmed terminations and a gain step was read against it. Rows 23 to 33 are what those found. Rows 23, 25 and 26 were closed in that design, and rows 24, 27 and 29 to 32 with the trimmed terminations. Rows 28 and 33 belong to the gain step, which is not built yet. The trim's own plan (coding, replica, reference, a continuous-time comparator sampled on both clock edges) was read once more before it was built, by working its cases on the kit's models, and rows 34 to 37 are what that found. The runs that reproduced each of rows 24, 27 and 29 to 32 before the change are in the design notes (Gate and drain terminations, Termination trim). The figures that close each row are in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - 24
      - The pulse bench's plateau gain is 11.80 dB at tt, 12.52 dB at ss_cold and 10.72 dB at ff_hot, while mid-band S21 moves the other way. The plateau is set below about 0.5 GHz, where both terminations sit across the ports, and they follow the kit's poly corner, which the loop cannot see.
      - serious
-     - Trim both terminations against R_EXT within the calibration. Not built yet.
-     - To come with the trimmed terminations: a row holding pulse gain within 0.5 dB of tt at every corner, and the crossings.
+     - Both terminations are trimmed against R_EXT / 20 within the calibration, in the four cycles in which ``vg_line`` settles.
+     - Rows ``pulse_gain_typ``, ``pulse_gain_low`` and ``pulse_gain_high`` with two goals holding the corners within 0.5 dB of tt, and ``make crossings`` with the pulse gain and the trim code.
    * - 25
      - The decision-settling row measures how far V(rext) - vth moves in the 20 ns before a strobe. ``vth`` settles with a time constant near 124 ns, so a node several mV from its final value moves less than 1 mV there, and the row can pass a decision that is codes off.
      - moderate
@@ -145,8 +145,8 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - 27
      - A plan of three trim bits cannot hold pulse gain within 0.5 dB. A plain search's error is a whole step (8.5% at ff_hot), the kit's poly sections move by about 18 to 20%, and the loop's own corner error in gm adds to the trim's.
      - serious
-     - Five bits with a half-step offset so that the search rounds, a range over the kit's spread with margin, and a budget that counts the loop's error in gm. Not built yet.
-     - To come with the trimmed terminations: pulse gain within 0.5 dB of tt and the trimmed R_T against R_EXT / 20 at every corner and crossing.
+     - Five bits in conductance with an always-on half-step leg in the terminations and not in the replica, so that the search rounds. The range covers a poly factor of 0.76 to 1.25 (the crossings span 0.84 to 1.16). Decisions are taken on both clock edges.
+     - Rows ``term_trim`` and ``term_trim_mc`` (the gate termination in place against R_EXT / 20), ``trim_code_rf``, ``trim_code_rf_mc`` and ``trim_code_pulse`` (off both rails), ``term_dnl`` (every step within half a step of the mean) and the planted fault ``term_leg_weight``. The logic bench checks the rounding code over poly factors of 0.78 to 1.22.
    * - 28
      - In a planned gain step the dump current returns through vdd, which the drain termination shares, so three quarters of the signal current in the -12 dB step reaches the output and the step reads about 1 dB high and follows the board's supply.
      - serious
@@ -155,25 +155,45 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - 29
      - The trim is one search without chopping, and the comparator's offset under mismatch has a sigma of 4.54 mV with the swap low, 1.8% of 250 mV and about 0.47 dB of pulse gain at three sigma.
      - moderate
-     - Chop the trim's decisions too, or compare well above 250 mV within the comparator's input range. Not built yet.
-     - To come with the trimmed terminations: the trimmed R_T over the mismatch samples, printed by the rf bench.
+     - The trim has a comparator of its own, continuous-time with large lvt input devices, comparing near 480 mV. Its offset is 0.95 mV a sigma over 10 samples at tt, 0.2% of R_T. The StrongARM is not used for the trim.
+     - Rows ``trim_offset`` and ``trim_offset_mc`` (trim bench, at most 3 mV) and ``term_trim_mc`` (rf bench, the trimmed R_T of 10 samples).
    * - 30
      - A trim replica made of long poly is body-dominated and moves by 13.6% at the corners where a termination section moves by 18.1%, which leaves R_T 5 to 6% off after an ideal trim.
      - moderate
-     - Build each replica leg from the termination's own sections, twenty in series. Not built yet.
-     - To come with the trimmed terminations: the trimmed R_T against R_EXT / 20 at every corner.
+     - Each replica leg is four copies of the termination's own leg in series, of the same sections and long units, with five times the current. On the kit's models a section and a 25 times longer resistor differ by 1.4% at the crossings, less than the finding's case, but the replica needs no such allowance.
+     - Row ``term_trim`` at every corner, and the trim code and R_T at the crossings in ``make crossings``.
    * - 31
      - With R_EXT open or shorted every trim trial reads the same way, so the terminations go to a rail (pulse gain +2.3 or -2.0 dB at tt) while the gm code already holds its safe value with ``cal_fault`` high.
      - moderate
-     - Skip the trim when the searches have raised the fault and hold it at mid-scale. A trim that ends on a rail raises ``cal_fault``. Not built yet.
-     - To come with the trimmed terminations: ``make pin-faults`` with the trim code and the pulse gain, and the logic bench.
+     - The trim is skipped when a search ends on a rail and holds code 16. A trim that ends on 0 or 31 raises ``cal_fault``.
+     - The logic bench (R_EXT open and shorted, poly factors off the range), ``make pin-faults`` with the trim code and the pulse gain, and the planted fault ``cal_trim_rail``.
    * - 32
      - The gate termination returns to ``vg_line`` (about 0.80 V at ss_cold), so NMOS trim switches there have about 0.1 V of overdrive, and an off leg's capacitance at 1.5 GHz could raise S11 at ff_hot from -15.3 to about -10.5 dB.
      - moderate
-     - Low-threshold or transmission-gate switches, with each leg's off-state admittance checked at 1.5 GHz. Not built yet.
-     - To come with the trimmed terminations: S11, S22 and K at every corner with the trim at both ends of its range.
+     - lvt NMOS switches on the gate termination and PMOS on the drain termination, each at the return end of its leg with about 4.5% of the leg at ss_cold. The term bench prints the off legs' admittance at 1.5 GHz, and the end shunt arms were cut by the terminations' capacitance.
+     - Rows ``s11_trim_ends``, ``s22_trim_ends``, ``k_trim_ends``, ``delta_trim_ends`` and ``nf_trim_ends`` (rf bench, trim tied at 0 and at 31) at every corner.
    * - 33
      - Steering after the common-source devices leaves the input's overload level (about -12 to -6.5 dBm at ``rf_in``) where it is in every step, so the input compression point cannot rise by 6 dB in the -12 dB step.
      - moderate
      - The step protects the stages after cuadamp, and the datasheet says so with the input and output compression points in each step. Not built yet.
      - To come with the gain step: the compression points in each step at tt.
+   * - 34
+     - Switching the trim's bias inside the calibration moves the ``iref`` node, which feeds vth, the step sources and the DAC. With 150 mirror copies on ``iref``, turning them on at edge 2 put vth 84 mV off at the first strobe at ss_cold, and turning them off at edge 30 left ``vg_line`` 11 to 17 mV off at ``cal_done``. The built leaf, with a one-device copy of IREF switched at its source, still gave a decision error of 1.28 mV at the first trial at tt.
+     - serious
+     - The IREF copy is always on and the switching is on a private diode below it. ``trim_bias`` is high from reset to edge 30, so the mirror starts before the release. The comparator's rext input is switched in only during the trim.
+     - Rows ``decision_error`` and ``vg_line_settled`` at every corner, and ``make crossings``.
+   * - 35
+     - The replica's switches see the full supply while the gate termination's sit at ``vg_line``, so with quarter-width NMOS switches in the replica the rounding point moved by about three quarters of a step at ss_cold, and the poly heads' mismatch (0.44% a sigma between a termination and the replica) was missing from the budget. A row at one step would fail about a third of the ss_cold samples.
+     - serious
+     - The replica's switches are sized for the drain termination's share of its leg (5% at tt), which the gate termination's matches at ss_cold. The mismatch term is counted, and the rows ``term_trim`` and ``term_trim_mc`` hold one step (1.56%).
+     - Rows ``term_trim`` and ``term_trim_mc`` on the rf bench.
+   * - 36
+     - At trim code 0, S11 at 0.1 GHz has little margin where R_T is highest: -10.10 dB at ff, 85 C with high R and C, and -9.97 dB at ff, 1.89 V, 85 C with high R and low C, a pairing that the crossings do not hold. ``vg_line``'s decoupling (about 16 ohm at 0.1 GHz) adds to it.
+     - moderate
+     - None in the circuit. The trim holds codes near 24 to 27 with high R, and a code of 0 means a poly factor outside the range, which raises ``cal_fault``. The match at code 0 is judged at the three corners by ``s11_trim_ends``.
+     - Row ``s11_trim_ends`` at every corner. The mixed pairing stands as an open hazard in the design notes.
+   * - 37
+     - A regular-threshold PMOS pair has no headroom at 0.5 V common mode at ss_cold and 1.71 V: its source must sit at 1.71 V or above.
+     - moderate
+     - The trim comparator's pair and tails are lvt devices in their own wells.
+     - Rows ``trim_offset`` and ``trim_decision`` on the trim bench at every corner.

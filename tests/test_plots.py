@@ -10,10 +10,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import plot_rf  # noqa: E402
 import plot_spread  # noqa: E402
+import plot_trim  # noqa: E402
 from mc_summary import InputError  # noqa: E402
 from plot_rf import PlotError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
+TRIM = CASES / "trim"
 
 
 def at(points, frequency):
@@ -147,3 +149,40 @@ class Spread(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TrimPlot(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_known_gains_and_codes(self):
+        after = plot_trim.pulse_gains(TRIM / "corners.log", TRIM / "crossings.log")
+        self.assertEqual(after["tt"], (11.652, 16))
+        self.assertEqual(after["ff_hot"], (11.557, 8))
+        self.assertEqual(after["ss_hot_low_rc"], (11.40, 7))
+        self.assertEqual(after["ff_hot_high_rc"], (11.70, 27))
+        self.assertEqual(len(after), 9)
+
+    def test_logs_are_not_swapped(self):
+        with self.assertRaises(plot_trim.InputError):
+            plot_trim.pulse_gains(TRIM / "crossings.log", TRIM / "corners.log")
+
+    def test_missing_trim_code_fails(self):
+        log = self.folder / "corners.log"
+        log.write_text((TRIM / "corners.log").read_text().replace("trim_code=24, ", ""))
+        with self.assertRaises(plot_trim.InputError) as caught:
+            plot_trim.pulse_gains(log, TRIM / "crossings.log")
+        self.assertIn("trim_code", str(caught.exception))
+
+    def test_missing_crossing_fails(self):
+        log = self.folder / "crossings.log"
+        log.write_text("".join(line + "\n" for line in (TRIM / "crossings.log").read_text().splitlines()[:-1]))
+        with self.assertRaises(plot_trim.InputError):
+            plot_trim.pulse_gains(TRIM / "corners.log", log)
+
+    def test_writes_a_png(self):
+        output = self.folder / "trim.png"
+        plot_trim.draw(plot_trim.pulse_gains(TRIM / "corners.log", TRIM / "crossings.log"), output)
+        self.assertEqual(output.read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
+

@@ -233,9 +233,9 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 350 0 0 {name=l49 lab=rep_drain}
 C {devices/lab_pin.sym} 1460 410 0 0 {name=l50 lab=replica}
-C {devices/lab_pin.sym} 1420 380 2 0 {name=l51 lab=trim_bias}
+C {devices/lab_pin.sym} 1420 380 2 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1460 380 0 0 {name=l52 lab=vss}
-T {five copies of MSE, so both copies see the same drain voltage at balance} 1400 430 0 0 0.2 0.2 {}
+T {five copies of MSE, so both copies see the same drain voltage at balance. Always on, so rep_drain has a DC path while the mirror is off} 1400 430 0 0 0.2 0.2 {}
 T {REPLICA} 0 680 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 760 0 0 {name=RF00
 L=2.25
@@ -1334,6 +1334,42 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 4320 3510 0 0 {name=l9se1 lab=sense_ext}
 C {devices/lab_pin.sym} 4320 3570 0 0 {name=l9se2 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 3160 0 0 {name=MT1OFF
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2180 3130 0 0 {name=l9MT1OFFd lab=tail1}
+C {devices/lab_pin.sym} 2180 3190 0 0 {name=l9MT1OFFs lab=vss}
+C {devices/lab_pin.sym} 2140 3160 2 0 {name=l9MT1OFFg lab=trim_bias_b}
+C {devices/lab_pin.sym} 2180 3160 0 0 {name=l9MT1OFFb lab=vss}
+T {holds the first tail low while off, so the pair's sources are not left to leakage} 2120 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 3160 0 0 {name=MT2OFF
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2540 3130 0 0 {name=l9MT2OFFd lab=tail2}
+C {devices/lab_pin.sym} 2540 3190 0 0 {name=l9MT2OFFs lab=vss}
+C {devices/lab_pin.sym} 2500 3160 2 0 {name=l9MT2OFFg lab=trim_bias_b}
+C {devices/lab_pin.sym} 2540 3160 0 0 {name=l9MT2OFFb lab=vss}
+T {the same for the second tail} 2480 3210 0 0 0.2 0.2 {}
 T {WIRE LOAD} 0 3380 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 3540 0 0 {name=C1
 m=1

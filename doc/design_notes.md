@@ -8,6 +8,8 @@ At code 32 the cells drew 2.93 mA at tt against 3.23 mA for 35 mS, so the search
 
 ## Gate and drain terminations
 
+The pulse gain of the first release followed the poly corner (11.80 dB at tt, 12.52 dB at ss_cold and 10.87 dB at ff_hot in the CI run of commit e8be591, and 12.52 dB again at ss_cold in `signoff sim signoff/cuadamp.toml pulse --corner ss_cold` on commit 8f8f173), because below about 0.5 GHz both terminations sit across the ports and the loop holds gm against R_EXT but cannot see R_T. Both terminations are now trimmed against R_EXT / 20 during the calibration (Termination trim, below).
+
 A single 50 ohm res_high_po section cannot be drawn, because its head resistance alone is near 60 ohm. Each termination (`cuadamp_term_gate`, `cuadamp_term_drain`) is three 200 ohm sections in parallel, a half step of two long units (res_high_po_5p73, L = 55.6 um) in series that is always on, and five legs switched by the trim code. Bit 4 is one section, bits 3 to 1 are two, four and eight sections in series, and bit 0 is one long unit, so the legs step in conductance. Each switch sits at the return end of its leg and has about 4.5% of the leg's resistance at ss_cold. The gate termination switches with lvt NMOS to `vg_line` and the drain termination with PMOS to `vdd`.
 
 The block testbench (`signoff sim signoff/cuadamp.toml term --corner tt,ss_cold,ff_hot`, commit c2cc425) gives the following, with `ret` at 0.75 V (gate) and at vdd (drain).
@@ -38,6 +40,37 @@ S-parameters were taken with the S-parameter deck of the rf testbench at its hel
 | ff_hot | 31 | -15.77 dB | -16.69 dB | 1.69 | 0.751 | 10.90 dB | 3.10 dB |
 
 The same deck with the four fixed sections of the previous design (commit 8f8f173) gives S11 of -14.59, -13.58 and -15.33 dB, S22 of -18.73, -16.16 and -19.86 dB and K of 2.47, 3.26 and 1.83 at tt, ss_cold and ff_hot. Code 0 has the least margin at the crossing ff, 85 C, high R and C (S11 -10.10 dB, S22 -11.53 dB, held code 23, header of `signoff sim crossings/cuadamp_crossings.toml rf --corner ff_hot_high_rc`), where R_T is 76.9 ohm at code 0 and 50 ohm falls between codes 26 and 27. `vg_line` reads the same at every code to 1 uV (0.753673 V at tt), because the switched legs add no DC path.
+
+## Termination trim
+
+The trim compares a replica of the terminations with R_EXT once, in the four cycles in which `vg_line` settles after the searches, and holds the code.
+
+- **Coding.** Five switched legs in conductance (bit 4 one section, bit 0 one long unit) beside three fixed sections and an always-on half-step leg. The code covers a poly factor from about 0.76 to 1.25 in steps of 1.3 to 1.8% of R_T. The crossings need 0.84 to 1.16 (sections of 168.9 and 232.1 ohm against 200.2 ohm at tt, ngspice operating points on the kit's models).
+- **Replica.** Four copies of each termination leg in series, without the half-step leg, to vss through nfet switches sized for the drain termination's share at tt. So 4 G_replica(c) = G_T(c) - g/2, and the search's last code that does not cross is the rounded one. The replica is built of the terminations' own sections and long units, which track each other within 1.4% at the crossings (a 25 times longer resistor moves by 17.3% where a section moves by 15.9%), so it follows the terminations at every corner.
+- **Reference.** 10 and 50 unit PMOS devices (W = 48 um, L = 3 um) from a private diode fed by a copy of IREF put about 480 uA into R_EXT and five times that into the replica. The copy ratio's error is under 0.1% a sigma (10 samples at tt of the trim bench).
+- **Decision.** A continuous-time comparator (lvt PMOS pair W = 192 um, L = 2.5 um, two gain stages, rail-to-rail output) compares the replica with the rext pin near 0.48 V, and the calibrator samples it 50 ns after each trial code, on both clock edges. Its offset is -0.09 mV on nominal devices and 0.95 mV a sigma over 10 samples, 0.2% of R_T, and it resolves 1 mV after 150 mV the other way within 28 ns at every corner (trim bench). The StrongARM is not used, because its unchopped offset is 3.47 mV a sigma at 250 mV (10 samples of the comparator bench at tt on commit 8f8f173), 1.4% of R_T.
+- **Sequence.** At edge 27 the sense output is parked (its cascode's gate pulled to vdd), the rext share of the current is steered out of the pin, and the comparator's rext input is switched in. Bits 4 to 0 are decided at edges 28, 28.5, 29, 29.5 and 30, and `cal_done` still rises at edge 31. If a search ended on a rail the trim is skipped and holds 16, and a trim that ends at 0 or 31 raises `cal_fault`.
+
+In the whole circuit (`signoff sim signoff/cuadamp.toml rf` and `pulse` on commit 27bcdf8) the trim holds codes 16, 24 and 8 at tt, ss_cold and ff_hot, the gate termination in place reads 49.94, 49.90 and 50.07 ohm, and the pulse gain is 11.65, 11.73 and 11.56 dB (before: 11.80, 12.52 and 10.87 dB).
+
+### The trim's start kicked vth
+
+The first cut of the trim leaf switched the source of its IREF copy with `trim_bias` at edge 2, and the decision bench at tt gave a decision error of 1.28 mV at the first trial (row 0.9 mV). The copy's gate charge, taken from and returned to the `iref` node, moves vth through the threshold mirror, which hangs on the same node and settles with its own 150 ns. We left the copy always on (20 uA), switch the private diode below it instead, and raise `trim_bias` in reset rather than at edge 2, so the mirror starts before the release.
+
+### The trim comparator's gate charge on the rext pin
+
+With the start fixed, the decision bench still gave 1.19 mV at the third trial. The comparator's input pair (about 3 pF of gate) sat on the rext pin, and while the replica's current ramped up after the release the pair changed sides and drew its gate charge out of R_EXT over a microsecond, about 2 uA. The rext input is now switched in only while `trim_on` is high and held at the replica's level otherwise, and the error fell to 0.28 mV (decision bench at tt).
+
+### Mid-band lost to the terminations' capacitance
+
+With the trimmed terminations, mid-band S21 at tt fell from 10.38 to 10.08 dB and flatness rose from 0.90 to 1.08 dB. Each termination brings about 0.3 pF of switch diffusion and poly to its line end at code 16, beside the m-derived end's shunt arm. Halving every switch gave back only 0.06 dB, while cutting that end's shunt-arm MIM by about the same capacitance (15.29 um to 10.26 um square) gave back 0.33 dB at tt, and flatness became 0.83, 1.18 and 0.51 dB at tt, ss_cold and ff_hot (S-parameter deck of each corner's rf run with the arm swept, then `signoff sim` rf at tt). The arms at the ports are unchanged.
+
+### Smaller failures while the trim was built
+
+- A regular-threshold PMOS input pair had no headroom at 0.5 V in and 1.71 V, so the comparator's pair and tails are lvt in their own wells.
+- An nfet enable switch in series with the reference copy was nearly off at ss_cold (I_T 356 uA), and the comparator first recovered in 60 to 68 ns from 150 mV and had 7.4 mV of offset at ff_hot, with its output device near triode. Lower loads, a smaller second stage, an lvt mirror and a matched output stage fixed them.
+- The low-frequency gain of the model was first written as (2 R_T / (R_T + 50))^2 times the gain at R_T || 50, which halves the matched gain. The model uses one factor per termination times n gm Z0 / 2.
+- ngspice's `ac lin 2` returns one point, so the term deck sweeps three.
 
 ## Floating net in a schematic
 
@@ -124,9 +157,9 @@ We separated the contributors to the corner spread of mid-band S21 by rerunning 
 
 The largest is the MIM corner. A tap is 83% MIM on the gate line and 93% on the drain line, so Z0 = sqrt(L/C) moves by about 5% with the kit's MIM corner, and the loop, which fixes gm against R_EXT, cannot see it. We did not find a way to take it out without trimming the line. On the extracted core of the design of the previous release the corners lay within 0.25 dB of tt, because the transistor and temperature terms partly cancel the MIM term there. With the wider cells of the design of commit c9bb24e they lie 0.56 dB below (ss_cold) and 0.30 dB above (ff_hot) tt, and the crossings that pair the MIM corner against the transistors reach 0.79 dB below tt (ff, 85 C, high R and C) and 0.66 dB above (ss, -40 C, low R and C) (`signoff sim` runs and `make crossings` of 2026-12-23), so the aim of 0.5 dB is not met at the corners or the crossings. Of the reducible terms, the resistor ratio and its mismatch were reduced, and the sense mirror copy is still open (see above).
 
-## Flatness tilt at the corners (open)
+## Flatness tilt at the corners (open, reduced by the trim)
 
-The flatness stretch row is missed at ss_cold and ff_hot. The S-parameter deck of the tt rf run, rerun with one corner file changed, gives flatness 2.0 dB with res high and 0.88 dB with res low, 1.35 dB with cap high and 0.27 dB with cap low, against 0.8 dB at tt. At 0.1 GHz both terminations sit in parallel with a port (the gate termination with the source, the drain termination with the load), so S21 there goes as (2 R_T / (R_T + 50))^2. The kit's poly corner moves R_T by 14%, which moves S21 at 0.1 GHz by 0.9 dB up (res high) or 1.1 dB down (res low), while mid-band S21 moves by 0.15 dB. The MIM corner moves mid-band and upper-band S21 and leaves 0.1 GHz alone. At ss_cold both push the same way and the band falls by 2.3 dB. Every resistor of the kit (poly, diffusion, metal) has a corner of 14 to 20% in the same direction, so a better material does not exist here, and flatness within 1 dB at the corners would need trimmed terminations. The row gates nothing and stays in `signoff/pending`.
+The flatness stretch row is missed at ss_cold and ff_hot. The S-parameter deck of the tt rf run, rerun with one corner file changed, gives flatness 2.0 dB with res high and 0.88 dB with res low, 1.35 dB with cap high and 0.27 dB with cap low, against 0.8 dB at tt. At 0.1 GHz both terminations sit in parallel with a port (the gate termination with the source, the drain termination with the load), so S21 there goes as (2 R_T / (R_T + 50))^2. The kit's poly corner moves R_T by 14%, which moves S21 at 0.1 GHz by 0.9 dB up (res high) or 1.1 dB down (res low), while mid-band S21 moves by 0.15 dB. The MIM corner moves mid-band and upper-band S21 and leaves 0.1 GHz alone. At ss_cold both push the same way and the band falls by 2.3 dB. Every resistor of the kit (poly, diffusion, metal) has a corner of 14 to 20% in the same direction, so a better material does not exist here, and flatness within 1 dB at the corners would need trimmed terminations. The terminations are now trimmed (Termination trim, above), which takes out the poly term. The MIM term remains, and flatness is 1.18 dB at ss_cold where the cap-high corner lowers the mid-band, so the row stays in `signoff/pending` at that corner.
 
 ## Line taps on the drawn core
 
