@@ -44,7 +44,7 @@ def draw(after, output):
     names = CORNERS + CROSSINGS
     positions = range(len(names))
     typical = after["tt"][0]
-    figure, axis = pyplot.subplots(figsize=(7.5, 3.8))
+    figure, axis = pyplot.subplots(figsize=(7.5, 4.4))
     axis.axhspan(typical - SPREAD_DB, typical + SPREAD_DB, color="tab:green", alpha=0.12,
                  label=f"trimmed tt \u00b1 {SPREAD_DB:g} dB")
     axis.plot(positions, [BEFORE[name] for name in names], "o", color="tab:gray", label="untrimmed terminations")
@@ -57,7 +57,7 @@ def draw(after, output):
     axis.set_xticklabels(names, rotation=30, ha="right", fontsize="small")
     axis.set_ylabel("pulse gain (dB)")
     axis.grid(True, axis="y", alpha=0.3)
-    axis.legend(loc="upper right", fontsize="small")
+    axis.legend(loc="upper center", bbox_to_anchor=(0.5, -0.32), ncol=3, fontsize="small")
     axis.set_title("Corners (left) and crossings (right); numbers are the trim codes", fontsize="small")
     figure.tight_layout()
     figure.savefig(output, dpi=90, metadata={

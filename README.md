@@ -6,6 +6,8 @@ Four cascode common-source cells (nfet_01v8, 96 x 3.75 um at L = 0.15 um, about 
 
 The calibration loop is an eighth-size replica pair beside the cells. A gate step of about 55 mV, centred on the cells' bias, is set by a copy of the reference current through poly resistors, and the threshold by four times as much current through four parallel strings of nine units of the same poly, so the ratio of the two is 4.5 at every corner and the threshold settles from each strobe's kickback within a few tens of ns. The threshold and step sources are long devices (L = 4 um), because their current ratio sets the loop's target. The pair's current difference is mirrored onto the R_EXT pin (1 kohm, off chip), and a StrongARM comparator compares it with the threshold. A successive-approximation calibrator sets the 6-bit bias DAC, MSB first. It searches twice, with the step swapped between the halves of the pair for the second search, and holds the mean of the two codes less split^2 / 171 codes, rounded half to even, which cancels the pair's own offset. The pair's offset cancels in the mean of 1/gm rather than of the codes, and the correction takes off the lean that a split between the searches would give. The swap also exchanges the comparator's inputs, and the calibrator reads its decision inverted in the second search, so the comparator's own offset cancels in the mean as well. The swap steers the two drain currents through a crossbar into fixed mirror diodes, so no switch sits in a diode loop. Each trial's code is up for 150 ns before its strobe, and the first trial after the swap for 250 ns. During the search the bias node `vg_cal` is kept apart from the gate line's node `vg_line` by a hold switch. The switch closes when the code is held, and `cal_done` rises four cycles later, when `vg_line` has settled.
 
+Below about 0.5 GHz both terminations sit across the ports, so the pulse gain goes with R_T as well as gm. Both terminations are therefore trimmed against R_EXT / 20 in the same calibration, inside the four cycles in which `vg_line` settles. Each is three fixed poly sections, an always-on half-step leg and five switched legs that step in conductance. A replica at four times R_T, built of the same sections, carries five times the current put into R_EXT, and a continuous-time comparator of its own, sampled on both clock edges, keeps each of the five bits. The half-step leg sits in the terminations and not in the replica, so the search rounds.
+
 ```
                  IREF                                   R_EXT (1 kohm, off chip)
                   |                                          |
@@ -19,12 +21,14 @@ The calibration loop is an eighth-size replica pair beside the cells. A gate ste
                   |                                                                    clk, rst_n
               vg_cal --[hold switch]-- vg_line                                         cal_done, cal_fault
                                           |
-  rf_in --DC block--+-- gate line: m-derived end, 4 taps, m-derived end --R_TG-- vg_line
+  rf_in --DC block--+-- gate line: m-derived end, 4 taps, m-derived end --R_TG(trim)-- vg_line
                     |        |      |      |      |
                     |      cell1  cell2  cell3  cell4    (cascode, vcas = 0.7 vdd)
                     |        |      |      |      |
-  rf_out --DC block-+-- drain line: m-derived end, 4 taps, m-derived end --R_TD-- vdd
+  rf_out --DC block-+-- drain line: m-derived end, 4 taps, m-derived end --R_TD(trim)-- vdd
                                                          drain choke to vdd
+
+  IREF copy --> 1 : 5 mirror --> rext pin (R_EXT)  and  replica (4 R_T(trim)) --> trim comparator --> trim[4:0]
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and judges each figure against the specification's limits. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off.
@@ -208,8 +212,9 @@ Open items are listed in `signoff/pending`, which CI prints. The flatness stretc
 | clk | in | calibration clock, 10 MHz |
 | rst_n | in | active-low reset; starts a calibration on release |
 | cal_done | out | high when the code is held |
-| cal_fault | out | high with cal_done when either search ended at code 0 or 63; the reset code (26) is then held |
+| cal_fault | out | high with cal_done when either search ended at code 0 or 63, or the trim at 0 or 31; on a search fault the reset code (26) and trim code 16 are held |
 | code5 to code0 | out | held DAC code, for test |
+| trim4 to trim0 | out | held termination trim code, for test |
 
 ## Operation
 
@@ -237,6 +242,7 @@ On a fresh machine with the tools below:
     make plot           # doc/calibration.png
     make rf-plots       # doc/s_parameters.png and doc/noise_figure.png, from the rf bench at each corner
     make spread-plot    # doc/s21_spread.png, from the samples of make mc
+    make trim-plot      # doc/pulse_gain_trim.png, pulse bench at the corners and the last make crossings
     make layout-plot    # doc/core_layout.png, needs Python with the klayout module ($PYTHON_EXE)
     make flow-plot      # doc/calibrator_layout.png, from the flow's GDS
 
@@ -279,14 +285,14 @@ The planted faults rerun their rows on top of these (304 s of wall time for the 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: cell, replica, sense, bias, DAC, hold switch, comparator |
+| `xschem/` | leaf cells: cell, replica, sense, bias, DAC, hold switch, comparator, the two trimmed terminations and the trim (reference, replica, comparator) |
 | `spice/` | lumped passives, core, lines, the top level and the logic's d_cosim wrapper |
 | `rtl/` | the calibrator |
 | `model/` | the real-number model |
 | `flow/` | the calibrator's OpenROAD flow script, configuration and constraints |
 | `layout/` | the drawn core, a Magic Tcl script, and the configuration that extracts it finger by finger for the merge |
 | `crossings/` | configurations kept out of CI: the crossing corners and the R_EXT pin faults |
-| `benches/` | plain ngspice decks (cell, core, comparator, pulse) and the SystemVerilog testbenches of the model and the calibrator |
+| `benches/` | plain ngspice decks (cell, core, comparator, pulse, termination, trim) and the SystemVerilog testbenches of the model and the calibrator |
 | `tools/` | the rf, decision, model and logic benches, measurements, the finger merge, the crossing, mismatch and model summaries, plots |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, plots |

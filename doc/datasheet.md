@@ -39,8 +39,9 @@ The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cu
 | clk | in | calibration clock, 10 MHz |
 | rst_n | in | active-low reset; its release starts a calibration |
 | cal_done | out | high when the code is held |
-| cal_fault | out | high with `cal_done` when either search ended at code 0 or 63; the reset code (26) is then held |
+| cal_fault | out | high with `cal_done` when either search ended at code 0 or 63, or the trim at code 0 or 31; on a search fault the reset code (26) and the trim code 16 are held |
 | code5 to code0 | out | held DAC code, for test |
+| trim4 to trim0 | out | held termination trim code, for test |
 
 ## Operation
 
@@ -58,20 +59,55 @@ The calibrator searches the 6-bit DAC code MSB first, twice. The second search s
 
 `calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`signoff sim signoff/cuadamp.toml pulse` on 2026-12-23, design of commit fd019b9). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 25 and ends at 24, the step and the comparator's inputs swap near 5.35 us, the second search ends at 24 as well, and `cal_done` rises four cycles after the hold switch closes.
 
+### Termination trim
+
+Both terminations are trimmed to R_EXT / 20 in the same calibration, so the pulse gain, which below about 0.5 GHz goes with both terminations, rests on R_EXT like gm. Each termination is three fixed poly sections in parallel, an always-on half-step leg and five legs switched by the trim code, which step in conductance.
+
+| Property | Value |
+|---|---|
+| Code | 5 bits, `trim4` to `trim0`, a leg on for each 1 |
+| Range | poly factor 0.76 to 1.25 of typical (R_T from about 66 ohm at code 0 to about 41 ohm at code 31 at tt) |
+| Step | 1.3 to 1.8% of R_T over the code and the corners (0.27 to 0.35 mS) |
+| Rounding | the half-step leg is in the terminations and not in the replica, so the search keeps the nearest code |
+| Reference | R_EXT, through a replica at four times R_T carrying five times the current put into R_EXT, both about 0.48 V |
+| Code after a search fault, or in reset | 16 |
+
+After the second search the sense output is parked, the trim's current is steered into R_EXT and a continuous-time comparator of its own compares the replica with the rext pin. The calibrator samples it 50 ns after each trial code on both clock edges, at edges 28 to 30, inside the four cycles in which `vg_line` settles, so `cal_done` still rises at edge 31. The trim's mirror and comparator are biased from reset until edge 30 and draw about 3 mA then, and nothing after. A trim that ends at code 0 or 31 raises `cal_fault`, because the terminations' poly would then lie outside the range.
+
+The trim code at each corner, from the `.ci/run` (Results, below), and at each crossing, from `make crossings`:
+
+| Corner or crossing | Trim code | Gate termination less R_EXT / 20 | Pulse gain | Pulse gain, untrimmed | Source |
+|---|---|---|---|---|---|
+| tt | 16 | -0.13% | 11.77 dB | 11.80 dB | extracted |
+| ss_cold | 24 | -0.21% | 11.86 dB | 12.52 dB | extracted |
+| ff_hot | 8 | +0.14% | 11.66 dB | 10.87 dB | extracted |
+| ss, 1.71 V, -40 C, R and C typical | 15 | +0.08% | 12.04 dB | 11.92 dB | extracted |
+| ff, 1.71 V, 85 C, R and C typical | 18 | -0.56% | 11.54 dB | 11.74 dB | extracted |
+| ss, 1.71 V, -40 C, R and C low | 6 | -0.49% | 12.09 dB | 11.03 dB | extracted |
+| ss, 1.71 V, 85 C, R and C low | 8 | +0.25% | 11.80 dB | 11.00 dB | extracted |
+| ff, 1.89 V, -40 C, R and C high | 24 | -1.27% | 11.90 dB | 12.58 dB | extracted |
+| ff, 1.89 V, 85 C, R and C high | 27 | -0.73% | 11.42 dB | 12.30 dB | extracted |
+
+The corners are from CI_RUN and the crossings from `make crossings` on 2026-12-24 (design of commit DESIGN_COMMIT, outside CI). The untrimmed figures are the records of the design of commit fd019b9 (the CI run of commit e8be591 and `make crossings`). Every pulse gain lies within 0.35 dB of tt, against 0.80 dB before the trim. The gate termination is measured in place with a test current between its two ends. Over 10 mismatch samples at tt it lies -2.43 to +0.30% from R_EXT / 20 (CI_RUN), because a termination of three or four sections differs from its replica by about 0.6% a sigma. `make pin-faults` (2026-12-24, design of commit DESIGN_COMMIT) holds the trim at 16 with R_EXT open or shorted.
+
+![pulse gain over the corners and crossings before and after the trim](pulse_gain_trim.png)
+
+`pulse_gain_trim.png` is drawn by `tools/plot_trim.py` (`make trim-plot`) from the pulse testbench at the corners and the last `make crossings`, against the untrimmed design's records (the corners from the CI run of commit e8be591, the crossings from `make crossings` on commit fd019b9). The numbers beside the points are the trim codes.
+
 ### Recalibration
 
 Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain moves to that of the reset code, and it returns to a calibrated value when the new code is held.
 
 ### cal_fault
 
-`cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63. The calibrator then holds the reset code (26), so the part still amplifies near its typical gain at typical power, but its gain is not calibrated.
+`cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63. The calibrator then holds the reset code (26) and skips the trim, which holds code 16, so the part still amplifies near its typical gain at typical power, but its gain is not calibrated. `cal_fault` also rises when the trim ends at code 0 or 31.
 
-| R_EXT pin | Held code | `cal_fault` | Power | Pulse gain | Source |
-|---|---|---|---|---|---|
-| open (1 Gohm left on the pin) | 26 | 1 | 23.5 mW | 12.10 dB | extracted |
-| shorted (0.1 ohm) | 26 | 1 | 24.0 mW | 12.11 dB | extracted |
+| R_EXT pin | Held code | Trim code | `cal_fault` | Power | Pulse gain | Source |
+|---|---|---|---|---|---|---|
+| open (1 Gohm left on the pin) | 26 | 16 | 1 | 23.6 mW | 12.07 dB | extracted |
+| shorted (0.1 ohm) | 26 | 16 | 1 | 24.0 mW | 12.08 dB | extracted |
 
-These come from `make pin-faults` on 2026-12-23 (design of commit fd019b9), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), and the calibration still takes 31 cycles.
+These come from `make pin-faults` on 2026-12-24 (design of commit DESIGN_COMMIT), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), the trim is skipped and holds code 16, and the calibration still takes 31 cycles.
 
 ## Results
 

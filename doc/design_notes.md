@@ -51,7 +51,7 @@ The trim compares a replica of the terminations with R_EXT once, in the four cyc
 - **Decision.** A continuous-time comparator (lvt PMOS pair W = 192 um, L = 2.5 um, two gain stages, rail-to-rail output) compares the replica with the rext pin near 0.48 V, and the calibrator samples it 50 ns after each trial code, on both clock edges. Its offset is -0.09 mV on nominal devices and 0.95 mV a sigma over 10 samples, 0.2% of R_T, and it resolves 1 mV after 150 mV the other way within 28 ns at every corner (trim bench). The StrongARM is not used, because its unchopped offset is 3.47 mV a sigma at 250 mV (10 samples of the comparator bench at tt on commit 8f8f173), 1.4% of R_T.
 - **Sequence.** At edge 27 the sense output is parked (its cascode's gate pulled to vdd), the rext share of the current is steered out of the pin, and the comparator's rext input is switched in. Bits 4 to 0 are decided at edges 28, 28.5, 29, 29.5 and 30, and `cal_done` still rises at edge 31. If a search ended on a rail the trim is skipped and holds 16, and a trim that ends at 0 or 31 raises `cal_fault`.
 
-In the whole circuit (`signoff sim signoff/cuadamp.toml rf` and `pulse` on commit 27bcdf8) the trim holds codes 16, 24 and 8 at tt, ss_cold and ff_hot, the gate termination in place reads 49.94, 49.90 and 50.07 ohm, and the pulse gain is 11.65, 11.73 and 11.56 dB (before: 11.80, 12.52 and 10.87 dB).
+In the whole circuit (`signoff run signoff/cuadamp.toml` on commit 27bcdf8) the trim holds codes 16, 24 and 8 at tt, ss_cold and ff_hot, the gate termination in place lies -0.13, -0.21 and +0.14% from R_EXT / 20, and the pulse gain is 11.77, 11.86 and 11.66 dB (before: 11.80, 12.52 and 10.87 dB).
 
 ### The trim's start kicked vth
 
@@ -64,6 +64,12 @@ With the start fixed, the decision bench still gave 1.19 mV at the third trial. 
 ### Mid-band lost to the terminations' capacitance
 
 With the trimmed terminations, mid-band S21 at tt fell from 10.38 to 10.08 dB and flatness rose from 0.90 to 1.08 dB. Each termination brings about 0.3 pF of switch diffusion and poly to its line end at code 16, beside the m-derived end's shunt arm. Halving every switch gave back only 0.06 dB, while cutting that end's shunt-arm MIM by about the same capacitance (15.29 um to 10.26 um square) gave back 0.33 dB at tt, and flatness became 0.83, 1.18 and 0.51 dB at tt, ss_cold and ff_hot (S-parameter deck of each corner's rf run with the arm swept, then `signoff sim` rf at tt). The arms at the ports are unchanged.
+
+### The trimmed termination under mismatch
+
+Over the 10 samples of the rf bench at tt (`signoff sim signoff/cuadamp.toml rf --corner tt --samples 10`, design of commit 84158c0) the trim holds code 16 or 17 and the gate termination in place lies -2.43 to +0.30% from R_EXT / 20 (sigma 0.99%). A first row at one step (1.56%) missed three samples, at -1.65, -1.66 and -2.43%, all at code 17. The rounding takes up to half a step, and the rest is mismatch: a termination's three fixed sections and its bit 4 section differ from their replica by about 0.6% a sigma (1.25% a section in the kit's model, with heads and body), beside the trim comparator's 0.2% and the copy ratio's 0.1%. The design review had counted the same budget (row 35). The sample row now holds half a step and three sigma of that budget, 2.5%, and the corner row keeps one step. Drawing each fixed leg and the bit 4 leg as four sections in series and parallel would halve the termination's part, and is not done.
+
+The first cut of the trim leaf left the replica's drain and both comparator tails without a DC path while its bias was off, as it is after the calibration. Two of the 10 samples' noise decks then failed to find an operating point ("timestep too small" in `signoff run signoff/cuadamp.toml` on commit 27bcdf8). The replica's series switch is now always on and the tails are pulled to vss while off, and all 10 samples run.
 
 ### Smaller failures while the trim was built
 
@@ -384,3 +390,5 @@ The threshold of "Decisions judged by their error" needs four times the current,
 
 - The schematics write a multi-finger device as one instance of its summed width with nf fingers, so at ss and ff the schematic-only blocks and the schematic core of `.noise` get a smaller corner threshold shift than fingers drawn one by one (Merged fingers in the whole circuit, above). The effect on the noise figure at ss_cold is about 0.03 dB.
 - While `rst_n` is low the hold switch is closed at the reset code (26), so a recalibration moves the gain until the new code is held.
+- With the trim tied at code 0, S11 at 0.1 GHz is -10.10 dB at ff, 85 C with high R and C, and the design review found -9.97 dB at ff, 1.89 V, 85 C with high R and low C, a pairing that the crossings do not hold (design review, row 36). The trim holds codes near 24 to 27 with high R, and code 0 means a poly factor below the range, which raises `cal_fault`.
+- The trim's mirror and comparator draw about 3 mA from the assertion of `rst_n` to edge 30 of the calibration, so a part held in reset draws that much more than a calibrated one.
