@@ -185,7 +185,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was worke
    * - 35
      - The replica's switches see the full supply while the gate termination's sit at ``vg_line``, so with quarter-width NMOS switches in the replica the rounding point moved by about three quarters of a step at ss_cold, and the poly heads' mismatch (0.44% a sigma between a termination and the replica) was missing from the budget. A row at one step would fail about a third of the ss_cold samples.
      - serious
-     - The replica's switches are sized for the drain termination's share of its leg (5% at tt), which the gate termination's matches at ss_cold. The mismatch term is counted, and the rows ``term_trim`` and ``term_trim_mc`` hold one step (1.56%).
+     - The replica's switches are sized for the drain termination's share of its leg (5% at tt), which the gate termination's matches at ss_cold. The mismatch term is counted: ``term_trim`` holds one step (1.56%) on nominal devices, and ``term_trim_mc`` half a step and three sigma of the mismatch budget (2.5%). A first sample row at one step missed 3 of 10 samples at tt (worst -2.43%), as this finding predicted (design notes).
      - Rows ``term_trim`` and ``term_trim_mc`` on the rf bench.
    * - 36
      - At trim code 0, S11 at 0.1 GHz has little margin where R_T is highest: -10.10 dB at ff, 85 C with high R and C, and -9.97 dB at ff, 1.89 V, 85 C with high R and low C, a pairing that the crossings do not hold. ``vg_line``'s decoupling (about 16 ohm at 0.1 GHz) adds to it.

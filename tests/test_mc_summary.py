@@ -117,6 +117,18 @@ class Summary(unittest.TestCase):
         self.assertAlmostEqual(mean, 29.5)
         self.assertAlmostEqual(sigma, math.sqrt(25.0 / 3.0))
 
+    def test_trim_rows_only_when_every_sample_has_them(self):
+        text = summarise(self.folder, "--samples", "4")
+        self.assertNotIn("r_term_error_pct", text)
+        values = {"tt_sample_10001": (16, -1.5), "tt_sample_10002": (17, 0.5),
+                  "tt_sample_10003": (16, -0.5), "tt_sample_10004": (15, 1.5)}
+        for sample, (code, error) in values.items():
+            log = self.folder / "spec" / "rf" / sample / "command.log"
+            log.write_text(log.read_text() + f"trim_code = {code}\nr_term_error_pct = {error:.4f}\n")
+        text = summarise(self.folder, "--samples", "4")
+        self.assertIn("| r_term_error_pct | 0.000 | 1.291 | -1.5 (tt_sample_10001) | 1.5 (tt_sample_10004) |", text)
+        self.assertIn("| trim_code | 16.00 | 0.82 | 15 (tt_sample_10004) | 17 (tt_sample_10002) |", text)
+
     # Mean + 3 sigma is 1.080 dB above the tt run's 10.4 dB, and a population
     # sigma would put it at 0.949 dB, inside the limit.
     def test_verdict_against_the_tt_run(self):

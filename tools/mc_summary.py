@@ -8,6 +8,7 @@ from pathlib import Path
 SPREAD_DB = 1.0                # mid-band S21 against its typical value
 LINE = re.compile(r"(\w+) = (\S+)")
 FORMATS = {"s21_mid_db": ".3f", "code": ".2f", "code_split": ".2f", "code_lean": ".2f"}
+TRIM_FORMATS = {"trim_code": ".2f", "r_term_error_pct": ".3f"}   # rows when every sample printed them
 
 
 class InputError(Exception):
@@ -127,7 +128,11 @@ def summary(samples, typical, source, computed_split, nominal, corner="tt"):
 
     lines += ["| Figure | Mean | Sigma | Lowest | Highest |", "|---|---|---|---|---|"]
     results = {}
-    for name, form in FORMATS.items():
+    formats = dict(FORMATS)
+    for name, form in TRIM_FORMATS.items():
+        if all(name in figures for figures in samples.values()):
+            formats[name] = form
+    for name, form in formats.items():
         mean, sigma, lowest, highest = results[name] = statistics(samples, name)
         lines.append(f"| {name} | {mean:{form}} | {sigma:{form}} | {lowest[0]:g} ({lowest[1]}) "
                      f"| {highest[0]:g} ({highest[1]}) |")

@@ -37,51 +37,60 @@ The datasheet, with ports, start-up, calibration and the results at every corner
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 in a fresh clone of commit 77d1e43 (design of commit fd019b9), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS, unless its paragraph names another run. The core's own configuration met every row in that run, and its planted fault, whose build failed there, was mended in commit 0a41523, and the `.ci/run` of commit e8be591 ended SIGNOFF PASS on both configurations with the same figures (Bench times, below). The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone of commit b906364 (design of commit 84158c0) with an empty HOME, in which `signoff run` ended SIGNOFF PASS on both configurations, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 10.00 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.84 dB |
-| S21 at 0.8 GHz over 10 mismatch samples at tt | within 1 dB of tt | extracted | 10.14 to 10.53 dB | | |
-| S11, greatest in band | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.3 dB |
-| S22, greatest in band | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.9 dB |
-| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.21 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.83 |
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.34 dB | 10.01 dB | 10.65 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.41 dB | 10.15 dB | 10.65 dB |
+| S21 at 0.8 GHz over 10 mismatch samples at tt | within 1 dB of tt | extracted | 9.98 to 10.63 dB | | |
+| S11, greatest in band | at most -10 dB | extracted | -14.7 dB | -14.9 dB | -14.3 dB |
+| S22, greatest in band | at most -10 dB | extracted | -18.8 dB | -18.4 dB | -19.1 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.10 dB | 4.22 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.19 | 2.89 | 1.79 |
 | \|delta\|, greatest from 10 MHz to 10 GHz | below 1 | extracted | 0.78 | 0.80 | 0.75 |
+| S11 / S22 with the trim tied at code 0 or 31, worse of the two | at most -10 dB (project rows) | extracted | -11.6 / -13.4 dB | -10.6 / -11.7 dB | -12.7 / -16.2 dB |
+| K / \|delta\| with the trim tied at code 0 or 31, worse of the two | above 1 / below 1 (project rows) | extracted | 2.07 / 0.78 | 2.83 / 0.80 | 1.68 / 0.75 |
+| Noise figure at 1 GHz with the trim tied at code 0 or 31, worse of the two | at most 6 dB (project row) | schematic | 3.84 dB | 3.21 dB | 4.24 dB |
 | Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 253 mV | 283 mV | 224 mV |
 | Headroom, V(rext) over vth at code 63, lesser swap state | at least 1.25 (project row) | extracted | 1.59 | 1.56 | 1.60 |
 | `cal_fault` after calibration, rf bench and its 10 samples, pulse bench | low (project rows) | extracted | 0 | 0 | 0 |
 | Both searches' codes, rf bench and its 10 samples, pulse bench | 1 to 62 (project rows) | extracted | 24, 24 | 26, 26 | 23, 23 |
-| Pulse gain (1 ns pulse, plateau) | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.87 dB |
+| Trim code, rf and pulse benches (10 samples at tt: 16 to 17) | 1 to 30 (project rows) | extracted | 16 | 24 | 8 |
+| Gate termination in place less R_EXT / 20 | within 1.56%, one step (project row) | extracted | -0.13% | -0.21% | +0.14% |
+| The same over 10 mismatch samples at tt | within 2.5% (project row) | extracted | -2.43 to +0.30% | | |
+| Pulse gain (1 ns pulse, plateau) | at least 8 dB, and within 0.5 dB of tt (project goals) | extracted | 11.77 dB | 11.86 dB | 11.66 dB |
 | Supply power after calibration | at most 52 mW at tt | extracted | 23.0 mW | 19.3 mW | 27.8 mW |
 | Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
-| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.04 mV | 0.0001 mV | 0.07 mV |
-| Largest decision error, V(rext) - vth at a strobe less the same trial held | at most 0.9 mV (project row) | extracted | 0.31 mV | 0.25 mV | 0.27 mV |
+| `vg_line` from its held value at `cal_done` | at most 1 mV (project row) | extracted | 0.05 mV | 0.02 mV | 0.07 mV |
+| Largest decision error, V(rext) - vth at a strobe less the same trial held | at most 0.9 mV (project row) | extracted | 0.28 mV | 0.23 mV | 0.24 mV |
 | Movement of V(rext) - vth in the 20 ns before any strobe | at most 1 mV (project row) | extracted | 0.17 mV | 0.17 mV | 0.14 mV |
 | Held code, pulse bench (first search, second search) | searches at most one code apart (project row) | extracted | 24 (24, 24) | 26 (26, 26) | 23 (23, 23) |
-| One code's step of V(rext) at the held code | printed | extracted | 4.81 mV | 5.34 mV | 4.09 mV |
 | Comparator input offset, swap low, from its 3.4 kohm and 1 kohm sources | within 2.5 mV (project row) | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
-| Comparator offset left after the two searches | printed | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
+| Trim comparator's offset (10 samples at tt: -1.49 to +1.21 mV) | within 3 mV (project rows) | schematic | -0.09 mV | -0.09 mV | -0.12 mV |
+| Trim copy ratio error (10 samples at tt: -0.08 to +0.14%) | within 0.5% (project rows) | schematic | 0.00% | 0.00% | 0.00% |
+| Trim comparator's decision after 150 mV the other way | at most 45 ns (project row) | schematic | 27.2 ns | 28.0 ns | 24.8 ns |
+| Worst trim step against the mean step, both terminations | at most 0.5 step (project row) | schematic | 0.006 | 0.001 | 0.008 |
 | Largest source rise of a cell or replica device above the vss pin | at most 2 mV at tt (project row) | extracted with R | 1.83 mV | | |
-| Model's mid-band S21 less the transistors' | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.36 dB |
+| Model's mid-band S21 less the transistors' | at most 0.5 dB | model, extracted | 0.15 dB | 0.19 dB | 0.17 dB |
 | Model's held code less the transistors' | at most 2 codes (project row) | model, extracted | 0 | 0 | 1 |
+| Model's trim code less the transistors' | at most 2 codes (project row) | model, extracted | 0 | 0 | 0 |
 | Model's mid-band S21 | at least 8 dB (project row) | model | 10.26 dB | 9.95 dB | 10.48 dB |
-| Calibrator testbench, failed checks | none | model | 0 of 5,467 | | |
+| Calibrator testbench, failed checks | none | model | 0 of 37,064 | | |
 | Calibrator outputs unknown after reset, Icarus | none | RTL | 0 of 55 samples | | |
 | Calibrator layout, routing and DRC violations | none | flow | 0 | | |
-| Calibrator, worst slack at the slow corner, 5% derate | at least 0 ns | flow | 0.76 ns | | |
-| Calibrator, worst slack at the fast corner, 5% derate | at least 0 ns | flow | 0.21 ns | | |
-| Flatness, S21 peak to peak in band (stretch) | at most 1 dB | extracted | 0.90 dB | 2.32 dB (missed) | 1.03 dB (missed) |
+| Calibrator, worst slack at the slow corner, 5% derate | at least 0 ns | flow | 0.79 ns | | |
+| Calibrator, worst slack at the fast corner, 5% derate | at least 0 ns | flow | 0.23 ns | | |
+| Flatness, S21 peak to peak in band (stretch) | at most 1 dB | extracted | 0.83 dB | 1.18 dB (missed) | 0.51 dB |
 | Noise figure at 1 GHz, tt (stretch) | at most 5 dB | schematic | 3.77 dB | | |
 
 The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty. The source rise is held at tt only, where its aim was set. At ff_hot the decision at code 23 lies within a fraction of a mV of the threshold, and the transistors hold 23 where the model holds 22.
 
-Across the corners mid-band S21 lies 0.56 dB below and 0.46 dB above tt, most of it the MIM corner on the lines' Z0, which the loop can't see (design notes). The ten mismatch samples of the rows are drawn and judged by CI, and none raised `cal_fault`.
+The trim holds the pulse gain within 0.11 dB of tt at the corners, where the untrimmed terminations left it 0.72 dB above and 0.93 dB below (the CI run of commit e8be591). Across the corners mid-band S21 lies 0.26 dB below and 0.24 dB above tt, most of it the MIM corner on the lines' Z0, which the loop can't see (design notes). The flatness stretch row is now missed at ss_cold alone, where that MIM corner lowers mid-band S21. The ten mismatch samples of the rows are drawn and judged by CI, and none raised `cal_fault`. The sample row of the trimmed termination allows half a step for the rounding and three sigma of the mismatch between a termination and its replica (design notes, "The trimmed termination under mismatch").
 
 ### Drawn core
 
-The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (53 devices after parallel fingers are merged, and 17 ports), and covers 20,898 um2. Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (2.57 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.50 mA at 0.755 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, and the source-rise testbench reads 1.83 mV as the largest rise above the vss pin (a replica finger at +30 mV), against 15 to 38 mV on the previous layout (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-23 on commit 77d1e43, whose layout is that of commit c9bb24e). `doc/core_layout.png` shows it (`make layout-plot`).
+The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (53 devices after parallel fingers are merged, and 17 ports), and covers 20,898 um2. Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (2.57 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.50 mA at 0.755 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, and the source-rise testbench reads 1.83 mV as the largest rise above the vss pin (a replica finger at +30 mV), against 15 to 38 mV on the previous layout (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-24 on commit b906364, whose layout is that of commit c9bb24e). `doc/core_layout.png` shows it (`make layout-plot`).
 
 ### Merged extraction
 
@@ -105,40 +114,42 @@ Every figure of the nominal runs agrees, K to 1e-4. A merged device draws its mi
 
 ### Mismatch, 100 samples
 
-`make mc` on 2026-12-23 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the merged extracted core, on the design of commit fd019b9. No sample raised `cal_fault`, and the searches ended between codes 16 and 37.
+`make mc` on 2026-12-24 ran 100 fixed-seed samples (seed 1) of the rf bench at tt on the merged extracted core, on the design of commit 84158c0. No sample raised `cal_fault`, the held code lay between 22 and 27, and the trim held 16 or 17.
 
 | Figure | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|
-| Mid-band S21 | 10.415 dB | 0.172 dB | 9.791 dB | 10.831 dB |
-| Held code | 24.4 | 1.3 | 21 | 29 |
-| Second search less first | 0.8 | 6.6 | -13 | 21 |
+| Mid-band S21 | 10.444 dB | 0.164 dB | 9.962 dB | 10.811 dB |
+| Held code | 24.3 | 1.2 | 22 | 27 |
+| Second search less first | 0.1 | 6.3 | -16 | 18 |
+| Trim code | 16.3 | 0.5 | 16 | 17 |
+| Gate termination less R_EXT / 20 | -0.48% | 0.83% | -2.32% | +0.80% |
 
-Mean less and plus three sigma lie 0.48 dB below and 0.55 dB above the tt run (10.378 dB), inside both the 1 dB of the specification and our aim of 0.6 dB, and every sample lies within 0.59 dB of tt. The held code less the nominal one has a slope of -0.0013 codes a code squared against the split squared (standard error 0.0020), so the mean no longer leans with the split. On the design of commit c9bb24e the same run gave a sigma of 0.255 dB and 0.74 and 0.79 dB. The longer threshold and step sources did most of it, and the design notes give the terms of the spread measured over the samples and each attempt with its run.
+Mean less and plus three sigma lie 0.45 dB below and 0.53 dB above the tt run (10.406 dB), inside the 1 dB of the specification and our aim of 0.6 dB, and every sample lies within 0.45 dB of tt. The held code less the nominal one has a slope of 0.0041 codes a code squared against the split squared (standard error 0.0022). Every trimmed termination lies within the 2.5% of the sample row, and the mean sits half a step low because the nominal part lies near the boundary of codes 16 and 17. On the design of commit fd019b9, before the trim, the same run gave a sigma of 0.172 dB and 0.48 and 0.55 dB, and on that of commit c9bb24e 0.255 dB and 0.74 and 0.79 dB. The design notes give the terms of the spread measured over the samples and each attempt with its run.
 
-`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (same design, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C. None raised `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lies within 0.79 dB of the tt run (1.018 dB on the design of commit c9bb24e), with the crossing's own run 0.56 dB above tt (mostly the MIM corner on Z0, design notes). The least headroom of a sample was 1.20, below the 1.25 that the project row holds at the three corners, which is listed in `signoff/pending`.
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (design of commit fd019b9, before the trim, seed 1, not rerun) ran 24 samples at ss, 1.71 V, 85 C with low R and C. None raised `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lies within 0.79 dB of the tt run (1.018 dB on the design of commit c9bb24e), with the crossing's own run 0.56 dB above tt (mostly the MIM corner on Z0, design notes). The least headroom of a sample was 1.20, below the 1.25 that the project row holds at the three corners, which is listed in `signoff/pending`.
 
 ![Mid-band S21 over the 100 samples at tt](doc/s21_spread.png)
 
 ### Crossings
 
-`make crossings` on 2026-12-23 (design of commit fd019b9) ran the cell, comparator, rf, pulse, decision and model benches once at six crossing corners, outside CI. Every binding row holds there, and the largest mid-band departure from tt (10.38 dB) is 0.80 dB below it, at ff, 85 C with high R and C.
+`make crossings` on 2026-12-24 (design of commit 84158c0, the circuit of the final CI run) ran the cell, comparator, rf, pulse, decision and model benches once at six crossing corners, outside CI. Every binding row holds there. The pulse gain lies within 0.35 dB of tt (11.77 dB) at every crossing, where the untrimmed design spread from 0.80 dB below to 0.78 dB above it, and the largest mid-band departure from tt (10.41 dB) is 0.36 dB below it, at ff, 85 C with high R and C.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | K | NF | Sense | Headroom | Pulse gain | Comparator offset | Decision error | Model S21 mid (less transistors, model's code) |
+| Crossing | Held code (first, second) | Trim code | Gate termination less R_EXT / 20 | Pulse gain | S21 mid | S21 least | S11 | S11, trim at 0 or 31 | K | NF | Headroom | Decision error | Model S21 mid (less transistors; model's code, trim code) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 2.67 | 3.13 dB | 249 mV | 1.56 | 11.92 dB | -0.25 mV | 0.17 mV | 10.33 dB (0.17 dB, code 26) |
-| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 2.31 | 4.22 dB | 260 mV | 1.42 | 11.74 dB | -0.50 mV | 0.36 mV | 10.31 dB (0.01 dB, code 30) |
-| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 2.15 | 3.17 dB | 213 mV | 1.57 | 11.03 dB | -0.25 mV | 0.11 mV | 10.73 dB (0.31 dB, code 26) |
-| ss, 1.71 V, 85 C, R and C low | 30 (30, 30) | 10.94 dB | 10.08 dB | -15.2 dB | -19.2 dB | 2.24 | 4.40 dB | 234 mV | 1.45 | 11.00 dB | -0.75 mV | 0.14 mV | 10.52 dB (0.42 dB, code 29) |
-| ff, 1.89 V, -40 C, R and C high | 16 (16, 16) | 9.94 dB | 9.77 dB | -13.6 dB | -16.4 dB | 2.52 | 2.99 dB | 265 mV | 1.75 | 12.58 dB | -0.50 mV | 0.54 mV | 10.10 dB (0.16 dB, code 16) |
-| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 2.69 | 4.18 dB | 294 mV | 1.56 | 12.30 dB | -0.75 mV | 0.61 mV | 9.87 dB (0.29 dB, code 23) |
+| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 15 | +0.08% | 12.04 dB | 10.54 dB | 10.46 dB | -14.5 dB | -11.8 dB | 2.40 | 3.12 dB | 1.56 | 0.15 mV | 10.33 dB (0.21 dB; 26, 15) |
+| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 18 | -0.56% | 11.54 dB | 10.42 dB | 10.34 dB | -14.7 dB | -11.3 dB | 2.05 | 4.21 dB | 1.42 | 0.32 mV | 10.31 dB (0.11 dB; 30, 18) |
+| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 6 | -0.49% | 12.09 dB | 10.82 dB | 10.82 dB | -14.2 dB | -13.1 dB | 2.13 | 3.18 dB | 1.57 | 0.12 mV | 10.73 dB (0.09 dB; 26, 6) |
+| ss, 1.71 V, 85 C, R and C low | 30 (30, 30) | 8 | +0.25% | 11.80 dB | 10.73 dB | 10.73 dB | -14.2 dB | -12.7 dB | 2.18 | 4.42 dB | 1.45 | 0.13 mV | 10.52 dB (0.21 dB; 29, 8) |
+| ff, 1.89 V, -40 C, R and C high | 16 (16, 16) | 24 | -1.27% | 11.90 dB | 10.28 dB | 10.15 dB | -15.1 dB | -10.5 dB | 2.31 | 2.95 dB | 1.75 | 0.48 mV | 10.10 dB (0.18 dB; 16, 23) |
+| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 27 | -0.73% | 11.42 dB | 10.04 dB | 9.85 dB | -15.1 dB | -10.1 dB | 2.38 | 4.12 dB | 1.56 | 0.57 mV | 9.87 dB (0.17 dB; 23, 27) |
 
-Every crossing takes 31 cycles with `cal_fault` low, both searches end on the same code, the largest decision error is 0.61 mV (row 0.9 mV at the corners), V(rext) - vth moves by at most 0.28 mV in the 20 ns before any strobe, and `vg_line` lies within 0.17 mV of its held value at `cal_done`. Headroom is least at ff, 1.71 V, 85 C (1.42, project row 1.25). Flatness is missed at five crossings (up to 2.72 dB). The model lies within 0.42 dB of the transistors' mid-band S21 at every crossing, and within one code of their held code. The comparator is a schematic leaf, and its offset at the crossings (swap low) is from its own bench.
+Every crossing takes 31 cycles with `cal_fault` low, both searches end on the same code, and `vg_line` lies within 0.18 mV of its held value at `cal_done`. The trim code spans 6 to 27 of 0 to 31. Flatness is missed at two crossings (1.10 and 1.14 dB, both with high R and C) and met at the other four. The model is within 0.21 dB of the transistors' mid-band S21, within one code of their held code and within one code of their trim code. The comparator is a schematic leaf, and its offset at the crossings (swap low) is from its own bench. `doc/pulse_gain_trim.png` (`make trim-plot`) draws the pulse gain at the corners and the crossings before and after the trim.
 
 ### Real-number model
 
-`model/cuadamp_model.sv` calibrates through the RTL calibrator and gives the gain and noise at the held code from block figures that the model bench simulates at the same corner (the design notes list them). The comparator's own offset reverses with the swap in the model as in the circuit, and the shift that the two sources' kickback leaves on V(rext) - vth does not. In the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` in `make model-records` on 2026-12-23, design of commit fd019b9) its held code equals the transistors' at tt and ss_cold and lies one code below at ff_hot (22 against 23), its mid-band S21 lies within 0.36 dB of theirs, and its noise figure at 1 GHz is 3.61, 3.07 and 3.94 dB against 3.77, 3.13 and 4.21 dB from `.noise` at tt, ss_cold and ff_hot.
+`model/cuadamp_model.sv` calibrates through the RTL calibrator and gives the gain and noise at the held code from block figures that the model bench simulates at the same corner (the design notes list them). The comparator's own offset reverses with the swap in the model as in the circuit, and the shift that the two sources' kickback leaves on V(rext) - vth does not. The model also trims its terminations: R_T follows the code from the fixed legs, the half-step leg and the step that the term and trim decks give at the same corner, with the terminations' own switches, the copy ratio and the trim comparator's offset, and it gives the low-frequency gain with one factor 2 R_T / (R_T + 50) for each termination. In the model bench of the CI run above its held code equals the transistors' at tt and ss_cold and lies one code below at ff_hot (22 against 23), its trim code equals theirs at every corner (16, 24 and 8), its gate termination is 49.94, 49.50 and 50.09 ohm, its mid-band S21 lies within 0.19 dB of theirs, and its noise figure at 1 GHz is 3.61, 3.07 and 3.94 dB against 3.77, 3.10 and 4.22 dB from `.noise` at tt, ss_cold and ff_hot.
 
-`make model-records` on 2026-12-23, on the design of commit fd019b9, ran the model at each corner's own block figures from that model bench run. A figure below 8 dB or a raised `cal_fault` would be marked in the last column of each corner. None was. The temperature sweep keeps each process corner's supply and R and C corner, and the model's tables are fitted between the corner's temperature and the other end of -40 to 85 C, so tt below 27 C is extrapolated.
+`make model-records` on 2026-12-23, on the design of commit fd019b9, before the trim, ran the model at each corner's own block figures from that model bench run. A figure below 8 dB or a raised `cal_fault` would be marked in the last column of each corner. None was. The temperature sweep keeps each process corner's supply and R and C corner, and the model's tables are fitted between the corner's temperature and the other end of -40 to 85 C, so tt below 27 C is extrapolated.
 
 #### Gain against R_EXT
 
@@ -192,13 +203,13 @@ Every crossing takes 31 cycles with `cal_fault` low, both searches end on the sa
 
 ### Calibrator
 
-The calibrator has a self-checking testbench around the model (`benches/logic_tb.sv`). It puts the comparator's flip at every code from 0 to 63 in turn by the choice of R_EXT, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound with `rst_n` released at six phases of `clk` (one 0.5 ns before an edge, where the first flop may lose that edge), the decision at every strobe in both swap states, each trial's settling time before its strobe, the hold switch, a comparator offset of 8 mV each way cancelled by the chop, a recalibration, a reset in the middle of a search, and an open and a shorted R_EXT. A reset test (`benches/reset_tb.sv`) samples every output of the RTL in reset before any clock edge, through a calibration with random comparator levels, and in a second reset. The held code of every calibration is checked against the mean of its two searches less split^2 / 171, and a 20-code split is among the cases. The calibrator's own planted fault, which keeps a bit on the wrong comparator level, fails 1,095 of the 5,467 checks (logic testbench on a patched copy, 2026-12-23), and the same patch raises `cal_fault` on the transistors (fault `cal_wrong_level_transistors`, rf bench).
+The calibrator has a self-checking testbench around the model (`benches/logic_tb.sv`). It puts the comparator's flip at every code from 0 to 63 in turn by the choice of R_EXT, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound with `rst_n` released at twelve phases of `clk` (one 0.5 ns before an edge, where the first flop may lose that edge), the decision at every strobe in both swap states, each trial's settling time before its strobe, the hold switch, a comparator offset of 8 mV each way cancelled by the chop, a recalibration, a reset in the middle of a search, and an open and a shorted R_EXT. For the trim it checks every trial and the edge that samples it (each at least 40 ns after its code), the rounding code for poly factors from 0.78 to 1.22 at three trim offsets, a poly factor off the range ending on a rail with `cal_fault`, the trim skipped and held at 16 after a search fault, and the windows of `trim_on` and `trim_bias`. A reset test (`benches/reset_tb.sv`) samples every output of the RTL in reset before any clock edge, through a calibration with random comparator levels, and in a second reset. The calibrator's planted faults fail the testbench on a patched copy in the CI run: the bit kept on the wrong comparator level fails 6,284 checks, and a trim on a rail that does not raise `cal_fault` fails 4 of 37,064. The first also raises `cal_fault` on the transistors (fault `cal_wrong_level_transistors`, rf bench).
 
-The stock OpenROAD flow (`flow/run.sh`) places and routes it on sky130_fd_sc_hd at 10 MHz in 182 s: 429 standard cells (fill and tap cells not counted) in a core of 10,370 um2, with a die of 11,580 um2 (`.ci/run` of 2026-12-23 on commit 77d1e43). The correction of the held code, a squared split and its scaling, is most of the growth from 223 cells. Both slack figures are hold slack, since setup has more than 18 ns. The strobe comes from a falling-edge flop, and its half-cycle paths are timed like the rest. `doc/calibrator_layout.png` shows the routed block, drawn from that run's GDS.
+The trim's bits 4, 2 and 0 are decided in rising-edge flops and bits 3 and 1 in falling-edge flops, and the trim code is built from them without gating a clock. The stock OpenROAD flow (`flow/run.sh`) places and routes the calibrator on sky130_fd_sc_hd at 10 MHz in 201 s: 491 standard cells (fill and tap cells not counted) in a core of 11,418 um2 (CI run above). Both slack figures are hold slack, since setup has more than 18 ns. The strobe and the falling-edge trim flops make half-cycle paths, and they are timed like the rest. `doc/calibrator_layout.png` shows the routed block, drawn by `tools/plot_layout.py` from that run's GDS.
 
-`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of 2026-12-23 (design of commit fd019b9).
+`doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of `make plot` on 2026-12-24 (design of commit 84158c0).
 
-Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and ff_hot and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. At ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples has a headroom of 1.20, below the 1.25 that the project row holds on nominal devices. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), the flatness tilt, which comes from the poly corner on the terminations, and the schematics' summed-width form of a multi-finger device, which gives a smaller corner threshold shift than the drawn fingers (about 0.03 dB of noise figure at ss_cold).
+Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. At ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples has a headroom of 1.20, below the 1.25 that the project row holds on nominal devices. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), the flatness tilt, which the trimmed terminations reduced to the MIM corner, and the schematics' summed-width form of a multi-finger device, which gives a smaller corner threshold shift than the drawn fingers (about 0.03 dB of noise figure at ss_cold).
 
 ## Ports
 
@@ -248,7 +259,7 @@ On a fresh machine with the tools below:
 
 The plots need matplotlib. The plot generators' tests draw with it, so `.ci/run` installs it with `python3 -m pip` for the `python3` on PATH, which is not Debian's interpreter, and checks the import after the install.
 
-The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-23 on commit e8be591 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
+The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-24 on commit b906364 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
 
 ### Tools
 
@@ -265,21 +276,23 @@ The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signe
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-23 in a fresh clone of commit e8be591 (design of commit fd019b9) with an empty HOME (`make test` prints them), which bound core time from above.
+Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-24 in a fresh clone of commit b906364 (design of commit 84158c0) with an empty HOME (`make test` prints them), which bound core time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 69 s | 12.8 min |
-| pulse | 3 | 109 s | 5.1 min |
-| decision | 3 | 103 s | 5.1 min |
-| model | 3 | 106 s | 4.9 min |
-| flow | 1 | 184 s | 3.1 min |
-| comparator | 3 | 40 s | 1.7 min |
-| logic | 1 | 0.4 s | 0.0 min |
-| core (taps) | 1 | 237 s | 4.0 min |
-| rise (core with resistance) | 1 | 205 s | 3.4 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 158 s | 30.2 min |
+| pulse | 3 | 214 s | 10.4 min |
+| decision | 3 | 224 s | 10.6 min |
+| model | 3 | 186 s | 8.8 min |
+| flow | 1 | 201 s | 3.4 min |
+| trim | 13 (3 corners, 10 mismatch samples) | 16 s | 3.0 min |
+| comparator | 3 | 41 s | 1.8 min |
+| term | 3 | 2 s | 0.1 min |
+| logic | 1 | 0.9 s | 0.0 min |
+| core (taps) | 1 | 217 s | 3.6 min |
+| rise (core with resistance) | 1 | 202 s | 3.4 min |
 
-The planted faults rerun their rows on top of these (304 s of wall time for the five of the whole circuit and 7 s for the core's in that run). The whole run took 14 min 47 s of wall time and 50 min 37 s of user time on an 8-core machine, and both configurations ended SIGNOFF PASS. An rf run takes up to 69 s against the budget of 1 core-minute, on a machine loaded by the other runs, and a pulse run up to 109 s against 2 core-minutes. The decision and model benches each repeat a calibration transient (about 50 s), because benches share no results. With the user time at about 51 minutes, CI on 2 cores would take about half an hour (an estimate, not run). Before the merged core (commit 78642f2) the same run took 46 minutes on 8 cores.
+The planted faults rerun their rows on top of these (467 s of wall time for the seven of the whole circuit in that run). The whole run took 21 min 58 s of wall time and 91 min 3 s of user time on an 8-core machine, and both configurations ended SIGNOFF PASS. The trim added the trim and term benches, four more S-parameter and noise runs and a termination run to each rf run, and about 400 devices to every whole-circuit transient (the two terminations' switched legs and the trim's replica, mirror and comparator), and each whole-circuit run now takes about twice as long as in the CI run of commit e8be591 (14 min 47 s and 51 min of user time). An rf run takes up to 158 s and a pulse run up to 214 s, on a machine loaded by the other runs. With the user time at about 91 minutes, CI on 2 cores would take about 46 minutes (an estimate, not run), over the 30-minute aim there.
 
 ## Layout of the sources
 

@@ -1,6 +1,6 @@
 # cuadamp datasheet
 
-cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 23 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature.
+cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 23 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature. In the same calibration both line terminations are trimmed against the same resistor, which holds the pulse gain as well.
 
 ## Block diagram
 
@@ -17,12 +17,14 @@ cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a ti
                   |                                                                    clk, rst_n
               vg_cal --[hold switch]-- vg_line                                         cal_done, cal_fault
                                           |
-  rf_in --DC block--+-- gate line: m-derived end, 4 taps, m-derived end --R_TG-- vg_line
+  rf_in --DC block--+-- gate line: m-derived end, 4 taps, m-derived end --R_TG(trim)-- vg_line
                     |        |      |      |      |
                     |      cell1  cell2  cell3  cell4    (cascode, vcas = 0.7 vdd)
                     |        |      |      |      |
-  rf_out --DC block-+-- drain line: m-derived end, 4 taps, m-derived end --R_TD-- vdd
+  rf_out --DC block-+-- drain line: m-derived end, 4 taps, m-derived end --R_TD(trim)-- vdd
                                                          drain choke to vdd
+
+  IREF copy --> 1 : 5 mirror --> rext pin (R_EXT)  and  replica (4 R_T(trim)) --> trim comparator --> trim[4:0]
 ```
 
 The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cutoff near 4 GHz) with an m-derived bisected pi half-section (m = 0.6) at each end. The inductors, the drain choke and the port DC blocks are lumped models outside the drawn core. The drawn core holds the four cells, their line capacitors and the replica pair.
@@ -57,7 +59,7 @@ The calibrator searches the 6-bit DAC code MSB first, twice. The second search s
 
 ![vg_cal, vg_line and the code through one calibration at tt](calibration.png)
 
-`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`signoff sim signoff/cuadamp.toml pulse` on 2026-12-23, design of commit fd019b9). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 25 and ends at 24, the step and the comparator's inputs swap near 5.35 us, the second search ends at 24 as well, and `cal_done` rises four cycles after the hold switch closes.
+`calibration.png` is drawn by `tools/plot_calibration.py` from the pulse testbench at tt (`signoff sim signoff/cuadamp.toml pulse` in `make plot` on 2026-12-24, design of commit 84158c0). The code is read at each falling clock edge. The first search tries 32, 16, 24, 28, 26 and 25 and ends at 24, the step and the comparator's inputs swap near 5.35 us, the second search ends at 24 as well, and `cal_done` rises four cycles after the hold switch closes.
 
 ### Termination trim
 
@@ -88,7 +90,7 @@ The trim code at each corner, from the `.ci/run` (Results, below), and at each c
 | ff, 1.89 V, -40 C, R and C high | 24 | -1.27% | 11.90 dB | 12.58 dB | extracted |
 | ff, 1.89 V, 85 C, R and C high | 27 | -0.73% | 11.42 dB | 12.30 dB | extracted |
 
-The corners are from CI_RUN and the crossings from `make crossings` on 2026-12-24 (design of commit DESIGN_COMMIT, outside CI). The untrimmed figures are the records of the design of commit fd019b9 (the CI run of commit e8be591 and `make crossings`). Every pulse gain lies within 0.35 dB of tt, against 0.80 dB before the trim. The gate termination is measured in place with a test current between its two ends. Over 10 mismatch samples at tt it lies -2.43 to +0.30% from R_EXT / 20 (CI_RUN), because a termination of three or four sections differs from its replica by about 0.6% a sigma. `make pin-faults` (2026-12-24, design of commit DESIGN_COMMIT) holds the trim at 16 with R_EXT open or shorted.
+The corners are from the `.ci/run` of 2026-12-24 on commit b906364 and the crossings from `make crossings` on 2026-12-24 (design of commit 84158c0, outside CI). The untrimmed figures are the records of the design of commit fd019b9 (the CI run of commit e8be591 and `make crossings`). Every pulse gain lies within 0.35 dB of tt, against 0.80 dB before the trim. The gate termination is measured in place with a test current between its two ends. Over 10 mismatch samples at tt it lies -2.43 to +0.30% from R_EXT / 20 (the `.ci/run` of 2026-12-24 on commit b906364), because a termination of three or four sections differs from its replica by about 0.6% a sigma. `make pin-faults` (2026-12-24, design of commit 84158c0) holds the trim at 16 with R_EXT open or shorted.
 
 ![pulse gain over the corners and crossings before and after the trim](pulse_gain_trim.png)
 
@@ -107,72 +109,80 @@ Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain
 | open (1 Gohm left on the pin) | 26 | 16 | 1 | 23.6 mW | 12.07 dB | extracted |
 | shorted (0.1 ohm) | 26 | 16 | 1 | 24.0 mW | 12.08 dB | extracted |
 
-These come from `make pin-faults` on 2026-12-24 (design of commit DESIGN_COMMIT), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), the trim is skipped and holds code 16, and the calibration still takes 31 cycles.
+These come from `make pin-faults` on 2026-12-24 (design of commit 84158c0), the pulse testbench at tt with the board resistor open and shorted. Both searches end on a rail (0 with the pin open, 63 with it shorted), the trim is skipped and holds code 16, and the calibration still takes 31 cycles.
 
 ## Results
 
 Every figure is taken after calibration, at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). The source column says what was simulated. "Extracted" is the drawn core as extracted (capacitance only) with every other block from its schematic, "schematic" is the schematic throughout, and "model" is the real-number model with its parameters from block testbenches at the same corner. The noise figure comes from `.noise` on the schematic core at the held code. ngspice has no periodic noise analysis and its devices are silent in transient, so with the clocked parts present the noise figure is an estimate.
 
-The figures below come from the `.ci/run` of 2026-12-23 on commit 77d1e43 (design of commit fd019b9), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS.
+The figures below come from the `.ci/run` of 2026-12-24 on commit b906364 (design of commit 84158c0), in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS.
 
 | Parameter | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.28 dB | 9.65 dB | 10.00 dB |
-| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.38 dB | 9.82 dB | 10.84 dB |
-| S11, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -14.6 dB | -13.6 dB | -15.3 dB |
-| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.7 dB | -16.2 dB | -19.9 dB |
-| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.13 dB | 4.21 dB |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.47 | 3.26 | 1.83 |
+| S21, least from 0.1 to 1.5 GHz | at least 8 dB | extracted | 10.34 dB | 10.01 dB | 10.65 dB |
+| S21 at 0.8 GHz (mid-band) | within 1 dB of tt | extracted | 10.41 dB | 10.15 dB | 10.65 dB |
+| S11, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -14.7 dB | -14.9 dB | -14.3 dB |
+| S22, greatest from 0.1 to 1.5 GHz | at most -10 dB | extracted | -18.8 dB | -18.4 dB | -19.1 dB |
+| S11 and S22 with the trim at code 0 or 31 | at most -10 dB | extracted | -11.6, -13.4 dB | -10.6, -11.7 dB | -12.7, -16.2 dB |
+| Noise figure at 1 GHz | at most 6 dB | schematic | 3.77 dB | 3.10 dB | 4.22 dB |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | extracted | 2.19 | 2.89 | 1.79 |
+| Rollett K with the trim at code 0 or 31 | above 1 | extracted | 2.07 | 2.83 | 1.68 |
 | Sensed difference across R_EXT at the held code | at least 150 mV | extracted | 253 mV | 283 mV | 224 mV |
 | Calibration headroom (gm at code 63 over target) | at least 1.25 | extracted | 1.59 | 1.56 | 1.60 |
 | `cal_fault` after calibration | low | extracted | 0 | 0 | 0 |
-| Pulse gain, 1 ns pulse | at least 8 dB | extracted | 11.80 dB | 12.52 dB | 10.87 dB |
+| Trim code | 1 to 30 | extracted | 16 | 24 | 8 |
+| Gate termination less R_EXT / 20 | within 1.56% | extracted | -0.13% | -0.21% | +0.14% |
+| Pulse gain, 1 ns pulse | at least 8 dB, within 0.5 dB of tt | extracted | 11.77 dB | 11.86 dB | 11.66 dB |
 | Supply power after calibration | at most 52 mW at tt | extracted | 23.0 mW | 19.3 mW | 27.8 mW |
 | Clock cycles from reset release to `cal_done` | at most 32 | extracted | 31 | 31 | 31 |
-| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.04 mV | 0.0001 mV | 0.07 mV |
-| Largest decision error at a strobe | at most 0.9 mV | extracted | 0.31 mV | 0.25 mV | 0.27 mV |
+| `vg_line` from its held value at `cal_done` | at most 1 mV | extracted | 0.05 mV | 0.02 mV | 0.07 mV |
+| Largest decision error at a strobe | at most 0.9 mV | extracted | 0.28 mV | 0.23 mV | 0.24 mV |
 | Movement of V(rext) - vth in the 20 ns before a strobe | at most 1 mV | extracted | 0.17 mV | 0.17 mV | 0.14 mV |
 | Held code (first search, second search) | searches within one code, off both rails | extracted | 24 (24, 24) | 26 (26, 26) | 23 (23, 23) |
 | Comparator input offset, swap low | within 2.5 mV | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
-| Comparator offset left after the two searches | | schematic | -0.75 mV | -0.25 mV | -0.75 mV |
-| Flatness, S21 peak to peak from 0.1 to 1.5 GHz (stretch) | at most 1 dB | extracted | 0.90 dB | 2.32 dB (missed) | 1.03 dB (missed) |
+| Trim comparator's offset | within 3 mV | schematic | -0.09 mV | -0.09 mV | -0.12 mV |
+| Trim comparator's decision after 150 mV the other way | at most 45 ns | schematic | 27.2 ns | 28.0 ns | 24.8 ns |
+| Flatness, S21 peak to peak from 0.1 to 1.5 GHz (stretch) | at most 1 dB | extracted | 0.83 dB | 1.18 dB (missed) | 0.51 dB |
 | Mid-band S21, model | at least 8 dB | model | 10.26 dB | 9.95 dB | 10.48 dB |
-| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.12 dB | 0.13 dB | 0.36 dB |
+| Mid-band S21, model less transistors | at most 0.5 dB | model, extracted | 0.15 dB | 0.19 dB | 0.17 dB |
+| Trim code, model less transistors | at most 2 codes | model, extracted | 0 | 0 | 0 |
 
-Mid-band S21 lies 0.56 dB below tt at ss_cold and 0.46 dB above it at ff_hot. The flatness stretch row is missed at ss_cold and ff_hot, because the poly corner moves both terminations by 14%. The terminations set S21 at 0.1 GHz, while mid-band S21 moves by only 0.15 dB. Flatness within 1 dB at the corners would need trimmed terminations. The decision error is each decision's V(rext) - vth less that of the same trial held for six more strobes at the same cadence. The comparator's offset that is left after the two searches is the kickback settling differently on its two sources, which the input exchange does not reverse. It is a fifth of a code or less.
+Mid-band S21 lies 0.26 dB below tt at ss_cold and 0.24 dB above it at ff_hot. The pulse gain lies within 0.11 dB of tt, where the untrimmed terminations left it 0.72 dB above and 0.93 dB below. The flatness stretch row is missed at ss_cold alone, where the MIM corner lowers mid-band S21 through the lines' Z0. Over 10 mismatch samples at tt the trim code is 16 or 17, the gate termination lies -2.43 to +0.30% from R_EXT / 20 (row 2.5%), the trim comparator's offset is -1.49 to +1.21 mV and mid-band S21 is 9.98 to 10.63 dB. The decision error is each decision's V(rext) - vth less that of the same trial held for six more strobes at the same cadence. The comparator's offset that is left after the two searches is the kickback settling differently on its two sources, which the input exchange does not reverse. It is a fifth of a code or less.
 
 ### Crossings
 
-`make crossings` on 2026-12-23 (design of commit fd019b9, outside CI) ran the cell, rf, pulse, decision, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
+`make crossings` on 2026-12-24 (design of commit 84158c0, outside CI) ran the cell, rf, pulse, decision, comparator and model testbenches once at six crossings of process, supply, temperature and the R and C corner. The RF and pulse figures are on the extracted core, noise on the schematic core, and the last column is the model.
 
-| Crossing | Held code (first, second) | S21 mid | S21 least | S11 | S22 | NF | Headroom | Pulse gain | Decision error | Model S21 mid (less transistors) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 10.51 dB | 10.43 dB | -14.7 dB | -18.9 dB | 3.13 dB | 1.56 | 11.92 dB | 0.17 mV | 10.33 dB (0.17 dB) |
-| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 10.32 dB | 10.19 dB | -14.3 dB | -19.0 dB | 4.22 dB | 1.42 | 11.74 dB | 0.36 mV | 10.31 dB (0.01 dB) |
-| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 11.04 dB | 9.84 dB | -15.3 dB | -19.2 dB | 3.17 dB | 1.57 | 11.03 dB | 0.11 mV | 10.73 dB (0.31 dB) |
-| ss, 1.71 V, 85 C, R and C low | 30 (30, 30) | 10.94 dB | 10.08 dB | -15.2 dB | -19.2 dB | 4.40 dB | 1.45 | 11.00 dB | 0.14 mV | 10.52 dB (0.42 dB) |
-| ff, 1.89 V, -40 C, R and C high | 16 (16, 16) | 9.94 dB | 9.77 dB | -13.6 dB | -16.4 dB | 2.99 dB | 1.75 | 12.58 dB | 0.54 mV | 10.10 dB (0.16 dB) |
-| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 9.58 dB | 9.38 dB | -13.1 dB | -15.8 dB | 4.18 dB | 1.56 | 12.30 dB | 0.61 mV | 9.87 dB (0.29 dB) |
+| Crossing | Held code (first, second) | Trim code | S21 mid | S21 least | S11 | S22 | NF | Headroom | Pulse gain | Decision error | Model S21 mid (less transistors) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.71 V, -40 C, R and C typical | 26 (26, 26) | 15 | 10.54 dB | 10.46 dB | -14.5 dB | -18.5 dB | 3.12 dB | 1.56 | 12.04 dB | 0.15 mV | 10.33 dB (0.21 dB) |
+| ff, 1.71 V, 85 C, R and C typical | 30 (30, 30) | 18 | 10.42 dB | 10.34 dB | -14.7 dB | -19.6 dB | 4.21 dB | 1.42 | 11.54 dB | 0.32 mV | 10.31 dB (0.11 dB) |
+| ss, 1.71 V, -40 C, R and C low | 26 (26, 26) | 6 | 10.82 dB | 10.82 dB | -14.2 dB | -18.4 dB | 3.18 dB | 1.57 | 12.09 dB | 0.12 mV | 10.73 dB (0.09 dB) |
+| ss, 1.71 V, 85 C, R and C low | 30 (30, 30) | 8 | 10.73 dB | 10.73 dB | -14.2 dB | -18.4 dB | 4.42 dB | 1.45 | 11.80 dB | 0.13 mV | 10.52 dB (0.21 dB) |
+| ff, 1.89 V, -40 C, R and C high | 16 (16, 16) | 24 | 10.28 dB | 10.15 dB | -15.1 dB | -18.8 dB | 2.95 dB | 1.75 | 11.90 dB | 0.48 mV | 10.10 dB (0.18 dB) |
+| ff, 1.89 V, 85 C, R and C high | 23 (23, 23) | 27 | 10.04 dB | 9.85 dB | -15.1 dB | -18.9 dB | 4.12 dB | 1.56 | 11.42 dB | 0.57 mV | 9.87 dB (0.17 dB) |
 
-Every binding row holds at every crossing. Each calibration takes 31 cycles with `cal_fault` low, both searches end on the same code, the largest decision error is 0.61 mV, V(rext) - vth moves by at most 0.28 mV in the 20 ns before a strobe, `vg_line` lies within 0.17 mV of its held value at `cal_done`, and the comparator's offset with the swap low lies from -0.75 to -0.25 mV. Headroom is least at ff, 1.71 V, 85 C (1.42). Flatness is missed at five crossings (up to 2.72 dB). The largest mid-band departure from tt is 0.80 dB below it, at ff, 85 C with high R and C, and 0.66 dB above it at ss, -40 C with low R and C. Most of it is the MIM corner on the lines' Z0, which the loop cannot see.
+Every binding row holds at every crossing. Each calibration takes 31 cycles with `cal_fault` low, both searches end on the same code, the largest decision error is 0.57 mV, `vg_line` lies within 0.18 mV of its held value at `cal_done`, and the pulse gain lies within 0.35 dB of tt. S11 with the trim tied at code 0 or 31 is -10.1 dB at worst (ff, 85 C, high R and C, at code 0). Flatness is missed at the two crossings with high R and C (1.10 and 1.14 dB). The trim codes at the crossings are in the trim's table (Termination trim, above).
 
 ### Mismatch
 
-`make mc` on 2026-12-23 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit fd019b9. No sample raised `cal_fault`.
+`make mc` on 2026-12-24 ran 100 fixed-seed mismatch samples (seed 1) of the rf testbench at tt on the extracted core, on the design of commit 84158c0. No sample raised `cal_fault`.
 
 | Figure | Source | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| Mid-band S21 | extracted | 10.415 dB | 0.172 dB | 9.791 dB | 10.831 dB |
-| Held code | extracted | 24.4 | 1.3 | 21 | 29 |
-| Second search less first | extracted | 0.8 | 6.6 | -13 | 21 |
+| Mid-band S21 | extracted | 10.444 dB | 0.164 dB | 9.962 dB | 10.811 dB |
+| Held code | extracted | 24.3 | 1.2 | 22 | 27 |
+| Second search less first | extracted | 0.1 | 6.3 | -16 | 18 |
+| Trim code | extracted | 16.3 | 0.5 | 16 | 17 |
+| Gate termination less R_EXT / 20 | extracted | -0.48% | 0.83% | -2.32% | +0.80% |
 
-The mean less and plus three sigma lie 0.48 dB below and 0.55 dB above the tt run (10.378 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's own offset, which the swap reverses so that the held code cancels it. Of what is left, the replica against the cells is the largest term (design notes).
+The mean less and plus three sigma lie 0.45 dB below and 0.53 dB above the tt run (10.406 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's own offset, which the swap reverses so that the held code cancels it. Of what is left, the replica against the cells is the largest term (design notes). The trimmed termination's spread is the mismatch between a termination and its replica with the trim's rounding.
 
-At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24`, same day, design and seed) raised no `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lies within 0.79 dB of the tt run. That crossing's own run sits 0.56 dB above tt. The least headroom of a sample there was 1.20.
+At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` on 2026-12-23, seed 1, design of commit fd019b9 before the trim, not rerun) raised no `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lay within 0.79 dB of the tt run. That crossing's own run sat 0.56 dB above tt. The least headroom of a sample there was 1.20.
 
 ![Mid-band S21 over the mismatch samples at tt](s21_spread.png)
 
-`s21_spread.png` is drawn by `tools/plot_spread.py` from the samples of `make mc` (`make spread-plot`).
+`s21_spread.png` is drawn by `tools/plot_spread.py` from the 100 samples of `make mc` on 2026-12-24 (`make spread-plot`).
 
 ### Frequency response
 
@@ -180,7 +190,7 @@ At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_
 
 ![Noise figure at the three corners, from .noise](noise_figure.png)
 
-Both are drawn by `tools/plot_rf.py` (as `make rf-plots` does) from the rf testbench runs at the three corners of 2026-12-23 (design of commit fd019b9). The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
+Both are drawn by `tools/plot_rf.py` (as `make rf-plots` does) from the rf testbench runs at the three corners in `make rf-plots` on 2026-12-24 (design of commit 84158c0), with the trim at its held code. The noise figure rises below 0.5 GHz, where the gate termination's noise is no longer cancelled along the line.
 
 ## Model
 
@@ -189,13 +199,16 @@ The real-number model (`model/cuadamp_model.sv`) runs the RTL calibrator against
 | Figure | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Held code, model (transistors) | model, extracted | 24 (24) | 26 (26) | 22 (23) |
-| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.38) dB | 9.95 (9.82) dB | 10.48 (10.84) dB |
-| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.61 (3.77) dB | 3.07 (3.13) dB | 3.94 (4.21) dB |
+| Trim code, model (transistors) | model, extracted | 16 (16) | 24 (24) | 8 (8) |
+| Gate termination, model | model | 49.94 ohm | 49.50 ohm | 50.09 ohm |
+| Low-frequency S21, model | model | 11.10 dB | 11.11 dB | 10.96 dB |
+| Mid-band S21, model (transistors) | model, extracted | 10.26 (10.41) dB | 9.95 (10.15) dB | 10.48 (10.65) dB |
+| Noise figure at 1 GHz, model (`.noise`) | model, schematic | 3.61 (3.77) dB | 3.07 (3.10) dB | 3.94 (4.22) dB |
 | Cell gm at the held code | model | 35.9 mS | 36.2 mS | 35.2 mS |
 
-These come from the model bench at the three corners (`signoff sim signoff/cuadamp.toml model` in `make model-records` on 2026-12-23, design of commit fd019b9). At ff_hot the transistors' decision at code 23 lies within a fraction of a mV of the threshold, and they hold 23 where the model holds 22. The model takes the comparator's offset in both swap states from the comparator testbench at the same corner. Half their difference is the devices' own offset, which the model reverses with the swap, and their mean is the shift from the sources' kickback (-1.25 to -1.9 mV), which it does not. The shift is -0.75 to -0.25 mV with the four-string threshold.
+These come from the model bench at the three corners in the `.ci/run` of 2026-12-24 on commit b906364 (design of commit 84158c0), except the cell gm, which is from `make model-records` on 2026-12-23 (design of commit fd019b9, before the trim, whose cells are the same). The low-frequency S21 is the model's n gm Z0 / 2 with one factor 2 R_T / (R_T + 50) for each termination and no line loss. It lies 0.67 to 0.76 dB below the pulse bench's plateau (11.77, 11.86 and 11.66 dB), a difference that was not traced, and no row judges it. It moves by 0.15 dB over the corners, as the pulse gain does by 0.20 dB. At ff_hot the transistors' decision at code 23 lies within a fraction of a mV of the threshold, and they hold 23 where the model holds 22. The model takes the comparator's offset in both swap states from the comparator testbench at the same corner. Half their difference is the devices' own offset, which the model reverses with the swap, and their mean is the shift from the sources' kickback (-1.25 to -1.9 mV), which it does not. The shift is -0.75 to -0.25 mV with the four-string threshold.
 
-Records too long for CI use the model (`make model-records` on 2026-12-23, design of commit fd019b9, from the block figures of that model bench run):
+Records too long for CI use the model (`make model-records` on 2026-12-23, design of commit fd019b9, before the trim, from the block figures of that model bench run, not rerun on the trimmed design):
 
 - Between 0.9 and 1.1 kohm of R_EXT, mid-band S21 goes from 11.20 to 9.33 dB at tt, from 10.89 to 9.03 dB at ss_cold and from 11.54 to 9.76 dB at ff_hot. The loop sets gm to the inverse of R_EXT, so a 1% resistor holds the gain to about 0.1 dB.
 - From -40 to 85 C, with each process corner's own supply and R and C corner, mid-band S21 stays within 10.22 to 10.45 dB at tt, 9.86 to 9.99 dB at ss_cold and 10.46 to 10.70 dB at ff_hot, with the held code moving from 21 to 27, 26 to 30 and 15 to 22.
@@ -206,28 +219,28 @@ The offset sigma is that of the comparator testbench with the swap low over 30 m
 
 ## Calibrator
 
-`cuadamp_cal` is a successive-approximation sequencer. One flop takes the release of `rst_n`, and the sequencer holds its reset state until that flop is set. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound at six release phases, the decision and the settling time of every trial in both swap states, a recalibration, a reset in mid-search and an open and a shorted R_EXT (5,467 checks, none failed). A reset test in Icarus finds no unknown output in 55 samples, in reset, before the first clock edge or after it.
+`cuadamp_cal` is a successive-approximation sequencer. One flop takes the release of `rst_n`, and the sequencer holds its reset state until that flop is set. Its self-checking testbench around the model puts the comparator's flip at every code in turn, and checks the held code, the reset code with `cal_fault` at both rails, the 32-cycle bound at twelve release phases, the decision and the settling time of every trial in both swap states, a recalibration, a reset in mid-search and an open and a shorted R_EXT. For the trim it checks every trial and the clock edge that samples it, the rounding code over poly factors of 0.78 to 1.22, a trim that ends on a rail, and the trim skipped after a search fault (37,064 checks, none failed). The trim's bits 4, 2 and 0 are decided in rising-edge flops and bits 3 and 1 in falling-edge flops. A reset test in Icarus finds no unknown output in 55 samples, in reset, before the first clock edge or after it.
 
 The stock OpenROAD flow places and routes it on sky130_fd_sc_hd at 10 MHz, with slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners and a 5% derate.
 
 | Figure | Value |
 |---|---|
-| Standard cells, without fill and tap cells | 429 |
-| Core area | 10,370 um2 |
-| Die area | 11,580 um2 |
+| Standard cells, without fill and tap cells | 491 |
+| Core area | 11,418 um2 |
+| Die area | 12,615 um2 |
 | Routing and DRC violations | 0 |
-| Worst slack, slow corner | 0.76 ns (hold) |
-| Worst slack, fast corner | 0.21 ns (hold) |
+| Worst slack, slow corner | 0.79 ns (hold) |
+| Worst slack, fast corner | 0.23 ns (hold) |
 
-These come from the `.ci/run` of 2026-12-23 on commit 77d1e43.
+These come from the `.ci/run` of 2026-12-24 on commit b906364.
 
 ![The routed calibrator](calibrator_layout.png)
 
-`calibrator_layout.png` is drawn by `tools/plot_layout.py` from the flow's GDS (`make flow-plot`).
+`calibrator_layout.png` is drawn by `tools/plot_layout.py` from the GDS of that run (as `make flow-plot` does).
 
 ## Layout
 
-The drawn core (four cells, their line MIMs and the replica pair, 20,898 um2) passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-23 on commit 77d1e43, whose layout is that of commit c9bb24e). Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.83 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.591 pF each at 1 GHz.
+The drawn core (four cells, their line MIMs and the replica pair, 20,898 um2) passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-24 on commit b906364, whose layout is that of commit c9bb24e). Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.83 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.591 pF each at 1 GHz.
 
 ![The drawn core](core_layout.png)
 
