@@ -37,7 +37,7 @@ The datasheet, with ports, start-up, calibration and the results at every corner
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone of commit b906364 (design of commit 84158c0) with an empty HOME, in which `signoff run` ended SIGNOFF PASS on both configurations, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone of commit b906364 (design of commit 84158c0) with an empty HOME, in which `signoff run` ended SIGNOFF PASS on both configurations, unless its paragraph names another run. The `.ci/run` of commit e0253e0 (the same design, with the mismatch summary printing the trim) gave the same figures and SIGNOFF PASS on both configurations (Bench times, below). The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -259,7 +259,7 @@ On a fresh machine with the tools below:
 
 The plots need matplotlib. The plot generators' tests draw with it, so `.ci/run` installs it with `python3 -m pip` for the `python3` on PATH, which is not Debian's interpreter, and checks the import after the install.
 
-The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-24 on commit b906364 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
+The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run`s of 2026-12-24 on commits b906364 and e0253e0 (Bench times, below). The stretch row that is missed gates nothing and is listed in `signoff/pending`.
 
 ### Tools
 
@@ -276,23 +276,23 @@ The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signe
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-24 in a fresh clone of commit b906364 (design of commit 84158c0) with an empty HOME (`make test` prints them), which bound core time from above.
+Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-24 in a fresh clone of commit e0253e0 (design of commit 84158c0) with an empty HOME (`make test` prints them), which bound core time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 158 s | 30.2 min |
-| pulse | 3 | 214 s | 10.4 min |
-| decision | 3 | 224 s | 10.6 min |
-| model | 3 | 186 s | 8.8 min |
-| flow | 1 | 201 s | 3.4 min |
-| trim | 13 (3 corners, 10 mismatch samples) | 16 s | 3.0 min |
-| comparator | 3 | 41 s | 1.8 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 142 s | 26.1 min |
+| decision | 3 | 217 s | 10.3 min |
+| pulse | 3 | 193 s | 9.2 min |
+| model | 3 | 187 s | 8.6 min |
+| flow | 1 | 186 s | 3.1 min |
+| trim | 13 (3 corners, 10 mismatch samples) | 15 s | 2.9 min |
+| comparator | 3 | 32 s | 1.5 min |
 | term | 3 | 2 s | 0.1 min |
 | logic | 1 | 0.9 s | 0.0 min |
-| core (taps) | 1 | 217 s | 3.6 min |
-| rise (core with resistance) | 1 | 202 s | 3.4 min |
+| core (taps) | 1 | 264 s | 4.4 min |
+| rise (core with resistance) | 1 | 237 s | 4.0 min |
 
-The planted faults rerun their rows on top of these (467 s of wall time for the seven of the whole circuit in that run). The whole run took 21 min 58 s of wall time and 91 min 3 s of user time on an 8-core machine, and both configurations ended SIGNOFF PASS. The trim added the trim and term benches, four more S-parameter and noise runs and a termination run to each rf run, and about 400 devices to every whole-circuit transient (the two terminations' switched legs and the trim's replica, mirror and comparator), and each whole-circuit run now takes about twice as long as in the CI run of commit e8be591 (14 min 47 s and 51 min of user time). An rf run takes up to 158 s and a pulse run up to 214 s, on a machine loaded by the other runs. With the user time at about 91 minutes, CI on 2 cores would take about 46 minutes (an estimate, not run), over the 30-minute aim there.
+The planted faults rerun their rows on top of these (512 s of wall time for the seven of the whole circuit and 8 s for the core's in that run). The whole run took 22 min 33 s of wall time and 87 min 26 s of user time on an 8-core machine, with 208 project tests, and both configurations ended SIGNOFF PASS. The trim added the trim and term benches, four more S-parameter and noise runs and a termination run to each rf run, and about 400 devices to every whole-circuit transient (the two terminations' switched legs and the trim's replica, mirror and comparator), and each whole-circuit run now takes about twice as long as in the CI run of commit e8be591 (14 min 47 s and 51 min of user time). An rf run takes up to 142 s and a pulse run up to 193 s, on a machine loaded by the other runs. With the user time at about 87 minutes, CI on 2 cores would take about 44 minutes (an estimate, not run), over the 30-minute aim there.
 
 ## Layout of the sources
 
