@@ -126,7 +126,7 @@ Every figure of the nominal runs agrees, K to 1e-4. A merged device draws its mi
 
 Mean less and plus three sigma lie 0.45 dB below and 0.53 dB above the tt run (10.406 dB), inside the 1 dB of the specification and our aim of 0.6 dB, and every sample lies within 0.45 dB of tt. The held code less the nominal one has a slope of 0.0041 codes a code squared against the split squared (standard error 0.0022). Every trimmed termination lies within the 2.5% of the sample row, and the mean sits half a step low because the nominal part lies near the boundary of codes 16 and 17. On the design of commit fd019b9, before the trim, the same run gave a sigma of 0.172 dB and 0.48 and 0.55 dB, and on that of commit c9bb24e 0.255 dB and 0.74 and 0.79 dB. The design notes give the terms of the spread measured over the samples and each attempt with its run.
 
-`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-23 (design of commit fd019b9, before the trim, seed 1, not rerun) ran 24 samples at ss, 1.71 V, 85 C with low R and C. None raised `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lies within 0.79 dB of the tt run (1.018 dB on the design of commit c9bb24e), with the crossing's own run 0.56 dB above tt (mostly the MIM corner on Z0, design notes). The least headroom of a sample was 1.20, below the 1.25 that the project row holds at the three corners, which is listed in `signoff/pending`.
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` on 2026-12-24 (design of commit 84158c0, seed 1) ran 24 samples at ss, 1.71 V, 85 C with low R and C. None raised `cal_fault`. Mid-band S21 had a mean of 10.707 dB and a sigma of 0.131 dB, from 10.476 to 11.079 dB, so every sample lies within 0.68 dB of the tt run (0.79 dB on the design of commit fd019b9 and 1.018 dB on that of commit c9bb24e). The trim held 8 or 9, with the gate termination -1.82 to +1.13% from R_EXT / 20. The least headroom of a sample was 1.29, above the 1.25 that the project row holds at the three corners. On the design of commit fd019b9 one sample of that run read 1.20. The trim draws its own mismatch, so the samples of the two designs are not the same draws, and nothing was changed for the headroom.
 
 ![Mid-band S21 over the 100 samples at tt](doc/s21_spread.png)
 
@@ -209,7 +209,7 @@ The trim's bits 4, 2 and 0 are decided in rising-edge flops and bits 3 and 1 in 
 
 `doc/calibration.png` shows `vg_cal`, `vg_line` and the code through one calibration at tt, drawn by `tools/plot_calibration.py` (as `make plot` does) from the pulse bench run at tt of `make plot` on 2026-12-24 (design of commit 84158c0).
 
-Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. At ss, 1.71 V, 85 C with low R and C one of 24 mismatch samples has a headroom of 1.20, below the 1.25 that the project row holds on nominal devices. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), the flatness tilt, which the trimmed terminations reduced to the MIM corner, and the schematics' summed-width form of a multi-finger device, which gives a smaller corner threshold shift than the drawn fingers (about 0.03 dB of noise figure at ss_cold).
+Open items are listed in `signoff/pending`, which CI prints. The flatness stretch row is missed at ss_cold and gates nothing, and the comparator, still a schematic leaf, needs a layout that holds its two integration nodes matched to well under 1 fF. The design notes keep each failure met with its cause and fix, among them the mid-band spread, whose largest part is the MIM corner on the lines' Z0 (about 0.6 dB each way), the flatness tilt, which the trimmed terminations reduced to the MIM corner, and the schematics' summed-width form of a multi-finger device, which gives a smaller corner threshold shift than the drawn fingers (about 0.03 dB of noise figure at ss_cold).
 
 ## Ports
 

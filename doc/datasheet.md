@@ -178,7 +178,7 @@ Every binding row holds at every crossing. Each calibration takes 31 cycles with
 
 The mean less and plus three sigma lie 0.45 dB below and 0.53 dB above the tt run (10.406 dB), inside the 1 dB of mid-band spread. The split between the two searches is the replica pair's own offset, which the swap reverses so that the held code cancels it. Of what is left, the replica against the cells is the largest term (design notes). The trimmed termination's spread is the mismatch between a termination and its replica with the trim's rounding.
 
-At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` on 2026-12-23, seed 1, design of commit fd019b9 before the trim, not rerun) raised no `cal_fault`. Mid-band S21 had a mean of 10.894 dB and a sigma of 0.149 dB, from 10.593 to 11.168 dB, so every sample lay within 0.79 dB of the tt run. That crossing's own run sat 0.56 dB above tt. The least headroom of a sample there was 1.20.
+At ss, 1.71 V, 85 C with low R and C, 24 samples (`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24` on 2026-12-24, seed 1, design of commit 84158c0) raised no `cal_fault`. Mid-band S21 had a mean of 10.707 dB and a sigma of 0.131 dB, from 10.476 to 11.079 dB, so every sample lay within 0.68 dB of the tt run. The trim held 8 or 9, and the least headroom of a sample was 1.29.
 
 ![Mid-band S21 over the mismatch samples at tt](s21_spread.png)
 

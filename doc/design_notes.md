@@ -384,7 +384,7 @@ The threshold of "Decisions judged by their error" needs four times the current,
 | Mean less and plus three sigma, from the tt run (10.378 dB) | -0.480 dB, +0.554 dB |
 | Sample farthest from the tt run | 0.588 dB |
 
-`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` (same day, commit and seed) raised no `cal_fault`. Mid-band S21 ran from 10.593 to 11.168 dB (mean 10.894 dB, sigma 0.149 dB), so every sample lies within 0.79 dB of the tt run and mean plus three sigma 0.96 dB above it. The crossing's own run holds code 30, the searches of the samples ended from 20 to 46, and the least headroom of a sample was 1.20, below the 1.25 that the project row holds on nominal devices at the three corners (listed in `signoff/pending`). Both aims are met on this design, and the spread cases leave `signoff/pending`.
+`make mc MC_CORNER=ss_hot_low_rc MC_SAMPLES=24 MC_DIR=build/mc_ss_hot` (same day, commit and seed) raised no `cal_fault`. Mid-band S21 ran from 10.593 to 11.168 dB (mean 10.894 dB, sigma 0.149 dB), so every sample lies within 0.79 dB of the tt run and mean plus three sigma 0.96 dB above it. The crossing's own run holds code 30, the searches of the samples ended from 20 to 46, and the least headroom of a sample was 1.20, below the 1.25 that the project row holds on nominal devices at the three corners. Both aims are met on this design, and the spread cases leave `signoff/pending`. The same run on the trimmed design (2026-12-24, design of commit 84158c0, seed 1) gave a least headroom of 1.29 over its 24 samples, every sample within 0.68 dB of tt and no `cal_fault`. The trim's devices draw their own mismatch, so these are other draws, and nothing was changed for the headroom. The headroom row left `signoff/pending` with that run.
 
 ## Open hazards
 
