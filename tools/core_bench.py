@@ -14,10 +14,9 @@ REPLICA_GATES = ["xreplica_gate_a", "xreplica_gate_b"]
 GROUND = "vss"
 GM_TARGET = 0.035             # per cell, as the loop sets it
 STEP_V = 0.030                # replica halves above and below the cells' bias
-# Every sweep point of the extracted core needs gmin stepping, 10 to 40 s
-# each, so the sweep takes 20 mV steps around the 35 mS point at tt (about
-# 0.755 V), where the row is judged. The point then lies within 1 mV of a
-# 2 mV sweep's. A point outside the sweep fails the measure, and the bench.
+# 20 mV steps around the 35 mS point at tt (about 0.755 V), where the row is
+# judged. The point then lies within 1 mV of a 2 mV sweep's. A point outside
+# the sweep fails the measure, and the bench.
 SWEEP = (0.70, 0.82, 0.02)    # gate bias sweep for the 35 mS point, V
 
 
@@ -79,8 +78,10 @@ def deck(header, netlist, ports, nodes, vdd, gate=None):
         f"{CORE} source rise bench",
         f".include {header}",
         f".include {netlist}",
-        "* KLU, because the default sparse solver takes over ten minutes on the extracted core",
-        ".options klu",
+        "* KLU, because the default sparse solver takes over ten minutes on the extracted core.",
+        "* The wiring spans 1.8 mohm to 2e12 ohm. At the default pivrel (1e-3) some of",
+        "* Magic's node orders left gmin and source stepping failing.",
+        ".options klu pivrel=0.1",
         "",
         "* SUPPLY AND BIAS",
         f"Vdd vdd 0 {vdd}",

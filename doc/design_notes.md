@@ -435,7 +435,11 @@ Each cell keeps its 66 um slot. The signal units form the old cascode row, the d
 - Third metal must keep 1.2 um from the MIMs' bottom plate and 1.34 um from capm (capm.2b_a, capm.11). The straps' ends and their via3 moved down and the plane up.
 - With its gate contact on top only, the kit's generator shifts a device's channel down by 0.155 um, which put the pull-downs' diffusion 0.26 um from the tap strip (difftap.3). Moving them put their gate poly 0.08 um from the switches' (poly.2), so the switch row went up 0.3 um.
 - Substrate tap strips under the dump row and the switches tripled the ground net's resistors in the extraction with resistance (56,000), and the rise bench ran past its time-out. They are now bare metal without taps (Open hazards).
-- On the larger network the core decks ran past 10 minutes with ngspice's default solver, and they now use KLU (neither runs `.noise`). Their sweep points then often needed gmin stepping in the kit's HSPICE compatibility mode, about 10 s a point, which came and went between extractions without a cause found. The gate sweeps for the 35 mS point now take 20 mV steps instead of 2 mV, which moved the point by 0.4 mV and the rise by 0.01 mV against a 2 mV sweep, and the rise bench's own time-out is 20 minutes.
+- On the larger network the core decks ran past 10 minutes with ngspice's default solver, and they now use KLU (neither runs `.noise`). Their sweep points then often needed gmin stepping in the kit's HSPICE compatibility mode, about 10 s a point, which came and went with the extraction's node order (Rise bench time-out, below). The gate sweeps for the 35 mS point now take 20 mV steps instead of 2 mV, which moved the point by 0.4 mV and the rise by 0.01 mV against a 2 mV sweep, and the rise bench's own time-out is 20 minutes.
+
+### Rise bench time-out
+
+The rise bench ran into its 20-minute time-out in the CI run of commit 0d9b929 and again in a rerun of the core's configuration, and met its row (1.82 mV, in about 2 minutes) in a clean clone of the same circuits on 2026-12-24. signoff's extraction with resistance gives the same 27,424 wiring resistors each time, from 1.8 mohm to 2e12 ohm, but Magic writes the mesh's nodes in another order from one extraction to the next (three orders in six extractions). In some orders KLU, at ngspice's default pivot threshold (pivrel 1e-3), took pivots under which dynamic gmin stepping, true gmin stepping and source stepping all failed, at the first sweep point or at the final operating point, and the transient operating point that followed ran for minutes. With pivrel at 0.1 the rise deck converged without gmin stepping in each of eight orders tried (five from Magic and three from shuffling one of them, among them the three that had failed), in 30 to 39 s each, with the same cell currents to ten digits and the same rise (1.8207 mV). These runs were made outside CI on 2026-12-24 and 25 on the circuits of commit a41be4f. The core testbench's sweep needed gmin stepping at every point with either threshold but converged in all four orders tried, so it keeps the default.
 
 ### Calibration in a step
 
