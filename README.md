@@ -1,6 +1,6 @@
 # cuadamp
 
-cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-of-flight lidar chip. It gives at least 8 dB of gain from 0.1 to 1.5 GHz into 50 ohms from a 1.71 to 1.89 V supply, over -40 to 85 C. At start-up it calibrates the transconductance of its four gain cells against an off-chip resistor, so that pulse gain holds across process and temperature.
+cuadamp is a SKY130 distributed amplifier for the photodiode receiver of a time-of-flight lidar chip. It gives at least 8 dB of gain from 0.1 to 1.5 GHz into 50 ohms from a 1.71 to 1.89 V supply, over -40 to 85 C. At start-up it calibrates the transconductance of its four gain cells against an off-chip resistor, so that pulse gain holds across process, supply and temperature at the temperature and supply at which the calibration ran.
 
 Four cascode common-source cells (nfet_01v8, 96 x 3.75 um at L = 0.15 um, about 2.5 mA each) load an artificial gate line and an artificial drain line. Each line is four constant-k sections of 3.98 nH and 1.59 pF, about 50 ohms with a cutoff near 4 GHz, matched at both ends by m-derived bisected pi half-sections at m = 0.6. The inductors, the drain choke and the port DC blocks (470 pF) are lumped models with a stated Q, placed outside the drawn core. The drawn core holds the four cells, their line MIMs and the replica pair, and is drawn in Magic from a Tcl script (`doc/core_layout.png`).
 
@@ -41,7 +41,7 @@ The datasheet, with ports, start-up, calibration and the results at every corner
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone of commit 0d9b929 with an empty HOME, in which `signoff run` ended SIGNOFF PASS on both configurations, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
+Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone of commit 0d9b929 with an empty HOME, in which `signoff run` ended SIGNOFF PASS on the whole circuit's configuration, unless its paragraph names another run. The process corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). Every figure is taken after calibration. The RF rows are taken with vss as the ground of both RF ports and with vdd and vdump each fed through 0.1 ohm and 1 nH. Inductance between vss and the ports' ground lowers K. With 0.3 nH it falls below 1 at every corner, so vss must reach the RF ground through well under that (least K 0.98, 0.97 and 0.83 at tt, ss_cold and ff_hot with 0.3 nH, and 1.25, 1.20 and 1.27 with 0.2 nH, from the rf testbench's S-parameter deck at each corner's held code and trim with the inductance added, run outside CI on 2026-12-24 on commit a41be4f). The netlist column says what was simulated: "extracted" is the drawn core as extracted (capacitance only, with each device's fingers merged, in the whole circuit, and resistance and capacitance finger by finger in the core's own configuration) with every other block from its schematic, and "schematic" is the schematic throughout. signoff's own table marks the rf, decision and model benches' figures as schematic, because those benches are commands of the project's, but their calibration, S-parameter and block runs take the core from signoff's netlist, which holds the extracted core. "Model" is the real-number model, with its parameters from block testbenches at the same corner. Noise comes from `.noise` on the schematic core at the held code, and is an estimate, since the clocked parts are static there.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ Every figure below comes from the `.ci/run` of 2026-12-24 in a fresh clone of co
 | Input 1 dB compression point at 1 GHz, full / -6 dB / -12 dB (stretch) | at least -12 dBm | extracted | +0.9 / +5.0 / +7.2 dBm | | |
 | Noise figure at 1 GHz, tt (stretch) | at most 5 dB | schematic | 3.78 dB | | |
 
-The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty. The source rise is held at tt only, where its aim was set. At ff_hot the decision at code 23 lies within a fraction of a mV of the threshold, and the transistors hold 23 where the model holds 22.
+The calibrator's rows run once, with no SPICE corner, and are shown under tt. The flow times the slow corner with sky130_fd_sc_hd's ss, -40 C, 1.60 V Liberty and the fast corner with its ff, 100 C, 1.95 V Liberty. The source rise is held at tt only, where its aim was set, and comes from the core's sign-off run named under Drawn core. At ff_hot the decision at code 23 lies within a fraction of a mV of the threshold, and the transistors hold 23 where the model holds 22.
 
 The trim holds the pulse gain within 0.12 dB of tt at the corners, where the untrimmed terminations left it 0.72 dB above and 0.93 dB below (the CI run of commit e8be591). Across the corners mid-band S21 lies 0.24 dB below and 0.23 dB above tt, most of it the MIM corner on the lines' Z0, which the loop can't see (design notes). The flatness stretch row is now missed at ss_cold alone, where that MIM corner lowers mid-band S21. The ten mismatch samples of the rows are drawn and judged by CI, and none raised `cal_fault`. The sample row of the trimmed termination allows half a step for the rounding and three sigma of the mismatch between a termination and its replica (design notes, "The trimmed termination under mismatch").
 
@@ -106,7 +106,7 @@ In the gain steps the largest step error over the band is 0.30 dB (-12 dB at ss_
 
 ### Drawn core
 
-The core (four cells, their line MIMs and the replica pair) passes the kit's DRC with no error, matches its schematic in LVS (53 devices after parallel fingers are merged, and 17 ports), and covers 20,898 um2. Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (2.57 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.50 mA at 0.755 V on the gate) and reads a gate tap of 1.591 pF and a drain tap of 1.591 pF at 1 GHz, and the source-rise testbench reads 1.83 mV as the largest rise above the vss pin (a replica finger at +30 mV), against 15 to 38 mV on the previous layout (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-24 on commit b906364, whose layout is that of commit c9bb24e). `doc/core_layout.png` shows it (`make layout-plot`).
+The core (four cells, their line MIMs and the replica pair) measures 302.5 by 90.8 um, 27,467 um2. It passes the kit's DRC with no error and matches its schematic in LVS (88 devices after parallel fingers are merged, and 22 ports). Its ground is a fifth-metal plane over the gate MIMs and the devices with a vss pin at each cell and at the middle, its supply a fifth-metal plane over the drain MIMs, and the replica sits between cells 2 and 3 under the same plane. Its own configuration extracts it with resistance (4.29 pF of wiring over the whole core). The core testbench biases cell 1 for 35 mS (2.49 mA at 0.755 V on the gate) and reads a gate tap of 1.586 pF and a drain tap of 1.575 pF at 1 GHz, and the source-rise testbench reads 1.82 mV as the largest rise above the vss pin (a replica finger at +30 mV). These come from `signoff run signoff/cuadamp_core.toml` in a fresh clone of commit 54a53d3 with an empty HOME on 2026-12-25, which ended SIGNOFF PASS. `doc/core_layout.png` shows it (`make layout-plot` on the same commit).
 
 ### Merged extraction
 
@@ -233,7 +233,8 @@ Open items are listed in `signoff/pending`, which CI prints. The flatness stretc
 |---|---|---|
 | rf_in | in | RF input, 50 ohms, AC coupled on chip |
 | rf_out | out | RF output, 50 ohms, AC coupled on chip |
-| vdd, vss | supply | 1.71 to 1.89 V |
+| vdd | supply | 1.71 to 1.89 V |
+| vss | ground | ground of the part and of both RF ports, which must reach the RF ground through well under 0.3 nH (Results) |
 | vdump | supply | return of the dumped cascode current in the gain steps (up to 8 mA), 1.71 to 1.89 V, on its own pin |
 | att1, att0 | in | static gain step: 00 full gain, 01 -6 dB, 10 and 11 -12 dB; must be driven or tied |
 | iref | in | 20 uA reference current, drawn from the pin to vss (a PMOS diode to vdd inside) |
@@ -295,7 +296,7 @@ The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signe
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-24 in a fresh clone of commit 0d9b929 with an empty HOME (`make test` prints them), which bound core time from above. The whole-circuit configuration ended SIGNOFF PASS there. The core's configuration ended SIGNOFF FAIL, because its rise bench ran into its 20-minute time-out, first while six other simulations shared the 8 cores with it and again when `signoff run signoff/cuadamp_core.toml` was rerun alone in the same clone. `signoff sim signoff/cuadamp_core.toml rise --corner tt` in the working tree gave 1.82 mV in 3 min 39 s on the same design, so the bench's operating points (gmin stepping on the extraction with resistance) do not converge reliably. This is open in `signoff/pending`, and CI has not passed whole on the final commit.
+Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-24 in a fresh clone of commit 0d9b929 with an empty HOME (`make test` prints them), which bound core time from above. The whole-circuit configuration ended SIGNOFF PASS there. The core's configuration ended SIGNOFF FAIL, because its rise bench ran into its 20-minute time-out, first while six other simulations shared the 8 cores with it and again when `signoff run signoff/cuadamp_core.toml` was rerun alone in the same clone. `signoff sim signoff/cuadamp_core.toml rise --corner tt` in the working tree gave 1.82 mV in 3 min 39 s on the same design, so the bench's operating points (gmin stepping on the extraction with resistance) do not converge reliably. The cause was the order in which Magic writes the extracted mesh, under KLU's default pivot threshold, and the rise bench now sets KLU's pivrel to 0.1 (design notes, Rise bench time-out).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|

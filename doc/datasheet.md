@@ -1,6 +1,6 @@
 # cuadamp datasheet
 
-cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 23 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature. In the same calibration both line terminations are trimmed against the same resistor, which holds the pulse gain as well.
+cuadamp is a distributed amplifier in SKY130 for the photodiode receiver of a time-of-flight lidar. It gives about 10 dB of gain from 0.1 to 1.5 GHz between 50 ohm ports, from a 1.8 V supply, and draws about 23 mW. Four cascode common-source cells load an artificial gate line and an artificial drain line. At start-up a successive-approximation loop sets the cells' bias so that their transconductance matches an off-chip 1 kohm resistor, which holds the gain across process, supply and temperature at the temperature and supply at which it ran. In the same calibration both line terminations are trimmed against the same resistor, which holds the pulse gain as well.
 
 ## Block diagram
 
@@ -37,7 +37,8 @@ The lines are four constant-k sections of 3.98 nH and 1.59 pF (about 50 ohms, cu
 |---|---|---|
 | rf_in | in | RF input, 50 ohms, AC coupled on chip |
 | rf_out | out | RF output, 50 ohms, AC coupled on chip |
-| vdd, vss | supply | 1.71 to 1.89 V |
+| vdd | supply | 1.71 to 1.89 V |
+| vss | ground | ground of the part and of both RF ports, which must reach the RF ground through well under 0.3 nH (Results) |
 | vdump | supply | return of the dumped cascode current in the gain steps, 1.71 to 1.89 V; its own pin and bond wire, not joined to vdd on the chip (up to 8 mA in the -12 dB step) |
 | att1, att0 | in | static gain step, CMOS levels: 00 full gain, 01 -6 dB, 10 -12 dB, 11 -12 dB (repeats 10); no internal pull, so both must be driven or tied |
 | iref | in | 20 uA reference current, drawn from the pin to vss |
@@ -112,6 +113,16 @@ After a change of step the cells' DC current in the drain line changes by up to 
 
 Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain moves to that of the reset code, and it returns to a calibrated value when the new code is held.
 
+The held code does not follow a later change of temperature or supply. A part calibrated at ff_hot and then cooled to -40 C at 1.89 V holds mid-band S21 more than 1 dB above typical, so `rst_n` is pulsed again once the die temperature has moved.
+
+| Calibrated at | Held code, trim | Then at | Mid-band S21 less tt's |
+|---|---|---|---|
+| ff_hot | 23, 8 | ff, 1.89 V, -40 C, low R and C | +1.77 dB |
+| ss_cold | 26, 24 | ss, 1.71 V, 85 C, high R and C | -1.02 dB |
+| tt | 24, 16 | tt, 1.80 V, 85 C / -40 C | -0.54 / +0.41 dB |
+
+These come from the rf testbench's S-parameter deck on the extracted core with each corner's held code and trim tied and only the temperature changed, run outside CI on 2026-12-24 on commit a41be4f. The least S21 from 0.1 to 1.5 GHz stays above 9.2 dB and K above 1.4 in every case.
+
 ### cal_fault
 
 `cal_fault` rises with `cal_done` when either search ended at code 0 or 63, so the loop could not reach its target. An open R_EXT pin drives both searches to 0, and a shorted one to 63. The calibrator then holds the reset code (26) and skips the trim, which holds code 16, so the part still amplifies near its typical gain at typical power, but its gain is not calibrated. `cal_fault` also rises when the trim ends at code 0 or 31.
@@ -128,6 +139,8 @@ These come from `make pin-faults` on 2026-12-24 (commit 0d9b929), the pulse test
 Every figure is taken after calibration, at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). The source column says what was simulated. "Extracted" is the drawn core as extracted (capacitance only) with every other block from its schematic, "schematic" is the schematic throughout, and "model" is the real-number model with its parameters from block testbenches at the same corner. The noise figure comes from `.noise` on the schematic core at the held code. ngspice has no periodic noise analysis and its devices are silent in transient, so with the clocked parts present the noise figure is an estimate.
 
 The figures below come from the `.ci/run` of 2026-12-24 on commit 0d9b929, in which `signoff run signoff/cuadamp.toml` ended SIGNOFF PASS.
+
+The RF rows are taken with vss as the ground of both RF ports and with vdd and vdump each fed through 0.1 ohm and 1 nH. Inductance between vss and the ports' ground lowers K. With 0.3 nH it falls below 1 at every corner, so vss must reach the RF ground through well under that (least K 0.98, 0.97 and 0.83 at tt, ss_cold and ff_hot with 0.3 nH, and 1.25, 1.20 and 1.27 with 0.2 nH, from the rf testbench's S-parameter deck at each corner's held code and trim with the inductance added, run outside CI on 2026-12-24 on commit a41be4f).
 
 | Parameter | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -292,8 +305,8 @@ These come from the `.ci/run` of 2026-12-24 on commit 0d9b929.
 
 ## Layout
 
-The drawn core (four cells, their line MIMs and the replica pair, 20,898 um2) passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/cuadamp_core.toml` in the `.ci/run` of 2026-12-24 on commit b906364, whose layout is that of commit c9bb24e). Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.83 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.591 pF each at 1 GHz.
+The drawn core (four cells, their line MIMs and the replica pair) measures 302.5 by 90.8 um (27,467 um2). It passes the kit's DRC and matches its schematic in LVS, with 88 devices after parallel fingers are merged and 22 ports. Its ground is a fifth-metal plane over the gate MIMs and the devices, with a vss pin at each cell and at the middle, and its supply a fifth-metal plane over the drain MIMs. The replica pair sits between cells 2 and 3 under the same ground plane. Extracted with resistance, no cell or replica source rises more than 1.82 mV above the vss pin at the calibrated bias at tt, and the gate and drain taps read 1.586 and 1.575 pF at 1 GHz. These come from `signoff run signoff/cuadamp_core.toml` in a fresh clone of commit 54a53d3 with an empty HOME on 2026-12-25, which ended SIGNOFF PASS.
 
 ![The drawn core](core_layout.png)
 
-`core_layout.png` is drawn by `tools/plot_layout.py` from the core's GDS (`make layout-plot`).
+`core_layout.png` is drawn by `tools/plot_layout.py` from the core's GDS (`make layout-plot` on 2026-12-25, commit 54a53d3).
