@@ -279,7 +279,7 @@ On a fresh machine with the tools below:
 
 The plots need matplotlib. The plot generators' tests draw with it, so `.ci/run` installs it with `python3 -m pip` for the `python3` on PATH, which is not Debian's interpreter, and checks the import after the install.
 
-The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. The whole circuit's configuration ended SIGNOFF PASS in the `.ci/run` of 2026-12-24 on commit 0d9b929, and the core's ended SIGNOFF FAIL on a time-out (Bench times, below). The stretch rows that are missed gate nothing and are listed in `signoff/pending`.
+The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the `.ci/run` of 2026-12-25 on commit 7408b38 (Bench times, below). The stretch rows that are missed gate nothing and are listed in `signoff/pending`.
 
 ### Tools
 
@@ -296,24 +296,24 @@ The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signe
 
 ### Bench times
 
-Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-24 in a fresh clone of commit 0d9b929 with an empty HOME (`make test` prints them), which bound core time from above. The whole-circuit configuration ended SIGNOFF PASS there. The core's configuration ended SIGNOFF FAIL, because its rise bench ran into its 20-minute time-out, first while six other simulations shared the 8 cores with it and again when `signoff run signoff/cuadamp_core.toml` was rerun alone in the same clone. `signoff sim signoff/cuadamp_core.toml rise --corner tt` in the working tree gave 1.82 mV in 3 min 39 s on the same design, so the bench's operating points (gmin stepping on the extraction with resistance) do not converge reliably. The cause was the order in which Magic writes the extracted mesh, under KLU's default pivot threshold, and the rise bench now sets KLU's pivrel to 0.1 (design notes, Rise bench time-out).
+Each ngspice run has one thread. The times are wall times of each run in the `.ci/run` of 2026-12-25 in a fresh clone of commit 7408b38 with an empty HOME (`make test` prints them), which bound core time from above. Both configurations ended SIGNOFF PASS there, and the whole `.ci/run` took 41 min of wall time (162 min of user time) on 8 cores.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rf | 13 (3 corners, 10 mismatch samples) | 292 s | 54.9 min |
-| pulse | 3 | 484 s | 23.8 min |
-| decision | 3 | 434 s | 21.4 min |
-| model | 3 | 296 s | 14.6 min |
-| flow | 1 | 204 s | 3.4 min |
-| trim | 13 (3 corners, 10 mismatch samples) | 16 s | 2.8 min |
-| comparator | 3 | 32 s | 1.6 min |
-| compression | 1 | 71 s | 1.2 min |
-| step | 3 | 11 s | 0.5 min |
+| rf | 13 (3 corners, 10 mismatch samples) | 276 s | 54.1 min |
+| pulse | 3 | 517 s | 23.7 min |
+| decision | 3 | 434 s | 21.2 min |
+| model | 3 | 331 s | 14.9 min |
+| flow | 1 | 192 s | 3.2 min |
+| trim | 13 (3 corners, 10 mismatch samples) | 18 s | 3.0 min |
+| comparator | 3 | 31 s | 1.5 min |
+| compression | 1 | 70 s | 1.2 min |
+| step | 3 | 10 s | 0.5 min |
 | term, cell, logic | 3, 3, 1 | 1.3 s | 0.1 min |
-| core (taps) | 1 | 32 s | 0.5 min |
-| rise (core with resistance) | 1 | 1200 s (time-out, loaded machine) | 20.0 min |
+| core (taps) | 1 | 316 s | 5.3 min |
+| rise (core with resistance) | 1 | 23 s | 0.4 min |
 
-The whole-circuit configuration's spec took 1197 s and its eight planted faults 843 s of wall time. Each whole-circuit run now takes about twice as long as in the CI run of commit e0253e0 (rf 142 s, pulse 193 s), from the gain step's seven units and switches a cell in the drawn core and two more S-parameter runs a calibration, so CI on 8 cores is over its 30-minute aim (an estimate, from the spec and fault times above).
+The whole-circuit configuration's spec took 1146 s and its eight planted faults 927 s of wall time, and the core's spec 347 s. The run is over the 30-minute aim. Its largest term is the rf bench, whose whole-circuit runs take about twice as long as in the CI run of commit e0253e0 (rf 142 s, pulse 193 s), from the gain step's seven units and switches a cell in the drawn core and two more S-parameter runs a calibration. The core testbench's gate sweep needs gmin stepping at every point, and its time moves with the extraction's node order (32 s in the CI run of commit 0d9b929, design notes, Rise bench time-out).
 
 ## Layout of the sources
 

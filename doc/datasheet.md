@@ -115,7 +115,7 @@ Every release of `rst_n` starts a new calibration. While `rst_n` is low the gain
 
 The held code does not follow a later change of temperature or supply. A part calibrated at ff_hot and then cooled to -40 C at 1.89 V holds mid-band S21 more than 1 dB above typical, so `rst_n` is pulsed again once the die temperature has moved.
 
-| Calibrated at | Held code, trim | Then at | Mid-band S21 less tt's |
+| Calibrated at | Held code, trim | Then at | Mid-band S21 less that calibrated at tt (10.43 dB) |
 |---|---|---|---|
 | ff_hot | 23, 8 | ff, 1.89 V, -40 C, low R and C | +1.77 dB |
 | ss_cold | 26, 24 | ss, 1.71 V, 85 C, high R and C | -1.02 dB |
