@@ -259,7 +259,7 @@ On a fresh machine with the tools below:
 
 `make sim` runs its three benches side by side and took 1 min 59 s of wall time (3 min 43 s of user time) on 8 cores on 2026-12-23, design of commit fd019b9.
 
-`make test` netlists the xschem cells, draws the core, merges its extraction, compiles the calibrator, runs the project's own tests, runs `signoff run` whole on both configurations (`signoff/cuadamp.toml`, the whole circuit, and `signoff/cuadamp_core.toml`, the drawn core), prints the time of each bench run and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make test` netlists the xschem cells, draws the core, merges its extraction, compiles the calibrator, runs the project's own tests, runs `signoff run` whole on both configurations (`signoff/cuadamp.toml`, the whole circuit, and `signoff/cuadamp_core.toml`, the drawn core), prints the time of each bench run and prints `signoff/pending`. It fails when either `signoff run` fails or cannot read its configuration.
 
     make layout         # the drawn core and its merged extraction, under build/layout
     make crossings      # the shortest bench of each block at the six crossings, build/crossings/table.md
@@ -313,7 +313,7 @@ Each ngspice run has one thread. The times are wall times of each run in the `.c
 | core (taps) | 1 | 316 s | 5.3 min |
 | rise (core with resistance) | 1 | 23 s | 0.4 min |
 
-The whole-circuit configuration's spec took 1146 s and its eight planted faults 927 s of wall time, and the core's spec 347 s. The run is over the 30-minute aim. Its largest term is the rf bench, whose whole-circuit runs take about twice as long as in the CI run of commit e0253e0 (rf 142 s, pulse 193 s), from the gain step's seven units and switches a cell in the drawn core and two more S-parameter runs a calibration. The core testbench's gate sweep needs gmin stepping at every point, and its time moves with the extraction's node order (32 s in the CI run of commit 0d9b929, design notes, Rise bench time-out).
+The whole-circuit configuration's spec took 1146 s and its eight planted faults 927 s of wall time, and the core's spec 347 s. The run is over the 30-minute aim. Its largest term is the rf bench, whose whole-circuit runs take about twice as long as in the CI run of commit e0253e0 (rf 142 s, pulse 193 s), from the gain step's seven units and switches a cell in the drawn core and two more S-parameter runs a calibration. The core testbench's gate sweep needs gmin stepping at every point, and its time moves with the extraction's node order, from 32 s in the CI run of commit 0d9b929 to 316 s in this one (design notes, Rise bench time-out).
 
 ## Layout of the sources
 
