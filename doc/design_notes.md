@@ -441,6 +441,10 @@ Each cell keeps its 66 um slot. The signal units form the old cascode row, the d
 
 The rise bench ran into its 20-minute time-out in the CI run of commit 0d9b929 and again in a rerun of the core's configuration, and met its row (1.82 mV, in about 2 minutes) in a clean clone of the same circuits on 2026-12-24. signoff's extraction with resistance gives the same 27,424 wiring resistors each time, from 1.8 mohm to 2e12 ohm, but Magic writes the mesh's nodes in another order from one extraction to the next (three orders in six extractions). In some orders KLU, at ngspice's default pivot threshold (pivrel 1e-3), took pivots under which dynamic gmin stepping, true gmin stepping and source stepping all failed, at the first sweep point or at the final operating point, and the transient operating point that followed ran for minutes. With pivrel at 0.1 the rise deck converged without gmin stepping in each of eight orders tried (five from Magic and three from shuffling one of them, among them the three that had failed), in 30 to 39 s each, with the same cell currents to ten digits and the same rise (1.8207 mV). These runs were made outside CI on 2026-12-24 and 25 on the circuits of commit a41be4f. With pivrel at 0.1 the core testbench's sweep still needed gmin stepping at every point in three of four orders tried, and it converged in all four at either threshold, so it keeps the default.
 
+### Decision bench time-out
+
+The decision bench at ff_hot ran past its 8-minute time-out in the `.ci/run` of commit 159f81c on 2026-12-25, and the whole circuit's configuration ended SIGNOFF FAIL. The same bench's longest run had been 434 s in the CI runs of commits 0d9b929 and 7408b38, and the pulse bench's 517 s against its 10 minutes. The gain step doubled the whole circuit's run times, and the time-outs set before it kept too little margin for a machine whose eight cores are shared by the runs. The decision and pulse benches now have 15 minutes, about twice their longest runs.
+
 ### Calibration in a step
 
 The calibration touches only the replica pair, the terminations' trim and `vg_line`, so it gives the same codes in every step. The rf bench's calibration deck at tt with `att1` high (-12 dB) held code 23 (searches 23 and 23) and trim 16, as at full gain (2026-12-24, commit 19d95d5, schematic core).
